@@ -1,0 +1,42 @@
+PYTHON ?= python3
+VENV := .venv
+PY := $(VENV)/bin/python
+ifndef PDK_ROOT
+$(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
+endif
+export PDK := ihp-sg13g2
+
+CELLS := tia_core
+
+.PHONY: all run test netlist layout signoff pending clean
+
+all: netlist layout
+
+$(VENV)/.installed: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(PY) -m pip install --quiet --upgrade pip
+	$(PY) -m pip install --quiet -e ".[test]"
+	touch $@
+
+venv: $(VENV)/.installed
+
+netlist: $(VENV)/.installed
+	$(PY) -m scout_zero.netlist $(CELLS)
+
+layout: $(VENV)/.installed
+	$(PY) -m scout_zero.layout $(CELLS)
+
+run: netlist layout
+	signoff run signoff/tia.toml
+
+signoff: netlist layout
+	signoff run signoff/tia.toml
+
+test: $(VENV)/.installed
+	$(PY) -m pytest -q
+
+pending:
+	@cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,56 @@
+core_ac: tia_core transimpedance and bandwidth at Cpd of 0.5 and 1.0 pF
+
+* VB1 comes from a behavioural integrator that nulls the DC current in R1.
+* It stands in for the servo cell of the full block and is not part of tia_core.
+* VB2 is a fixed source until the bias cell exists.
+.param cpd=0.5p vb2=1.05 cload=50f
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb2 vb2 vss {vb2}
+xdut vdd vss in out vb1 vb2 tia_core
+
+* PHOTODIODE AND LOAD
+iin vss in dc 0 ac 1
+cpd in vss {cpd}
+cload out vss {cload}
+
+* SERVO STAND-IN
+* The exponential term lifts VB1 while M4 carries no current (OUT within a
+* few tens of mV of VDD), so the dead operating point with M1 off is no
+* solution. At the live point it injects picoamperes.
+gservo vss vbi in xdut.f 1m
+cservo vbi vss 10n
+rservo vbi vss 10meg
+bstart vss vbi i = 1m*exp((v(out)-v(vdd))/10m)
+bvb1 vb1 vss v = v(vdd)/(1+exp(-(v(vbi)-0.6)/0.1))
+
+.control
+* BANDWIDTH DEFINITION
+* bw is the first downward crossing above 10 MHz of the level 3 dB under the
+* 10 MHz gain. The last crossing would hide a dip below that level.
+ac dec 100 100k 20g
+let zt = db(v(out))
+meas ac zt_05_dbohm find zt at=10meg
+let rel = zt - zt_05_dbohm
+meas ac bw_05 when rel=-3 fall=1 from=10meg
+meas ac peak_05_db max rel from=10meg to=20g
+let bw_05_mhz = bw_05/1e6
+print bw_05_mhz
+set bw_first = $&bw_05
+
+alterparam cpd=1.0p
+reset
+ac dec 100 100k 20g
+let zt = db(v(out))
+meas ac zt_10_dbohm find zt at=10meg
+let rel = zt - zt_10_dbohm
+meas ac bw_10 when rel=-3 fall=1 from=10meg
+meas ac peak_10_db max rel from=10meg to=20g
+let bw_10_mhz = bw_10/1e6
+print bw_10_mhz
+
+let ratio = bw_10/$bw_first
+print ratio
+.endc
+.end

@@ -1,0 +1,39 @@
+core_op: tia_core operating point and headroom at zero photocurrent
+
+* VB1 comes from a behavioural integrator that nulls the DC current in R1.
+* It stands in for the servo cell of the full block and is not part of tia_core.
+* VB2 is a fixed source until the bias cell exists.
+.param vb2=1.05 cpd=0.5p
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vb2 vb2 vss {vb2}
+xdut vdd vss in out vb1 vb2 tia_core
+iin vss in dc 0
+cpd in vss {cpd}
+
+* SERVO STAND-IN
+* The exponential term lifts VB1 while M4 carries no current, so the dead
+* operating point is no solution.
+gservo vss vbi in xdut.f 1m
+cservo vbi vss 10n
+rservo vbi vss 10meg
+bstart vss vbi i = 1m*exp((v(out)-v(vdd))/10m)
+bvb1 vb1 vss v = v(vdd)/(1+exp(-(v(vbi)-0.6)/0.1))
+
+.control
+op
+let idd_ma = -i(vdd)*1e3
+let f_in_mv = (v(xdut.f) - v(in))*1e3
+let in_v = v(in)
+let d1_in_v = v(xdut.d1) - v(in)
+let s1_v = v(xdut.s1)
+let r3_drop_v = v(vdd) - v(xdut.s1)
+let r4_drop_v = v(vdd) - v(xdut.g4)
+let r5_drop_mv = (v(vdd) - v(out))*1e3
+let out_v = v(out)
+let vb1_v = v(vb1)
+let vb1_top_v = v(vdd) - v(vb1)
+print idd_ma f_in_mv in_v d1_in_v s1_v r3_drop_v r4_drop_v r5_drop_mv out_v vb1_v vb1_top_v
+.endc
+.end

@@ -1,0 +1,33 @@
+core_startup: tia_core power-up with the servo stand-in starting from VB1 = 0
+
+* VDD and VB2 ramp in 1 us with no light. The integrator starts at the
+* bottom of its range and carries an input offset vos of either sign.
+* Without the start-up term the core stays in its dead state (M1 off,
+* M4 off, OUT at VDD, IN = F = 0), which the servo alone takes as settled.
+.param vb2=1.05 cpd=1.0p vos=5m
+
+vdd vdd 0 pwl(0 0 1u {vdd})
+vss vss 0 0
+vb2 vb2 vss pwl(0 0 1u {vb2})
+xdut vdd vss in out vb1 vb2 tia_core
+iin vss in dc 0
+cpd in vss {cpd}
+
+* SERVO STAND-IN
+gservo vss vbi in xdut.f 1m
+vos fos xdut.f {vos}
+goffset vss vbi fos xdut.f 1m
+cservo vbi vss 10n
+rservo vbi vss 10meg
+bstart vss vbi i = 1m*exp((v(out)-v(vdd))/10m)
+bvb1 vb1 vss v = v(vdd)/(1+exp(-(v(vbi)-0.6)/0.1))
+.ic v(vbi)=-1
+
+.control
+tran 10n 100u uic
+meas tran out_end find v(out) at=100u
+meas tran vdd_end find v(vdd) at=100u
+let r5_drop_mv = (vdd_end - out_end)*1e3
+print r5_drop_mv
+.endc
+.end

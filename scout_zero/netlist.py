@@ -1,0 +1,51 @@
+"""SPICE netlists rendered from the sizes file."""
+
+import sys
+from pathlib import Path
+
+import jinja2
+
+from . import sizes
+
+TEMPLATES = Path(__file__).parent / "templates"
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def render(cell="tia_core", sizes_path="design/tia.sizes.toml"):
+    devices, scalars = sizes.load(sizes_path, cell)
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(TEMPLATES),
+        undefined=jinja2.StrictUndefined,
+        keep_trailing_newline=True,
+    )
+    template = environment.get_template(f"{cell}.spice.j2")
+    return template.render(dev=devices, cell=scalars, um=um)
+
+
+def write(cell="tia_core", sizes_path="design/tia.sizes.toml", out_dir="build/netlist"):
+    text = render(cell, sizes_path)
+    out = Path(out_dir) / f"{cell}.spice"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_suffix(".spice.part")
+    partial.write_text(text)
+    partial.replace(out)
+    return out
+
+
+def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    cells = argv or ["tia_core"]
+    try:
+        for cell in cells:
+            print(write(cell))
+    except (sizes.SizesError, jinja2.TemplateNotFound) as error:
+        print(f"netlist: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,7 @@
+* Stand-in for tia_core that is a lone 1 kOhm resistor from IN to VSS, written for the noise bench test.
+* OUT follows IN through a noiseless buffer, so the input-referred noise is that of the resistor alone.
+.subckt tia_core VDD VSS IN OUT VB1 VB2
+rlone IN VSS 1k
+vtie F IN 0
+ebuffer OUT VSS IN VSS 1
+.ends tia_core

@@ -1,0 +1,39 @@
+# scout-zero
+
+scout-zero sizes optical-receiver front ends on IHP SG13G2 with the 1.2 V devices. It is proved on one block, a zero-pole cancellation transimpedance amplifier (TIA) for a 1.25 Gb/s receiver with an on-chip photodiode of 0.5 to 1.0 pF. The circuit follows section 3 of "1-Gb/s zero-pole cancellation CMOS transimpedance amplifier for Gigabit Ethernet applications", redrawn for 130 nm and 1.2 V with a common-gate input.
+
+The package `scout_zero` renders netlists and generates layouts from one sizes file (design/tia.sizes.toml), and the benches under benches/ measure the extracted layout. Today the repository holds the single-ended core `tia_core`. The full block `tia`, the CTLE and the rest of the tool are listed in signoff/pending until they are built.
+
+## Use
+
+```
+make run     # netlist, layout and sign-off of tia_core
+make test    # unit and bench tests
+```
+
+Each command creates `.venv` and installs the Python packages it needs on first use (numpy, scipy, sympy, spicelib, jinja2, laygo2, pyyaml, pytest). laygo2 imports PyYAML without declaring it, so pyyaml is named too. Other targets are `make netlist`, `make layout`, `make signoff` and `make pending`.
+
+## Tools
+
+The project needs these on the machine, with `PDK_ROOT` naming the folder that holds ihp-sg13g2:
+
+| tool | used for |
+| --- | --- |
+| ngspice 45 | every bench, through spicelib |
+| KLayout | the kit's PCells and the merged GDS |
+| Magic, Netgen | extraction and LVS inside `signoff` |
+| `signoff` | sign-off of every block |
+
+`signoff run signoff/tia.toml` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending with its reason.
+
+## Layout of the repository
+
+| path | holds |
+| --- | --- |
+| scout_zero/ | the package: sizes, netlist templates, layout generator, ngspice runner |
+| design/ | the committed sizes |
+| benches/ | sign-off decks |
+| signoff/ | configuration, the locked limits, pending |
+| views/ | the rendered netlist, rebuilt and compared by sign-off |
+| tests/ | pytest; tests/cases holds our own inputs |
+| doc/ | design notes, layout notes, review table, CI times |
