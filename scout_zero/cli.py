@@ -31,9 +31,9 @@ def main(argv=None):
             for cell in arguments.cells:
                 print(netlist.write(cell, arguments.sizes, arguments.out))
         elif arguments.command == "layout":
-            from . import layout
+            from .layout.__main__ import main as layout_main
 
-            return layout.main(arguments.cells)
+            return layout_main(arguments.cells)
     except sizes.SizesError as error:
         print(f"scout-zero: {error}", file=sys.stderr)
         return 1

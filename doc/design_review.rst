@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan's review found ten faults (DR1 to DR10). The table gives each in our words with what the project does about it today. "Not built yet" names the part that will carry the fix, and each such part has a row in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - DR1
+     - With VB1 fixed and resistor bleed and sink, the core's DC point follows VDD. A 0.12 V supply step puts tens of uA into R1, and the core collapses (M4 off) at some supply.
+     - high
+     - A servo per core sets VB1 so that no DC current flows in R1. In tia_core's benches a behavioural integrator stands in for it. The servo cell and the tool's DC solver are not built yet (sizing and tia_front).
+     - core_op rows core_r1_balance, core_input_level, core_m1_headroom, core_stage1_output, core_r3_drop, core_r4_drop, core_vb1_floor and core_vb1_ceiling at every corner and at 1.08, 1.2 and 1.32 V. DC solver tests: not built yet.
+   * - DR2
+     - With C2 set for 1.0 pF and a small Ceff1, the 0.5 pF case is over-compensated and retention lands at 0.53 to 0.68.
+     - high
+     - Retention becomes the first sizing target, from a closed-loop model sweep with peaking held to 1.5 dB. The study is not built yet. tia_core's first hand sizing keeps peaking under 1.5 dB and reaches a retention below 0.75, listed as unmet.
+     - core_ac rows core_retention, core_peaking_05 and core_peaking_10 at four corners. Macromodel retention prediction, spec:bw_retention and the C2-halved fault: not built yet.
+   * - DR3
+     - The first offset loop could not reach a loop gain near 10, and the transconductor's own offset was not budgeted.
+     - high
+     - Correction injected into the filtered dummy node, transconductor devices of 20 um2 or more, low-pass time constant of 11 us or more. Not built yet (ocl, tia_front).
+     - spec:offset with 40 samples, the loop bench and the pair-width fault: not built yet.
+   * - DR4
+     - The noise contributors could not all hold at once against 12 pA/rtHz at 85 C.
+     - high
+     - The noise budget is to be closed at 85 C from one operating point with the tables' own noise figure before downstream sizing. Not built yet (tables, sizing). tia_core's noise is measured now.
+     - core_noise at 0.5 and 1.0 pF at four corners. spec:noise: not built yet.
+   * - DR5
+     - An average photocurrent above 20 to 30 uA cuts off the main core.
+     - high
+     - The main core's servo removes the average photocurrent by raising IN until Rin carries it, with range for 50 uA. Not built yet (servo cell).
+     - op and ac runs with 50 uA of photocurrent, overload and eye benches: not built yet.
+   * - DR6
+     - CI did not fit 60 minutes on 2 cores.
+     - high
+     - Four CI corners, stretch rows at tt, further crossings outside CI. Run times are measured and kept in doc/ci.rst.
+     - doc/ci.rst, renewed by each issue.
+   * - DR7
+     - One Tian probe cannot break a differential loop.
+     - medium
+     - The transconductor sits in ocl, and the single correction net is the only return. Not built yet.
+     - loop bench: not built yet.
+   * - DR8
+     - Dividing the integrated noise by the span prints a figure that can never fail.
+     - medium
+     - core_noise prints inoise_total / sqrt(f2 - f1). We found that ngspice's integral reads 2 % high on a flat density at 50 points a decade, so the bench takes 200 points a decade.
+     - tests/test_benches.py: a lone resistor of 1 and 4 kOhm in place of the core prints 4kT/R within 2 %.
+   * - DR9
+     - Supply ripple above the dummy filter corner is not cancelled, and the bench printed a figure that the row did not read.
+     - medium
+     - Filter capacitor split between VDD and VSS, figure names matched. Not built yet (tia_front).
+     - psrr bench at tt: not built yet.
+   * - DR10
+     - The CTLE rows would never run.
+     - medium
+     - CI is to run signoff/ctle.toml too. Not built yet (ctle), so the CTLE rows stand in signoff/pending.
+     - CTLE boost and eye rows: not built yet.
+
+Cases from the second review
+----------------------------
+
+Two further cases were found by reading the plan. We ran the shortest simulation that shows each.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 30 34
+
+   * - case
+     - failing case
+     - what we ran
+     - state
+   * - 1
+     - At power-up with no light and VB1 at 0 V, M1 and M4 are off and IN = F = 0, which the servo takes as settled. Every row that uses a solved operating point can still pass.
+     - A 1 us VDD ramp on the tia_core schematic at tt with the integrator starting at the bottom of its range and 5 mV of offset of either sign. Without a start-up term OUT stayed at VDD and VB1 near 0 V after 100 us for both signs. The plain operating point of core_op landed on the dead state too.
+     - Held. The servo stand-in of every core bench now carries a start-up term that lifts VB1 while M4 carries no current, and the core_starts row repeats the ramp on the extracted core. The servo cell is not built yet, so the rule for it (a start-up branch, and settle_pct as the worst error of the reference current and both M4 currents with offset of either sign) stands in signoff/pending.
+   * - 2
+     - Taking the last downward -3 dB crossing hides a dip below -3 dB and overstates bandwidth and retention.
+     - core_ac on a stand-in with a pole at 150 MHz, a zero at 375 MHz and a pole pair at 1 GHz with Q = 2 (tests/cases/dip_response.spice). The gain crosses the level at 199 MHz, 687 MHz and 1104 MHz.
+     - Held and fixed in core_ac, which takes the first downward crossing above 10 MHz of the 10 MHz gain less 3 dB and prints 198.6 MHz (tests/test_benches.py). The macromodel check is not built yet, and its rule stands in signoff/pending.

@@ -1,0 +1,256 @@
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import laygo2
+import numpy as np
+from laygo2.object.physical import Instance, Pin, Rect
+
+from .. import sizes
+from . import technology
+from .router import Router, RoutingError
+from .technology import PITCH
+
+CELL = "tia_core"
+KIT_SCRIPT = Path(__file__).with_name("kit.py")
+
+# Device terminals as in scout_zero/templates/tia_core.spice.j2: MOS (S, D, G), rppd (A bottom, B top), MIM (T top plate, B bottom plate)
+TERMINALS = {
+    "M1": {"S": "IN", "D": "D1", "G": "VB1"},
+    "M2": {"S": "D1", "D": "S1", "G": "VB2"},
+    "M3": {"S": "VSS", "D": "G4", "G": "S1"},
+    "M4": {"S": "F", "D": "OUT", "G": "G4"},
+    "Rbleed": {"A": "D1", "B": "VDD"},
+    "R3": {"A": "S1", "B": "VDD"},
+    "Rin": {"A": "IN", "B": "VSS"},
+    "R4": {"A": "G4", "B": "VDD"},
+    "R5": {"A": "OUT", "B": "VDD"},
+    "R1": {"A": "IN", "B": "F"},
+    "C1": {"T": "IN", "B": "F"},
+    "R2": {"A": "F", "B": "VSS"},
+    "C2": {"T": "F", "B": "VSS"},
+}
+# IN and F first, since their wiring capacitance matters most
+ORDER = ("IN", "F", "D1", "S1", "G4", "OUT", "VB1", "VB2", "VDD", "VSS")
+PORTS = ("VDD", "VSS", "IN", "OUT", "VB1", "VB2")
+EDGES = {"IN": "left", "VB1": "left", "OUT": "right", "VB2": "right"}
+DEVICE_OPTIONS = {
+    "M1": {"inner_source": True},  # IN on the fewer, inner strips
+    "M4": {"inner_source": True},  # F likewise
+    "C1": {"side": "left"},  # top plate towards M1
+    "C2": {"side": "right"},  # top plate towards M4
+}
+KINDS = {"sg13_lv_nmos": "nmos", "rppd": "rppd", "cap_cmim": "cmim"}
+TIES = {f"{kind}_{arms}": (kind, arms) for kind in ("ptap", "ntap") for arms in "hvx"}
+
+
+class LayoutError(RuntimeError):
+    pass
+
+
+# KIT STEPS
+
+def klayout(mode, **values):
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise LayoutError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    kit = Path(root, "ihp-sg13g2", "libs.tech", "klayout")
+    if not kit.is_dir():
+        raise LayoutError(f"{kit} does not exist; PDK_ROOT must hold ihp-sg13g2")
+    if shutil.which("klayout") is None:
+        raise LayoutError("klayout is not on PATH")
+    argv = ["klayout", "-zz", "-r", str(KIT_SCRIPT), "-rd", f"mode={mode}", "-rd", f"layers={technology.LAYER_MAP}"]
+    for key, value in values.items():
+        argv += ["-rd", f"{key}={value}"]
+    done = subprocess.run(argv, env=os.environ | {"KLAYOUT_PATH": str(kit)}, capture_output=True, text=True)
+    if done.returncode != 0:
+        lines = [line.strip() for line in (done.stderr + done.stdout).splitlines() if line.strip()]
+        reason = next((line for line in lines if "Error" in line or "ERROR" in line), lines[-1] if lines else f"exit {done.returncode}")
+        raise LayoutError(f"klayout ({mode}) failed: {re.sub(r'^ERROR: (ValueError: )?', '', reason)}")
+    return done.stdout.strip().splitlines()[-1] if done.stdout.strip() else ""
+
+
+def draw_units(devices, work):
+    units = []
+    for name, device in devices.items():
+        if device["model"] not in KINDS:
+            raise LayoutError(f"{name}: no unit cell for model {device['model']}")
+        units.append({"name": name, "kind": KINDS[device["model"]], **device, **DEVICE_OPTIONS.get(name, {})})
+    units += [{"name": name, "kind": kind, "arms": arms} for name, (kind, arms) in TIES.items()]
+    request, gds, table = work / "units.request.json", work / "units.gds", work / "units.json"
+    request.write_text(json.dumps({"pitch": PITCH, "units": units}, indent=1))
+    klayout("units", request=request, gds=gds, table=table)
+    return json.loads(table.read_text()), gds
+
+
+# PLACEMENT
+
+class Floorplan:
+    def __init__(self, design, made, grids):
+        self.design, self.made, self.grids = design, made, grids
+        self.placed = {}
+        self.pins = {net: [] for net in ORDER}
+        self.plates = []
+
+    def extent(self, name):
+        """A unit's width and height in grid lines."""
+        width, height = self.made[name].size()
+        return math.ceil(width / PITCH), math.ceil(height / PITCH)
+
+    def place(self, name, column, line, transform="R0"):
+        """Put a unit's lower left corner on a grid point. R270 turns its bottom pin to the left, MX turns it upside down."""
+        width, height = self.extent(name)
+        origin = {"R0": [column, line], "R270": [column, line + width], "MX": [column, line + height]}[transform]
+        instance = self.made[name].generate(name=name, transform=transform)
+        self.design.place(inst=instance, grid=self.grids["placement"], mn=origin)
+        self.placed[name] = (column, line, height, width) if transform == "R270" else (column, line, width, height)
+        for pin, net in TERMINALS[name].items():
+            self.pins[net].append((instance.pins[pin].layer[0], np.sort(instance.pins[pin].xy, axis=0).tolist()))
+        if "T" in TERMINALS[name]:
+            self.plates.append(np.sort(instance.bbox, axis=0).tolist())
+        return instance
+
+    def right(self, *names):
+        return max(self.placed[name][0] + self.placed[name][2] for name in names)
+
+    def top(self, *names):
+        return max(self.placed[name][1] + self.placed[name][3] for name in names)
+
+    def ties(self, name, column, line, count, vertical=False, step=1):
+        """A row or column of tie cells centred on grid points; the box of its joined Metal2 strap."""
+        if count < 1:
+            return None
+        shape = [1, count] if vertical else [count, 1]
+        self.design.place(inst=self.made[name].generate(name=f"{name}_{column}_{line}", shape=shape, pitch=[step * PITCH] * 2),
+                          grid=self.grids["placement"], mn=[column, line])
+        last = [column, line + (count - 1) * step] if vertical else [column + (count - 1) * step, line]
+        return [[column * PITCH - 150, line * PITCH - 150], [last[0] * PITCH + 150, last[1] * PITCH + 150]]
+
+    def tap_row(self, first, last, line):
+        """Substrate ties under the MOS units from column first to column last, tied to VSS."""
+        box = self.ties("ptap_h", first + 1, line, last - first - 1)
+        if box:
+            self.pins["VSS"].append(("Metal2", box))
+
+
+def tie_ring(plan, kind, left, bottom, right, top, step=1):
+    """Corner, row and column tie cells on the lines of a box; the box of the bottom row's and the top row's strap."""
+    for column, line in ((left, bottom), (right, bottom), (left, top), (right, top)):
+        plan.ties(f"{kind}_x", column, line, 1)
+    for column in (left, right):
+        plan.ties(f"{kind}_v", column, bottom + step, (top - bottom) // step - 1, vertical=True, step=step)
+    return [plan.ties(f"{kind}_h", left + step, line, (right - left) // step - 1, step=step) for line in (bottom, top)]
+
+
+def guard_ring(plan, left, bottom, right, top):
+    """A closed ring of substrate ties around the input devices, tied to VSS."""
+    bottom_row, _ = tie_ring(plan, "ptap", left, bottom, right, top)
+    plan.pins["VSS"].append(("Metal2", bottom_row))
+
+
+def well_ring(plan, left, bottom, right, top):
+    """A closed NWell ring tied to VDD around the guard ring, three lines clear of it for the nBuLay rules (NBL.e, NBL.f)."""
+    step = 3
+    left, bottom = left - step, bottom - step
+    right = left + step * math.ceil((right + step - left) / step)
+    top = bottom + step * math.ceil((top + step - bottom) / step)
+    _, top_row = tie_ring(plan, "ntap", left, bottom, right, top, step)
+    plan.pins["VDD"].append(("Metal2", top_row))
+    return left, bottom, right, top
+
+
+def floorplan(plan):
+    """The input devices inside both rings with C2 above them, then M4 and R2, then the gain stages with their loads."""
+    base = 4
+
+    # INPUT ISLAND
+    ring_left = 4
+    plan.place("M1", ring_left + 1, base)
+    plan.place("C1", plan.right("M1"), base, "MX")
+    plan.place("Rin", ring_left + 1, plan.top("M1"))
+    plan.place("R1", plan.right("Rin"), plan.top("C1"), "R270")
+    ring = (ring_left, base, plan.right("M1", "Rin", "R1", "C1") + 1, plan.top("M1", "Rin", "R1", "C1") + 1)
+    guard_ring(plan, *ring)
+    outer = well_ring(plan, *ring)
+
+    # FOLLOWER AND FEEDBACK
+    middle = outer[2] + 3
+    plan.place("M4", middle, base)
+    plan.tap_row(middle, plan.right("M4"), base)
+    plan.place("R2", middle, plan.top("M4"))
+    plan.place("C2", middle - plan.extent("C2")[0], outer[3] + 2)
+
+    # GAIN STAGES AND LOADS
+    start = plan.right("M4", "R2") + 1
+    plan.place("M2", start, base)
+    plan.place("M3", plan.right("M2"), base)
+    plan.tap_row(start, plan.right("M3"), base)
+    line, column = plan.top("M2", "M3"), start
+    for name in ("Rbleed", "R3", "R4", "R5"):
+        plan.place(name, column, line)
+        column = plan.right(name)
+    return 0, plan.right("R5", "M3") + 1
+
+
+# EXPORT
+
+def export(design, path, wires):
+    """The placed units, routed shapes and port labels of the laygo2 design, and the routed length of each net, in nm."""
+    instances, rects, labels = [], [], []
+    for _, item in design.items():
+        if isinstance(item, Instance):
+            entry = {"cell": str(item.cellname), "xy": [int(value) for value in item.xy], "transform": str(item.transform)}
+            if item.shape is not None:
+                entry |= {"shape": [int(value) for value in item.shape], "pitch": [int(value) for value in item.pitch]}
+            instances.append(entry)
+        elif isinstance(item, Pin):
+            (x0, y0), (x1, y1) = np.sort(item.xy.astype(int), axis=0).tolist()
+            labels.append({"text": str(item.netname), "layer": str(item.layer[0]), "box": [[x0, y0], [x1, y1]]})
+        elif isinstance(item, Rect):
+            (x0, y0), (x1, y1) = np.sort(item.xy.astype(int), axis=0).tolist()
+            across, along = int(item.hextension), int(item.vextension)
+            rects.append({"layer": str(item.layer[0]), "box": [[x0 - across, y0 - along], [x1 + across, y1 + along]]})
+    path.write_text(json.dumps({"name": design.name, "instances": instances, "rects": rects, "labels": labels, "wires": wires}, indent=1))
+
+
+def build(sizes_path, gds_path, work):
+    devices, _ = sizes.load(sizes_path, CELL)
+    work.mkdir(parents=True, exist_ok=True)
+    table, units_gds = draw_units(devices, work)
+    made = technology.templates(table)
+    grids = technology.grids(made)
+    design = laygo2.object.database.Design(name=CELL, libname=technology.LIBRARY)
+    plan = Floorplan(design, made, grids)
+    left, right = floorplan(plan)
+
+    router = Router(design, grids)
+    for net, pins in plan.pins.items():
+        for layer, box in pins:
+            if layer == "Metal4":
+                router.reserve(box, net)
+    for box in plan.plates:
+        router.cover(box)
+    router.expect(plan.pins)
+    try:
+        for net in ORDER:
+            edge = {"left": left, "right": right}.get(EDGES.get(net))
+            router.connect(net, plan.pins[net], edge=edge)
+            if net in PORTS:
+                router.label(net, "high" if EDGES.get(net) == "right" else "low")
+    except RoutingError as error:
+        raise LayoutError(str(error)) from None
+
+    layout_json = work / f"{CELL}.json"
+    export(design, layout_json, {net: length * PITCH for net, length in router.lengths.items()})
+    gds_path.parent.mkdir(parents=True, exist_ok=True)
+    partial = gds_path.with_name(gds_path.name + ".part")
+    try:
+        size = klayout("merge", units=units_gds, design=layout_json, gds=partial)
+        os.replace(partial, gds_path)
+    finally:
+        partial.unlink(missing_ok=True)
+    return size

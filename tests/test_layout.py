@@ -1,0 +1,142 @@
+import json
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from scout_zero import sizes
+
+ROOT = Path(__file__).resolve().parents[1]
+SIZES = ROOT / "design" / "tia.sizes.toml"
+PORTS = {"VDD", "VSS", "IN", "OUT", "VB1", "VB2"}
+METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4"}
+
+# KLayout's own Python reads the GDS, since the project's environment has no klayout module.
+DUMP = r'''
+import json
+import pya
+
+layout = pya.Layout()
+layout.read(gds)
+top = layout.top_cells()[0]
+found = {"tops": [cell.name for cell in layout.top_cells()], "top": top.name,
+         "size": [top.dbbox().width(), top.dbbox().height()], "units": {}, "labels": []}
+
+
+def region(cell, number, datatype=0):
+    index = layout.find_layer(number, datatype)
+    return pya.Region(cell.begin_shapes_rec(index)) if index is not None else pya.Region()
+
+
+for instance in top.each_inst():
+    cell = instance.cell
+    gates = (region(cell, 5) & region(cell, 1)).merged()
+    found["units"].setdefault(cell.name, {
+        "count": 0,
+        "box": [instance.dbbox().left, instance.dbbox().bottom, instance.dbbox().right, instance.dbbox().top],
+        "fingers": [[box.width() * layout.dbu, box.height() * layout.dbu] for box in (polygon.bbox() for polygon in gates.each())],
+        "resistor": [[box.width() * layout.dbu, box.height() * layout.dbu] for box in (p.bbox() for p in region(cell, 128).merged().each())],
+        "mim": [[box.width() * layout.dbu, box.height() * layout.dbu] for box in (p.bbox() for p in region(cell, 36).merged().each())],
+    })["count"] += 1
+
+for index in layout.layer_indexes():
+    info = layout.get_info(index)
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            point = pya.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
+            metal = region(top, info.layer)
+            found["labels"].append({"text": shape.text.string, "layer": info.layer, "datatype": info.datatype,
+                                    "on_metal": not metal.interacting(pya.Region(point)).is_empty()})
+
+ties = (region(top, 1) & region(top, 14)).merged()
+found["rings"] = [[[point.x * layout.dbu, point.y * layout.dbu] for point in polygon.each_point_hole(0)]
+                  for polygon in ties.each() if polygon.holes() == 1]
+open(out, "w").write(json.dumps(found))
+'''
+
+
+def generate(tmp_path, *extra, env=None):
+    return subprocess.run([sys.executable, "-m", "scout_zero.layout", "tia_core", "--gds", str(tmp_path / "gds"),
+                           "--work", str(tmp_path / "work"), *extra], cwd=ROOT, capture_output=True, text=True, env=env)
+
+
+@pytest.fixture(scope="module")
+def drawn(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layout")
+    done = generate(folder)
+    assert done.returncode == 0, done.stderr
+    script = folder / "dump.py"
+    script.write_text(DUMP)
+    dumped = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={folder / 'gds' / 'tia_core.gds'}",
+                             "-rd", f"out={folder / 'dump.json'}"], capture_output=True, text=True)
+    assert dumped.returncode == 0, dumped.stderr
+    return json.loads((folder / "dump.json").read_text())
+
+
+# REFUSALS
+
+@pytest.mark.parametrize("text", [None, "[tia_core\nM1 = {", "[tia_core.M1]\nmodel = \"sg13_lv_nmos\"\nw = 2.0\n"])
+def test_refuses_bad_sizes_file(tmp_path, text):
+    path = tmp_path / "sizes.toml"
+    if text is not None:
+        path.write_text(text)
+    done = generate(tmp_path, "--sizes", str(path))
+    assert done.returncode == 1
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert done.stderr.startswith("layout: ")
+    assert not (tmp_path / "gds" / "tia_core.gds").exists()
+
+
+def test_refuses_missing_kit(tmp_path):
+    done = generate(tmp_path, env=os.environ | {"PDK_ROOT": str(tmp_path / "nokit")})
+    assert done.returncode == 1
+    assert len(done.stderr.strip().splitlines()) == 1
+    assert "nokit" in done.stderr
+    assert not list((tmp_path / "gds").glob("*"))
+
+
+# THE GDS
+
+def test_one_top_cell(drawn):
+    assert drawn["tops"] == ["tia_core"]
+    width, height = drawn["size"]
+    assert width < 150 and height < 150
+
+
+def test_ports_labelled_on_metal(drawn):
+    labels = {label["text"]: label for label in drawn["labels"]}
+    assert set(labels) == PORTS
+    for label in labels.values():
+        assert label["layer"] in METALS and label["datatype"] == 25
+        assert label["on_metal"], label
+
+
+def test_instances_follow_sizes_file(drawn):
+    devices, _ = sizes.load(SIZES, "tia_core")
+    units = {name: unit for name, unit in drawn["units"].items() if name in devices}
+    assert set(units) == set(devices)
+    for name, device in devices.items():
+        unit = units[name]
+        assert unit["count"] == 1
+        if device["model"] == "sg13_lv_nmos":
+            assert len(unit["fingers"]) == device["ng"]
+            assert all(length == pytest.approx(device["l"]) for length, _ in unit["fingers"])
+            assert sum(width for _, width in unit["fingers"]) == pytest.approx(device["w"])
+        elif device["model"] == "rppd":
+            assert unit["resistor"] == [pytest.approx([device["w"], device["l"]])]
+        else:
+            assert unit["mim"] == [pytest.approx([device["w"], device["l"]])]
+
+
+def test_guard_ring_around_input(drawn):
+    inside = {name: drawn["units"][name]["box"] for name in ("M1", "Rin", "R1", "C1")}
+    rings = drawn["rings"]
+    assert rings, "no closed ptap ring"
+
+    def encloses(hole, box):
+        xs, ys = [x for x, _ in hole], [y for _, y in hole]
+        return min(xs) <= box[0] and min(ys) <= box[1] and max(xs) >= box[2] and max(ys) >= box[3]
+
+    assert any(all(encloses(hole, box) for box in inside.values()) for hole in rings)
