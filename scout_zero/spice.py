@@ -16,6 +16,7 @@ NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
 VALUE_LINE = re.compile(rf"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(.*)$")
 FAILED = re.compile(r"(?im)^\s*meas\w*\s+\w+\s+(\w+)\s.*\bfailed!?\s*$|^Error: measure\s+(\w+)")
 ERROR = re.compile(r"(?m)^(?:Error|ERROR)\b.*$")
+CAUSE = re.compile(r"(?i)\b(error|undefined|unknown|cannot|could not)\b")
 
 CORNERS = {
     "process": {"tt": "mos_tt", "ss": "mos_ss", "ff": "mos_ff", "sf": "mos_sf", "fs": "mos_fs"},
@@ -108,7 +109,8 @@ def run(deck, folder, name="deck"):
         raise SpiceError(f"{netlist}: ngspice wrote no log (exit {code})")
     text = log_path.read_text(errors="replace") + (folder / f"{name}.out").read_text(errors="replace")
     if code != 0:
-        raise SpiceError(f"{netlist}: ngspice exited {code}")
+        reasons = [line.strip() for line in text.splitlines() if CAUSE.search(line)]
+        raise SpiceError(f"{netlist}: ngspice exited {code}: {reasons[0] if reasons else 'no reason printed'}")
     errors = ERROR.findall(text)
     if errors:
         raise SpiceError(f"{netlist}: {errors[0].strip()}")

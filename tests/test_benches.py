@@ -37,6 +37,75 @@ def test_ac_bench_takes_the_first_crossing(tmp_path):
     assert result.figure("peak_05_db") < 0.01
 
 
+def dip_cells(zero_hz):
+    """The dip stand-in with its zero moved; the poles stay at 150 MHz and a 1 GHz pair with Q 2."""
+    wp, wz, w0 = 2 * np.pi * 150e6, 2 * np.pi * zero_hz, 2 * np.pi * 1e9
+    first, second = [1 / wp, 1], [1 / w0**2, 1 / (2 * w0), 1]
+    denominator = np.polymul(first, second)
+    text = (CASES / "dip_response.spice").read_text()
+    start, end = text.index("num_coeff="), text.index("\n+ int_ic")
+    coefficients = f"num_coeff=[{1 / wz:.6e} 1] den_coeff=[{' '.join(f'{value:.6e}' for value in denominator)}]"
+    return text[:start] + coefficients + text[end:]
+
+
+@pytest.mark.parametrize("zero_hz, dip_db, first_mhz", [(273.42e6, -2.9, 1224.1), (283.90e6, -3.1, 294.7)])
+def test_ac_bench_at_a_dip_just_either_side_of_3_db(tmp_path, zero_hz, dip_db, first_mhz):
+    # Hand model: the dip reaches dip_db, so only the deeper one crosses the level near 295 MHz.
+    frequency = np.logspace(7, 10, 200001)
+    s = 2j * np.pi * frequency
+    response = (1 + s / (2 * np.pi * zero_hz)) / ((1 + s / (2 * np.pi * 150e6)) * (1 + s / (4 * np.pi * 1e9) + (s / (2 * np.pi * 1e9)) ** 2))
+    gain = 20 * np.log10(abs(response))
+    band = (frequency > 150e6) & (frequency < 800e6)
+    assert (gain - gain[0])[band].min() == pytest.approx(dip_db, abs=0.01)
+    assert crossings(frequency, gain)[0][0] == pytest.approx(first_mhz * 1e6, rel=0.005)
+
+    result = spice.bench(ROOT / "benches/core_ac.sp", dip_cells(zero_hz), tmp_path)
+    assert result.figure("bw_05_mhz") == pytest.approx(first_mhz, rel=0.02)
+
+
+FLAT = """.subckt tia_core VDD VSS IN OUT VB1 VB2
+vsense IN F 0
+rtie F VSS 1m
+hflat OUT VSS vsense 1k
+.ends tia_core
+"""
+
+
+def test_ac_bench_fails_without_a_crossing(tmp_path):
+    with pytest.raises(spice.SpiceError, match="bw_05"):
+        spice.bench(ROOT / "benches/core_ac.sp", FLAT, tmp_path)
+
+
+def two_peaks(first_ohms, second_ohms):
+    text = (CASES / "two_peaks.spice").read_text()
+    return text.replace("rpa=60 fb=900meg rpb=150", f"rpa={first_ohms} fb=900meg rpb={second_ohms}")
+
+
+def two_peaks_model(frequency, first_ohms, second_ohms):
+    s = 2j * np.pi * frequency
+
+    def tank(ohms, centre):
+        inductance, capacitance = ohms / (4 * np.pi * centre), 1 / (np.pi * centre * ohms)
+        return 1 / (1 / ohms + 1 / (s * inductance) + s * capacitance)
+
+    chain = 1e3 + tank(first_ohms, 300e6) + tank(second_ohms, 900e6)
+    return 20 * np.log10(abs(chain / (1 + s * 1.59155e-11)))
+
+
+@pytest.mark.parametrize("first_ohms, second_ohms", [(60, 150), (150, 60)])
+def test_ac_bench_peak_is_the_greatest(tmp_path, first_ohms, second_ohms):
+    frequency = np.logspace(7, np.log10(20e9), 100001)
+    gain = two_peaks_model(frequency, first_ohms, second_ohms)
+    relative = gain - np.interp(10e6, frequency, gain)
+    expected = relative.max()
+    smaller = relative[(frequency > 200e6) & (frequency < 450e6) if first_ohms < second_ohms else (frequency > 600e6) & (frequency < 1.5e9)].max()
+    assert expected - smaller > 0.5
+
+    result = spice.bench(ROOT / "benches/core_ac.sp", two_peaks(first_ohms, second_ohms), tmp_path)
+    assert result.figure("peak_05_db") == pytest.approx(expected, abs=0.02)
+    assert result.figure("peak_10_db") == pytest.approx(expected, abs=0.02)
+
+
 @pytest.mark.parametrize("ohms", [1e3, 4e3])
 def test_noise_bench_prints_4kt_over_r(tmp_path, ohms):
     cells = (CASES / "lone_resistor.spice").read_text().replace("rlone IN VSS 1k", f"rlone IN VSS {ohms:g}")
