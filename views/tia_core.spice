@@ -1,7 +1,7 @@
 * tia_core, rendered by scout_zero.netlist from design/tia.sizes.toml
 .subckt tia_core VDD VSS IN OUT VB1 VB2
 * stage 1
-XM1 D1 VB1 IN VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XM1 D1 VB1 IN VSS sg13_lv_nmos w=40u l=0.13u ng=20
 XM2 S1 VB2 D1 VSS sg13_lv_nmos w=20u l=0.13u ng=10
 XRbleed VDD D1 VSS rppd w=1u l=18u b=0
 XR3 VDD S1 VSS rppd w=1u l=15.5u b=0
@@ -9,11 +9,11 @@ XRin IN VSS VSS rppd w=2u l=6.5u b=0
 * stage 2 and follower
 XM3 G4 S1 VSS VSS sg13_lv_nmos w=4u l=0.13u ng=2
 XR4 VDD G4 VSS rppd w=1u l=8.8u b=0
-XM4 OUT G4 F VSS sg13_lv_nmos w=20u l=0.13u ng=10
+XM4 OUT G4 F VSS sg13_lv_nmos w=30u l=0.13u ng=15
 XR5 VDD OUT VSS rppd w=4u l=9u b=0
 * feedback network
 XR1 IN F VSS rppd w=1u l=11u b=0
 XC1 IN F cap_cmim w=4u l=4u
 XR2 F VSS VSS rppd w=2u l=7.5u b=0
-XC2 F VSS cap_cmim w=6.5u l=12u
+XC2 F VSS cap_cmim w=5.5u l=12u
 .ends tia_core
