@@ -20,7 +20,7 @@ The plan's review found ten faults (DR1 to DR10). The table gives each in our wo
    * - DR2
      - With C2 set for 1.0 pF and a small Ceff1, the 0.5 pF case is over-compensated and retention lands at 0.53 to 0.68.
      - high
-     - Retention becomes the first sizing target, from a closed-loop model sweep with peaking held to 1.5 dB. The study is not built yet. tia_core's first hand sizing keeps peaking under 1.5 dB and reaches a retention below 0.75, listed as unmet.
+     - Retention becomes the first sizing target, from a closed-loop model sweep with peaking held to 1.5 dB. The study is not built yet. tia_core's first hand sizing keeps peaking under 1.5 dB, and its retention of 0.737 at ss_slow is listed as unmet.
      - core_ac rows core_retention, core_peaking_05 and core_peaking_10 at four corners. Macromodel retention prediction, spec:bw_retention and the C2-halved fault: not built yet.
    * - DR3
      - The first offset loop could not reach a loop gain near 10, and the transconductor's own offset was not budgeted.

@@ -75,55 +75,9 @@ In M1 and M4 the source takes the inner strips (5 of 11 for ten fingers), which 
 Floorplan
 ---------
 
-The cell is 44.29 x 31.84 um. The input devices form an island at the left edge, next to the IN pin. M1 sits at its bottom left, C1 beside it upside down so that its top plate faces M1, Rin above M1 and R1 turned on its side above C1 with its IN end on the left and its F end on the right. A closed ring of substrate ties around the island is tied to VSS, and a closed NWell ring of well ties around that is tied to VDD. The guard ring is drawn by its own call, ``guard_ring()`` in ``scout_zero/layout/tia_core.py``, and the NWell ring by ``well_ring()``. The centre line of the NWell ring lies three pitches (1.8 um) outside that of the guard ring, and M4 starts three pitches outside the NWell ring, which meets the nBuLay spacing rules (NBL.e, NBL.f).
+The input devices form an island at the left edge, next to the IN pin. M1 sits at its bottom left, C1 beside it upside down so that its top plate faces M1, Rin above M1 and R1 turned on its side above C1 with its IN end on the left and its F end on the right. A closed ring of substrate ties around the island is tied to VSS, and a closed NWell ring of well ties around that is tied to VDD. The guard ring is drawn by its own call, ``guard_ring()`` in ``scout_zero/layout/tia_core.py``, and the NWell ring by ``well_ring()``. The centre line of the NWell ring lies three pitches (1.8 um) outside that of the guard ring, and M4 starts three pitches outside the NWell ring, which meets the nBuLay spacing rules (NBL.e, NBL.f).
 
 M4 and R2 stand right of the rings, where F leaves the island, and C2 sits above the rings with its top plate towards M4. The gain stage M2 and M3 follows with its loads Rbleed, R3, R4 and R5 above it. A row of substrate ties runs under each row of MOS units.
-
-The table gives the lower left corner and the size of each unit in the run of ``make layout`` on the present sizes file.
-
-.. list-table::
-   :header-rows: 1
-
-   * - unit
-     - corner (um)
-     - size (um)
-     - orientation
-   * - M1
-     - 3.0, 2.4
-     - 6.0 x 3.6
-     - as drawn
-   * - C1
-     - 9.0, 2.4
-     - 7.8 x 6.0
-     - upside down
-   * - Rin
-     - 3.0, 6.0
-     - 3.0 x 8.4
-     - as drawn
-   * - R1
-     - 6.0, 8.4
-     - 13.2 x 2.4
-     - turned, IN end left
-   * - M4
-     - 24.0, 2.4
-     - 6.0 x 3.6
-     - as drawn
-   * - R2
-     - 24.0, 6.0
-     - 3.0 x 9.6
-     - as drawn
-   * - C2
-     - 13.8, 18.0
-     - 10.2 x 13.8
-     - as drawn
-   * - M2, M3
-     - 30.6, 2.4 and 36.6, 2.4
-     - 6.0 x 3.6 and 2.4 x 3.6
-     - as drawn
-   * - Rbleed, R3, R4, R5
-     - from 30.6, 6.0
-     - 2.4, 2.4, 2.4 and 5.4 wide
-     - as drawn
 
 Routing
 -------
@@ -163,7 +117,7 @@ Every port is labelled on its Metal4 trunk in the top cell, with text on 50/25 a
 Results
 -------
 
-We ran ``make netlist layout`` and ``signoff run signoff/tia.toml --only drc,lvs,pex -v`` in a copy of the work tree. ``make layout`` took 7 s and the signoff run 8 s.
+The figures below come from ``make netlist layout`` and ``signoff run signoff/tia.toml`` on the sizes of commit "First sizing with a wider M1 and M4" (see the closing section of doc/tia.rst for the run).
 
 .. list-table::
    :header-rows: 1
@@ -175,11 +129,11 @@ We ran ``make netlist layout`` and ``signoff run signoff/tia.toml --only drc,lvs
    * - lvs
      - pass, 13 devices and 6 ports match
    * - pex
-     - pass, 76.07 fF and 214 resistors of wiring
-   * - area
-     - 1410.2 um2
+     - pass, 86.79 fF and 303 resistors of wiring
+   * - cell size
+     - 50.89 x 31.84 um (1620.3 um2)
 
-In the same run the router laid 16.8 um of Metal3 and Metal4 for IN and 30.0 um for F. The extracted netlist gives IN 7.73 fF and F 11.39 fF of wiring capacitance, with each coupling capacitor counted on both of its nets. The largest parts are F to VSS (6.09 fF), IN to D1 (3.2 fF) and F to OUT (3.09 fF). IN and D1 are the source and drain of M1, and F and OUT those of M4, whose strips and straps interleave.
+In the extracted netlist of that run IN carries 11.95 fF and F 13.23 fF of wiring capacitance, with each coupling capacitor counted on both of its nets. IN and D1 are the source and drain of M1, and F and OUT those of M4, whose strips and straps interleave, so much of it is coupling between those pairs. An earlier run on the first sizes (M1 and M4 of 20 um) gave 44.29 x 31.84 um, 7.73 fF on IN and 11.39 fF on F.
 
 ``tests/test_layout.py`` checks that the generator refuses a missing or garbled sizes file and a missing kit with one line, that the GDS has one top cell under 150 x 150 um, that the six ports are labelled on metal, that each device of the sizes file is placed once with its w, l and ng, and that a closed ring of substrate ties encloses M1, Rin, R1 and C1.
 
