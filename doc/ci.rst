@@ -1,0 +1,53 @@
+CI time
+=======
+
+CI must end within 60 minutes on a machine of 2 cores. We hold it to two cores here with ``taskset -c 0,1`` on an 8-core machine, with an empty HOME, in a fresh clone of main with a copy of the shared folder beside it, which is how CI runs it.
+
+Whole run
+---------
+
+Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 420b10e on 2026-12-21. The times are the marks that .ci/run prints.
+
+.. list-table::
+   :header-rows: 1
+
+   * - step
+     - ends at (s)
+     - takes (s)
+   * - system packages (apt-get update, make)
+     - 4
+     - 4
+   * - venv with the project's packages, and ``make test`` (51 tests)
+     - 56
+     - 52
+   * - ``make netlist layout``
+     - 64
+     - 8
+   * - ``signoff run signoff/tia.toml`` (drc 13 s, lvs 1 s, pex 5 s, spec 51 s)
+     - 116
+     - 52
+
+The whole run took 116 s, against the 60 minutes allowed. The same run at commit 7f46122, before these marks existed, took 106 s.
+
+Single benches on the extracted core
+------------------------------------
+
+We ran the decks that sign-off wrote for the tt corner at commit 420b10e again by hand, with batch ngspice 45 on one core (``taskset -c 0``, one thread), three times each. The extracted netlist holds 507 parasitic resistors and capacitors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - analysis
+     - seconds
+   * - core_ac
+     - two ac sweeps (Cpd 0.5 and 1.0 pF), 100 points a decade from 100 kHz to 20 GHz
+     - 3.4 to 4.3
+   * - core_noise
+     - one noise sweep, 200 points a decade from 1 MHz to 1 GHz
+     - 1.7 to 2.2
+   * - core_tran
+     - PRBS7 at 1.25 Gb/s for two periods (204 ns), 0.1 ns steps
+     - 4.8 to 5.4
+
+An eye run of PRBS7 for two periods thus costs about as much as one ac run of two sweeps. PRBS15 is 258 times longer and stays out of CI.
