@@ -1,8 +1,8 @@
 core_ac: tia_core transimpedance and bandwidth at Cpd of 0.5 and 1.0 pF
 
-* VB1 comes from a behavioural integrator that nulls the DC current in R1.
-* It stands in for the servo cell of the full block and is not part of tia_core.
-* VB2 is a fixed source until the bias cell exists.
+* VB1 comes from the servo stand-in in servo_standin.inc, a behavioural
+* integrator that nulls the DC current in R1. VB2 is a fixed source until
+* the bias cell exists.
 .param cpd=0.5p vb2=1.05 cload=50f
 
 vdd vdd 0 {vdd}
@@ -16,14 +16,7 @@ cpd in vss {cpd}
 cload out vss {cload}
 
 * SERVO STAND-IN
-* The exponential term lifts VB1 while M4 carries no current (OUT within a
-* few tens of mV of VDD), so the dead operating point with M1 off is no
-* solution. At the live point it injects picoamperes.
-gservo vss vbi in xdut.f 1m
-cservo vbi vss 10n
-rservo vbi vss 10meg
-bstart vss vbi i = 1m*exp((v(out)-v(vdd))/10m)
-bvb1 vb1 vss v = v(vdd)/(1+exp(-(v(vbi)-0.6)/0.1))
+.include servo_standin.inc
 
 .control
 * BANDWIDTH DEFINITION

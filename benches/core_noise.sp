@@ -1,8 +1,8 @@
 core_noise: tia_core input-referred noise averaged from 1 MHz to 1 GHz
 
-* VB1 comes from a behavioural integrator that nulls the DC current in R1.
-* It stands in for the servo cell of the full block and is not part of tia_core.
-* VB2 is a fixed source until the bias cell exists.
+* VB1 comes from the servo stand-in in servo_standin.inc, a behavioural
+* integrator that nulls the DC current in R1. VB2 is a fixed source until
+* the bias cell exists.
 .param cpd=0.5p vb2=1.05 cload=50f
 
 vdd vdd 0 {vdd}
@@ -16,14 +16,7 @@ cpd in vss {cpd}
 cload out vss {cload}
 
 * SERVO STAND-IN
-* The exponential term lifts VB1 while M4 carries no current, so the dead
-* operating point is no solution. The sensing source is noiseless, and the
-* 10 MOhm leak is filtered by 10 nF far below the band.
-gservo vss vbi in xdut.f 1m
-cservo vbi vss 10n
-rservo vbi vss 10meg
-bstart vss vbi i = 1m*exp((v(out)-v(vdd))/10m)
-bvb1 vb1 vss v = v(vdd)/(1+exp(-(v(vbi)-0.6)/0.1))
+.include servo_standin.inc
 
 .control
 * AVERAGE INPUT NOISE

@@ -1,8 +1,8 @@
 core_op: tia_core operating point and headroom at zero photocurrent
 
-* VB1 comes from a behavioural integrator that nulls the DC current in R1.
-* It stands in for the servo cell of the full block and is not part of tia_core.
-* VB2 is a fixed source until the bias cell exists.
+* VB1 comes from the servo stand-in in servo_standin.inc, a behavioural
+* integrator that nulls the DC current in R1. VB2 is a fixed source until
+* the bias cell exists.
 .param vb2=1.05 cpd=0.5p
 
 vdd vdd 0 {vdd}
@@ -13,13 +13,7 @@ iin vss in dc 0
 cpd in vss {cpd}
 
 * SERVO STAND-IN
-* The exponential term lifts VB1 while M4 carries no current, so the dead
-* operating point is no solution.
-gservo vss vbi in xdut.f 1m
-cservo vbi vss 10n
-rservo vbi vss 10meg
-bstart vss vbi i = 1m*exp((v(out)-v(vdd))/10m)
-bvb1 vb1 vss v = v(vdd)/(1+exp(-(v(vbi)-0.6)/0.1))
+.include servo_standin.inc
 
 .control
 op

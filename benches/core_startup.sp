@@ -14,13 +14,9 @@ iin vss in dc 0
 cpd in vss {cpd}
 
 * SERVO STAND-IN
-gservo vss vbi in xdut.f 1m
+.include servo_standin.inc
 vos fos xdut.f {vos}
 goffset vss vbi fos xdut.f 1m
-cservo vbi vss 10n
-rservo vbi vss 10meg
-bstart vss vbi i = 1m*exp((v(out)-v(vdd))/10m)
-bvb1 vb1 vss v = v(vdd)/(1+exp(-(v(vbi)-0.6)/0.1))
 .ic v(vbi)=-1
 
 .control

@@ -57,7 +57,7 @@ Every MOS finger is 2 um wide. The sizing is a first hand sizing near the plan's
 Benches and the servo stand-in
 ------------------------------
 
-The benches under benches/ instantiate the core, a photodiode capacitance Cpd from IN to VSS and 50 fF on OUT. VB2 is a fixed 1.05 V source. VB1 comes from a behavioural integrator that senses V(IN) - V(F) and stands in for the servo cell of the full block. Its output is clamped softly between VSS and VDD, and a start-up term lifts it while OUT sits within a few tens of mV of VDD (M4 off). Without that term the operating point and a power-up ramp both settled in the dead state with M1 and M4 off and IN = F = 0, as the second review predicted.
+The benches under benches/ instantiate the core, a photodiode capacitance Cpd from IN to VSS and 50 fF on OUT. VB2 is a fixed 1.05 V source. VB1 comes from a behavioural integrator (benches/servo_standin.inc, read in by every deck) that senses V(IN) - V(F) and stands in for the servo cell of the full block. Its output is clamped softly between VSS and VDD, and a start-up term lifts it while OUT sits within a few tens of mV of VDD (M4 off). Without that term the operating point and a power-up ramp both settled in the dead state with M1 and M4 off and IN = F = 0, as the second review predicted.
 
 .. list-table::
    :header-rows: 1

@@ -41,7 +41,7 @@ core_tran: tia_core PRBS{order} at {rate:g} Gb/s, {periods} periods, 0 to {high_
 
 * The operating point is taken at the pattern's average current, as the
 * servo would have settled to it, and the pattern starts after one UI.
-* VB1 comes from the servo stand-in of the core benches; VB2 is fixed.
+* VB1 comes from the servo stand-in in servo_standin.inc; VB2 is fixed.
 .param vb2=1.05 cpd={cpd} cload=50f
 
 vdd vdd 0 {{vdd}}
@@ -57,11 +57,7 @@ iin vss in pwl(
 + )
 
 * SERVO STAND-IN
-gservo vss vbi in xdut.f 1m
-cservo vbi vss 10n
-rservo vbi vss 10meg
-bstart vss vbi i = 1m*exp((v(out)-v(vdd))/10m)
-bvb1 vb1 vss v = v(vdd)/(1+exp(-(v(vbi)-0.6)/0.1))
+.include servo_standin.inc
 
 .control
 tran {step} {stop} 0 {step}

@@ -70,7 +70,10 @@ def prepare(folder):
     """A run folder with the kit's .spiceinit, held to one thread."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    init = (kit_root() / "libs.tech/ngspice/.spiceinit").read_text()
+    kit = kit_root()
+    # The kit's .spiceinit names its files through $PDK_ROOT/$PDK, so the
+    # copy gets the kit's own path and needs no PDK in the environment.
+    init = (kit / "libs.tech/ngspice/.spiceinit").read_text().replace("$PDK_ROOT/$PDK", str(kit))
     (folder / ".spiceinit").write_text(init + "\nset num_threads=1\n")
     return folder
 
@@ -95,15 +98,8 @@ def run(deck, folder, name="deck"):
     folder = prepare(folder)
     netlist = folder / f"{name}.sp"
     netlist.write_text(deck if deck.endswith("\n") else deck + "\n")
-    environment = dict(os.environ, PDK="ihp-sg13g2", OMP_NUM_THREADS="1")
-    saved = os.environ.copy()
-    os.environ.update(environment)
-    try:
-        with open(folder / f"{name}.out", "w") as stdout:
-            code = NGspiceSimulator.run(netlist, stdout=stdout, stderr=stdout, cwd=folder)
-    finally:
-        os.environ.clear()
-        os.environ.update(saved)
+    with open(folder / f"{name}.out", "w") as stdout:
+        code = NGspiceSimulator.run(netlist, stdout=stdout, stderr=stdout, cwd=folder)
     log_path = folder / f"{name}.log"
     if not log_path.is_file():
         raise SpiceError(f"{netlist}: ngspice wrote no log (exit {code})")
@@ -114,19 +110,37 @@ def run(deck, folder, name="deck"):
     errors = ERROR.findall(text)
     if errors:
         raise SpiceError(f"{netlist}: {errors[0].strip()}")
-    result = Result(parse(text), text)
-    failed = [key for key, values in result.values.items() if any(math.isnan(value) for value in values)]
-    if FAILED.search(text):
-        raise SpiceError(f"{netlist}: the measure {failed[0] if failed else '?'} failed")
-    return result
+    failed = FAILED.search(text)
+    if failed:
+        raise SpiceError(f"{netlist}: the measure {failed[1] or failed[2]} failed")
+    return Result(parse(text), text)
+
+
+INCLUDE = re.compile(r"""(?i)^\s*\.inc\w*\s+['"]?([^'"\s]+)""")
+
+
+def read_deck(path, parents=()):
+    """The deck's lines with its own .include files read in from beside it, less .end."""
+    path = Path(path)
+    if not path.is_file():
+        raise SpiceError(f"{path}: no such {'include' if parents else 'bench'}")
+    lines = []
+    for line in path.read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            other = path.parent / match[1]
+            if other in parents or other == path:
+                raise SpiceError(f"{path}: {match[1]} includes itself")
+            lines += read_deck(other, (*parents, path))
+        elif line.strip().lower() != ".end":
+            lines.append(line)
+    return lines
 
 
 def bench(deck_path, cells, folder, params=None, process="tt", res="typ", cap="typ", temp=27):
     """A bench deck composed as the sign-off command composes it: cells first, corner parameters last."""
     deck_path = Path(deck_path)
-    if not deck_path.is_file():
-        raise SpiceError(f"{deck_path}: no such bench")
-    lines = [line for line in deck_path.read_text().splitlines() if line.strip().lower() != ".end"]
+    lines = read_deck(deck_path)
     params = {"vdd": 1.2, **(params or {})}
     body = [
         lines[0],

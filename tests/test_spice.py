@@ -59,3 +59,15 @@ def test_corner_names_are_checked():
 def test_missing_bench_fails(tmp_path):
     with pytest.raises(spice.SpiceError, match="no such bench"):
         spice.bench(tmp_path / "none.sp", "", tmp_path)
+
+
+def test_bench_reads_includes_beside_the_deck(tmp_path):
+    (tmp_path / "part.inc").write_text("r2 a 0 1k\n")
+    (tmp_path / "deck.sp").write_text("* two\nr1 a 0 1k\ni1 0 a dc 1m\n.include part.inc\n.control\nop\nlet va = v(a)\nprint va\n.endc\n.end\n")
+    assert spice.bench(tmp_path / "deck.sp", "", tmp_path / "run").figure("va") == pytest.approx(0.5, rel=1e-6)
+
+
+def test_missing_include_fails(tmp_path):
+    (tmp_path / "deck.sp").write_text("* one\n.include none.inc\n.end\n")
+    with pytest.raises(spice.SpiceError, match="no such include"):
+        spice.bench(tmp_path / "deck.sp", "", tmp_path / "run")
