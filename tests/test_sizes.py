@@ -45,25 +45,21 @@ def test_missing_device_fails(tmp_path):
         sizes.load(write(tmp_path, GOOD[:start]))
 
 
-@pytest.mark.parametrize("value, passes", [("0.13", True), ("0.129", False)])
-def test_gate_length_limit(tmp_path, value, passes):
-    text = GOOD.replace("[tia_core.M3]\nmodel = \"sg13_lv_nmos\"\nw = 4.0\nl = 0.13", f"[tia_core.M3]\nmodel = \"sg13_lv_nmos\"\nw = 4.0\nl = {value}")
-    assert text != GOOD or value == "0.13"
-    path = write(tmp_path, text)
-    if passes:
-        assert sizes.load(path)[0]["M3"]["l"] == float(value)
-    else:
-        with pytest.raises(sizes.SizesError, match="below the kit's minimum"):
-            sizes.load(path)
+M3_LENGTH = '[tia_core.M3]\nmodel = "sg13_lv_nmos"\nw = 4.0\nl = 0.13'
+R1_WIDTH = '[tia_core.R1]\nmodel = "rppd"\nw = 1.0'
 
 
-@pytest.mark.parametrize("value, passes", [("0.5", True), ("0.49", False)])
-def test_resistor_width_limit(tmp_path, value, passes):
-    text = GOOD.replace("[tia_core.R1]\nmodel = \"rppd\"\nw = 1.0", f"[tia_core.R1]\nmodel = \"rppd\"\nw = {value}")
-    assert text != GOOD
-    path = write(tmp_path, text)
+@pytest.mark.parametrize("old, new, device, key, value, passes", [
+    (M3_LENGTH, M3_LENGTH.replace("l = 0.13", "l = 0.13"), "M3", "l", 0.13, True),
+    (M3_LENGTH, M3_LENGTH.replace("l = 0.13", "l = 0.129"), "M3", "l", 0.129, False),
+    (R1_WIDTH, R1_WIDTH.replace("w = 1.0", "w = 0.5"), "R1", "w", 0.5, True),
+    (R1_WIDTH, R1_WIDTH.replace("w = 1.0", "w = 0.49"), "R1", "w", 0.49, False),
+])
+def test_size_limits(tmp_path, old, new, device, key, value, passes):
+    assert old in GOOD
+    path = write(tmp_path, GOOD.replace(old, new))
     if passes:
-        assert sizes.load(path)[0]["R1"]["w"] == float(value)
+        assert sizes.load(path)[0][device][key] == value
     else:
         with pytest.raises(sizes.SizesError, match="below the kit's minimum"):
             sizes.load(path)
