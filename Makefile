@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 CELLS := tia_core
 
-.PHONY: all run test netlist layout signoff pending clean
+.PHONY: all venv run test netlist layout signoff pending clean
 
 all: netlist layout
 
@@ -21,13 +21,12 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 netlist: $(VENV)/.installed
-	$(PY) -m scout_zero.netlist $(CELLS)
+	$(VENV)/bin/scout-zero netlist $(CELLS)
 
 layout: $(VENV)/.installed
 	$(PY) -m scout_zero.layout $(CELLS)
 
-run: netlist layout
-	signoff run signoff/tia.toml
+run: signoff
 
 signoff: netlist layout
 	signoff run signoff/tia.toml

@@ -1,6 +1,5 @@
 """SPICE netlists rendered from the sizes file."""
 
-import sys
 from pathlib import Path
 
 import jinja2
@@ -34,18 +33,3 @@ def write(cell="tia_core", sizes_path="design/tia.sizes.toml", out_dir="build/ne
     partial.replace(out)
     return out
 
-
-def main(argv=None):
-    argv = sys.argv[1:] if argv is None else argv
-    cells = argv or ["tia_core"]
-    try:
-        for cell in cells:
-            print(write(cell))
-    except (sizes.SizesError, jinja2.TemplateNotFound) as error:
-        print(f"netlist: {error}", file=sys.stderr)
-        return 1
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())
