@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 CELLS := tia_core
 
-.PHONY: all venv run test netlist layout signoff pending clean
+.PHONY: all venv run test tables netlist layout signoff pending clean
 
 all: netlist layout
 
@@ -31,7 +31,16 @@ run: signoff
 signoff: netlist layout
 	signoff run signoff/tia.toml
 
-test: $(VENV)/.installed
+TABLES := build/tables/.built
+
+$(TABLES): $(VENV)/.installed scout_zero/gmid.py scout_zero/spice.py
+	rm -rf build/tables
+	$(VENV)/bin/scout-zero tables
+	touch $@
+
+tables: $(TABLES)
+
+test: $(VENV)/.installed $(TABLES)
 	$(PY) -m pytest -q
 
 pending:

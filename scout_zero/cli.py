@@ -3,7 +3,7 @@
 import argparse
 import sys
 
-from . import netlist, sizes
+from . import gmid, netlist, sizes, spice
 
 
 class Parser(argparse.ArgumentParser):
@@ -21,7 +21,70 @@ def build_parser():
     render.add_argument("--out", default="build/netlist")
     draw = commands.add_parser("layout", help="generate layouts from the sizes file")
     draw.add_argument("cells", nargs="*", default=["tia_core"])
+
+    sweep = commands.add_parser("tables", help="sweep the gm/ID tables from the kit")
+    sweep.add_argument("--kit", default=gmid.KIT)
+    sweep.add_argument("--out", default="build/tables")
+    sweep.add_argument("--work", default="build/tables/runs", help="run folders, one a worker and length")
+    sweep.add_argument("--device", action="append", choices=gmid.DEVICES)
+    sweep.add_argument("--process", action="append", choices=gmid.PROCESSES)
+    sweep.add_argument("--temp", action="append", type=int, choices=gmid.TEMPERATURES)
+    sweep.add_argument("--length", action="append", type=float, help="um")
+    sweep.add_argument("--vds", type=number_list, default=gmid.VDS, help="comma-separated, V")
+    sweep.add_argument("--vsb", type=number_list, default=gmid.VSB, help="comma-separated, V")
+    sweep.add_argument("--vgs-step", type=float, default=gmid.VGS_STEP, help="V")
+    sweep.add_argument("--jobs", type=int, help="workers, one ngspice run each (default: every core)")
+
+    look = commands.add_parser("gmid", help="look a device up in the gm/ID tables")
+    look.add_argument("device", choices=gmid.DEVICES)
+    look.add_argument("--kit", default=gmid.KIT)
+    look.add_argument("--tables", default="build/tables")
+    look.add_argument("--process", default="tt")
+    look.add_argument("--temp", type=float, default=27)
+    look.add_argument("--l", type=float, required=True, help="um")
+    look.add_argument("--vds", type=float, required=True, help="V")
+    look.add_argument("--vsb", type=float, default=0.0, help="V")
+    look.add_argument("--gm-id", type=float, help="1/V")
+    look.add_argument("--w", type=float, help="um")
+    look.add_argument("--id", type=float, help="A")
     return parser
+
+
+def number_list(text):
+    try:
+        values = tuple(float(word) for word in text.split(","))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not a list of numbers: {text!r}") from None
+    return values
+
+
+def print_point(point):
+    rows = [
+        ("VGS", point.vgs, "V"),
+        ("gm/ID", point.gm_id, "1/V"),
+        ("ID/W", point.id_w * 1e6, "uA/um"),
+        ("gm/gds", point.gm_gds, ""),
+        ("fT", point.ft / 1e9, "GHz"),
+        ("cgg/W", point.cgg_w * 1e15, "fF/um"),
+        ("cgs/W", point.cgs_w * 1e15, "fF/um"),
+        ("cgd/W", point.cgd_w * 1e15, "fF/um"),
+        ("cdd/W", point.cdd_w * 1e15, "fF/um"),
+        ("gmb/gm", point.gmb_gm, ""),
+        ("gamma", point.gamma, ""),
+        ("vth", point.vth, "V"),
+        ("vdsat", point.vdss, "V"),
+    ]
+    if point.w == point.w:
+        rows += [
+            ("W", point.w, "um"),
+            ("ID", point.id * 1e6, "uA"),
+            ("gm", point.gm * 1e3, "mS"),
+            ("gds", point.gds * 1e6, "uS"),
+            ("cgg", point.cgg * 1e15, "fF"),
+        ]
+    print(f"{point.device} {point.process} {point.temp:g} C L = {point.l:g} um VDS = {point.vds:g} V VSB = {point.vsb:g} V")
+    for name, value, unit in rows:
+        print(f"{name:8s} {value:10.4g} {unit}")
 
 
 def main(argv=None):
@@ -34,7 +97,28 @@ def main(argv=None):
             from .layout.__main__ import main as layout_main
 
             return layout_main(arguments.cells)
-    except sizes.SizesError as error:
+        elif arguments.command == "tables":
+            gmid.build(
+                arguments.out,
+                devices=arguments.device or gmid.DEVICES,
+                processes=arguments.process or gmid.PROCESSES,
+                temperatures=arguments.temp or gmid.TEMPERATURES,
+                grid=gmid.Grid(tuple(arguments.length or gmid.LENGTHS), arguments.vsb, arguments.vds, arguments.vgs_step),
+                jobs=arguments.jobs,
+                kit=arguments.kit,
+                work=arguments.work,
+                progress=lambda line: print(line, flush=True),
+            )
+        elif arguments.command == "gmid":
+            if (arguments.gm_id is None) == (arguments.id is None) or (arguments.id is not None and arguments.w is None):
+                raise gmid.TableError("give --gm-id (with --w for a sized device), or --w with --id")
+            tables = gmid.Tables(arguments.tables, kit=arguments.kit)
+            point = tables.lookup(
+                arguments.device, arguments.process, arguments.temp, arguments.l, arguments.vds, arguments.vsb,
+                gm_id=arguments.gm_id, w=arguments.w, id=arguments.id,
+            )
+            print_point(point)
+    except (sizes.SizesError, gmid.TableError, spice.SpiceError) as error:
         print(f"scout-zero: {error}", file=sys.stderr)
         return 1
     return 0

@@ -68,7 +68,8 @@ def kit_models(process="tt", res="typ", cap="typ"):
 
 def prepare(folder):
     """A run folder with the kit's .spiceinit, held to one thread."""
-    folder = Path(folder)
+    # spicelib runs ngspice inside the folder, so a relative path would be taken twice
+    folder = Path(folder).resolve()
     folder.mkdir(parents=True, exist_ok=True)
     kit = kit_root()
     # The kit's .spiceinit names its files through $PDK_ROOT/$PDK, so the
