@@ -29,6 +29,11 @@ Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 420b10e on 2026-12-
 
 The whole run took 116 s, against the 60 minutes allowed. The same run at commit 7f46122, before these marks existed, took 106 s.
 
+gm/ID tables
+------------
+
+``taskset -c 0,1 scout-zero tables`` at commit 98e9c4a built all 18 tables (two devices, three corners, three temperatures, 126 ngspice runs) in 15.6 s on 2 workers. The tables take 67 MB in build/tables.
+
 Single benches on the extracted core
 ------------------------------------
 
