@@ -1,9 +1,10 @@
 """The scout-zero command line."""
 
 import argparse
+import math
 import sys
 
-from . import gmid, netlist, sizes, spice
+from . import gmid, netlist, paper, sizes, spice
 
 
 class Parser(argparse.ArgumentParser):
@@ -47,7 +48,39 @@ def build_parser():
     look.add_argument("--gm-id", type=float, help="1/V")
     look.add_argument("--w", type=float, help="um")
     look.add_argument("--id", type=float, help="A")
+
+    equations = commands.add_parser("paper", help="equations of the zero-pole paper")
+    formulas = equations.add_subparsers(dest="equation", required=True, parser_class=Parser)
+    q = formulas.add_parser("q", help="Q for a bit-error rate from both forms of equation (20)")
+    q.add_argument("--ber", type=float, default=1e-9)
+    c2 = formulas.add_parser("c2", help="the cancelling C2 of equation (9) and the flat gain of equation (10)")
+    for name, unit in (("r1", "ohm"), ("r2", "ohm"), ("c1", "F"), ("cpd", "F"), ("a", ""), ("r5", "ohm")):
+        c2.add_argument(f"--{name}", type=float, required=True, help=unit)
+    sense = formulas.add_parser("sensitivity", help="equation (21) from an rms input noise current")
+    sense.add_argument("--noise", type=float, required=True, help="rms input noise current, A")
+    sense.add_argument("--ber", type=float, default=1e-9)
+    sense.add_argument("--responsivity", type=float, default=0.04, help="A/W")
     return parser
+
+
+def print_paper(arguments):
+    lines = []
+    if arguments.equation == "q":
+        lines.append(f"BER = {arguments.ber:g}")
+        for form, text in paper.FORMS.items():
+            lines.append(f"Q = {paper.q_for_ber(arguments.ber, form):.4f}  from {text}")
+        lines.append("Q = 6     as the paper states it (section 3.3); no form is a pass mark")
+    elif arguments.equation == "c2":
+        value = paper.cancelling_c2(arguments.r1, arguments.r2, arguments.c1, arguments.cpd, arguments.a)
+        flat = paper.flat_gain(arguments.a, arguments.r5, arguments.r1, arguments.r2)
+        lines.append(f"C2 = {value * 1e15:.2f} fF  equation (9)")
+        lines.append(f"flat gain = {flat:.1f} ohm ({20 * math.log10(flat):.2f} dBOhm)  equation (10)")
+    else:
+        for form in paper.FORMS:
+            q = paper.q_for_ber(arguments.ber, form)
+            watts, dbm = paper.sensitivity(q, arguments.noise, arguments.responsivity)
+            lines.append(f"S = {watts * 1e6:.3f} uW ({dbm:.2f} dBm) with Q = {q:.4f} ({form} form of equation (20))")
+    print("\n".join(lines))
 
 
 def number_list(text):
@@ -118,7 +151,9 @@ def main(argv=None):
                 gm_id=arguments.gm_id, w=arguments.w, id=arguments.id,
             )
             print_point(point)
-    except (sizes.SizesError, gmid.TableError, spice.SpiceError) as error:
+        elif arguments.command == "paper":
+            print_paper(arguments)
+    except (sizes.SizesError, gmid.TableError, spice.SpiceError, paper.PaperError) as error:
         print(f"scout-zero: {error}", file=sys.stderr)
         return 1
     return 0
