@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from . import gmid, netlist, paper, sizes, spice
+from . import gmid, macromodel, netlist, paper, sizes, spice
 
 
 class Parser(argparse.ArgumentParser):
@@ -60,7 +60,44 @@ def build_parser():
     sense.add_argument("--noise", type=float, required=True, help="rms input noise current, A")
     sense.add_argument("--ber", type=float, default=1e-9)
     sense.add_argument("--responsivity", type=float, default=0.04, help="A/W")
+
+    check = commands.add_parser("verify", help="size the macromodel at each Cpd and check the paper's predictions in ngspice")
+    check.add_argument("--design", default=macromodel.DESIGN)
+    check.add_argument("--out", default="build/macromodel")
+    check.add_argument("--limits", default="signoff/tia.limits.toml", help="the specification, for the noise limit")
     return parser
+
+
+def spec_noise(path):
+    """The specification's noise limit in A/rtHz, read from its locked limits."""
+    import tomllib
+
+    try:
+        rows = tomllib.loads(open(path).read()).get("spec", [])
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise spice.SpiceError(f"{path}: {error}") from None
+    for entry in rows:
+        if entry.get("name") == "noise" and entry.get("unit") == "pA/rtHz" and isinstance(entry.get("max"), (int, float)):
+            return entry["max"] * 1e-12
+    raise spice.SpiceError(f"{path}: no noise row in pA/rtHz with a max")
+
+
+def print_verify(arguments):
+    rows, misses, worst = macromodel.verify(arguments.design, arguments.out)
+    density = spec_noise(arguments.limits)
+    # the noise bench's band, 1 MHz to 1 GHz
+    rms = density * math.sqrt(1e9 - 1e6)
+    lines = [macromodel.table(rows), ""]
+    lines.append(f"worst gated error: {worst['figure']} at Cpd {worst['cpd'] * 1e12:g} pF, {worst['error'] * 100:+.1f} %")
+    for form, text in paper.FORMS.items():
+        q = paper.q_for_ber(1e-9, form)
+        watts, dbm = paper.sensitivity(q, rms, 0.04)
+        lines.append(f"BER 1e-9: Q = {q:.4f} ({text}); sensitivity {watts * 1e6:.2f} uW ({dbm:.2f} dBm)")
+    lines.append(f"sensitivity at the specification's noise limit of {density * 1e12:g} pA/rtHz over 1 MHz to 1 GHz "
+                 f"({rms * 1e9:.1f} nA rms) and 0.04 A/W")
+    lines += [macromodel.miss_line(entry) for entry in misses]
+    print("\n".join(lines))
+    return 1 if misses else 0
 
 
 def print_paper(arguments):
@@ -153,6 +190,8 @@ def main(argv=None):
             print_point(point)
         elif arguments.command == "paper":
             print_paper(arguments)
+        elif arguments.command == "verify":
+            return print_verify(arguments)
     except (sizes.SizesError, gmid.TableError, spice.SpiceError, paper.PaperError) as error:
         print(f"scout-zero: {error}", file=sys.stderr)
         return 1
