@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 CELLS := tia_core
 
-.PHONY: all venv run test tables netlist layout signoff pending clean
+.PHONY: all venv run test tables netlist layout signoff check-macromodel pending clean
 
 all: netlist layout
 
@@ -26,7 +26,10 @@ netlist: $(VENV)/.installed
 layout: $(VENV)/.installed
 	$(PY) -m scout_zero.layout $(CELLS)
 
-run: signoff
+run: check-macromodel signoff
+
+check-macromodel: $(VENV)/.installed
+	$(PY) -m scout_zero verify
 
 signoff: netlist layout
 	signoff run signoff/tia.toml
