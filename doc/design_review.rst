@@ -21,7 +21,7 @@ The plan's review found ten faults (DR1 to DR10). The table gives each in our wo
      - With C2 set for 1.0 pF and a small Ceff1, the 0.5 pF case is over-compensated and retention lands at 0.53 to 0.68.
      - high
      - Retention becomes the first sizing target, from a closed-loop model sweep with peaking held to 1.5 dB. The study is not built yet. tia_core's first hand sizing keeps peaking under 1.5 dB, and its retention of 0.737 at ss_slow is listed as unmet.
-     - core_ac rows core_retention, core_peaking_05 and core_peaking_10 at four corners. Macromodel retention prediction, spec:bw_retention and the C2-halved fault: not built yet.
+     - core_ac rows core_retention, core_peaking_05 and core_peaking_10 at five corners. The macromodel check prints predicted retention and peaking beside ngspice's for the C2 chosen at each Cpd (doc/macromodel.rst). spec:bw_retention and the C2-halved fault: not built yet.
    * - DR3
      - The first offset loop could not reach a loop gain near 10, and the transconductor's own offset was not budgeted.
      - high
@@ -30,8 +30,8 @@ The plan's review found ten faults (DR1 to DR10). The table gives each in our wo
    * - DR4
      - The noise contributors could not all hold at once against 12 pA/rtHz at 85 C.
      - high
-     - The noise budget is to be closed at 85 C from one operating point with the tables' own noise figure before downstream sizing. Not built yet (tables, sizing). tia_core's noise is measured now.
-     - core_noise at 0.5 and 1.0 pF at four corners. spec:noise: not built yet.
+     - The noise budget is to be closed at 85 C from one operating point with the tables' own noise figure before downstream sizing. The gm/ID tables hold sid at 0, 27 and 85 C and the lookups return gamma (doc/tables.rst). The sizing that closes the budget is not built yet. tia_core's noise is measured now.
+     - core_noise at 0.5 and 1.0 pF at five corners. spec:noise: not built yet.
    * - DR5
      - An average photocurrent above 20 to 30 uA cuts off the main core.
      - high
@@ -83,4 +83,4 @@ Two further cases were found by reading the plan. We ran the shortest simulation
    * - 2
      - Taking the last downward -3 dB crossing hides a dip below -3 dB and overstates bandwidth and retention.
      - core_ac on a stand-in with a pole at 150 MHz, a zero at 375 MHz and a pole pair at 1 GHz with Q = 2 (tests/cases/dip_response.spice). The gain crosses the level at 199 MHz, 687 MHz and 1104 MHz.
-     - Held and fixed in core_ac, which takes the first downward crossing above 10 MHz of the 10 MHz gain less 3 dB and prints 198.6 MHz (tests/test_benches.py). The macromodel check is not built yet, and its rule stands in signoff/pending.
+     - Held and fixed in core_ac, which takes the first downward crossing above 10 MHz of the 10 MHz gain less 3 dB and prints 198.6 MHz (tests/test_benches.py). The macromodel check takes the same crossing, and tests/test_macromodel.py holds it to the first crossing before a dip of -3.5 dB that recovers, and passes over a dip of -2.9 dB.
