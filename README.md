@@ -2,7 +2,7 @@
 
 scout-zero sizes optical-receiver front ends on IHP SG13G2 with the 1.2 V devices. It is proved on one block, a zero-pole cancellation transimpedance amplifier (TIA) for a 1.25 Gb/s receiver with an on-chip photodiode of 0.5 to 1.0 pF. The circuit follows section 3 of "1-Gb/s zero-pole cancellation CMOS transimpedance amplifier for Gigabit Ethernet applications", redrawn for 130 nm and 1.2 V with a common-gate input.
 
-The package `scout_zero` renders netlists and generates layouts from one sizes file (design/tia.sizes.toml), and the benches under benches/ measure the extracted layout. Today the repository holds the single-ended core `tia_core`, the gm/ID tables of the kit's 1.2 V devices (doc/tables.rst) the paper's equations (doc/paper.rst) and the macromodel check of those equations against ngspice (doc/macromodel.rst). The full block `tia`, the CTLE and the rest of the tool are listed in signoff/pending until they are built.
+The package `scout_zero` renders netlists and generates layouts from one sizes file (design/tia.sizes.toml), and the benches under benches/ measure the extracted layout. Today the repository holds the single-ended core `tia_core`, the gm/ID tables of the kit's 1.2 V devices (doc/tables.rst), the paper's equations (doc/paper.rst) and the macromodel check of those equations against ngspice (doc/macromodel.rst). The full block `tia`, the CTLE and the rest of the tool are listed in signoff/pending until they are built.
 
 ## Use
 
@@ -11,7 +11,7 @@ make run     # the macromodel check with Q and sensitivity, then netlist, layout
 make test    # unit and bench tests
 ```
 
-Each command creates `.venv` and installs the Python packages it needs on first use (numpy, scipy, sympy, spicelib, jinja2, laygo2, pyyaml, pytest). laygo2 imports PyYAML without declaring it, so pyyaml is named too. Other targets are `make tables`, `make check-macromodel`, `make netlist`, `make layout`, `make signoff` and `make pending`. `make test` builds the gm/ID tables first.
+Each command creates `.venv` and installs the Python packages it needs on first use (numpy, scipy, spicelib, jinja2, laygo2, pyyaml, pytest). laygo2 imports PyYAML without declaring it, so pyyaml is named too. Other targets are `make tables`, `make check-macromodel`, `make netlist`, `make layout`, `make signoff` and `make pending`. `make test` builds the gm/ID tables first.
 
 `scout-zero tables` sweeps the tables into build/tables, and `scout-zero gmid` looks a device up, for example `scout-zero gmid sg13_lv_nmos --l 0.13 --vds 0.6 --gm-id 10 --w 8`. `scout-zero paper q` prints Q for a bit-error rate from both forms of the paper's equation (20), and `scout-zero paper c2` and `scout-zero paper sensitivity` evaluate equations (9), (10) and (21) (doc/paper.rst).
 
