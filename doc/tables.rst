@@ -1,7 +1,7 @@
 gm/ID tables
 ============
 
-The sizing code reads the kit's 1.2 V devices through gm/ID tables. ``scout-zero tables`` (``make tables``) sweeps sg13_lv_nmos and sg13_lv_pmos with batch ngspice 45, the kit's .spiceinit and the PSP model of cornerMOSlv, and writes one text file per device, process corner and temperature into build/tables. The files are not committed, because the sweep takes seconds.
+The sizing code reads the kit's 1.2 V devices through gm/ID tables. ``scout-zero tables`` (``make tables``) sweeps sg13_lv_nmos and sg13_lv_pmos with batch ngspice 45, the kit's .spiceinit and the PSP model of cornerMOSlv, and writes one text file per device, process corner and temperature into build/tables. The files are not committed, because the sweep takes seconds. The grid reaches VSB = 0.6 V and VDS = 0.05 V, because the core's cascode M2 sits near 0.5 V above VSS and M1's drain can come within 0.1 V of IN.
 
 Grid
 ----
@@ -18,20 +18,20 @@ Grid
    * - L
      - 0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0 um
    * - VSB
-     - 0 and 0.3 V
+     - 0 to 0.6 V in steps of 0.15 V
    * - VDS
-     - 0.1 to 1.2 V in steps of 0.1 V
+     - 0.05 V, and 0.1 to 1.2 V in steps of 0.1 V
    * - VGS
      - 0 to 1.2 V in steps of 12.5 mV
 
 Voltages are magnitudes, so a PMOS row at VGS = 0.6 V has its gate 0.6 V below its source. Every length is one ngspice run on one thread in its own folder under build/tables/runs, and the runs are spread over the cores.
 
-Each row holds PSP's operating-point outputs id, gm, gmb, gds, cgg, cgs, cgd, cdd, cgsol, cgdol, cjd, vth, vdss, fug and sid for a device of ten fingers of 2 um, and cgsol and cgdol once more for a device of one finger at the same bias. The header names the kit, the device, the corner, the grid and the command that made the file, and a file whose rows do not follow its header is refused.
+Each row holds PSP's operating-point outputs id, gm, gmb, gds, cgg, cgs, cgd, cdd, cgsol, cgdol, cjd, vth, vdss, fug, sid, cgb, cjs and sfl for a device of ten fingers of 2 um, and cgsol and cgdol once more for a device of one finger at the same bias. The header names the kit, the device, the corner, the grid and the command that made the file, and a file whose rows do not follow its header is refused.
 
 Lookups
 -------
 
-``scout_zero.gmid.Tables.lookup`` takes the device, corner, temperature, L, VDS and VSB, and either a gm/ID or a width and a drain current. It returns VGS, ID/W, gm/gds, fT, cgg/W, cgs/W, cgd/W, cdd/W, gmb/gm and the noise factor gamma = sid / (4kT gm). ``scout-zero gmid`` prints the same from the command line.
+``scout_zero.gmid.Tables.lookup`` takes the device, corner, temperature, L, VDS and VSB, and either a gm/ID or a width and a drain current. It returns VGS, ID/W, gm/gds, fT, cgg/W, cgs/W, cgd/W, cdd/W, gmb/gm and the noise factor gamma = sid / (4kT gm), and for the small-signal model also cgb/W, the source junction csb/W and the flicker density sfl/W at 1 Hz. ``scout-zero gmid`` prints the same from the command line.
 
 - Along VGS the lookup uses the branch above the peak of gm/ID, where gm/ID falls monotonically. VGS is interpolated linearly in gm/ID (or in log ID), ID in log ID, and the other figures linearly in VGS. gm is gm/ID times ID, so a lookup by current and one by gm/ID are exact inverses.
 - Between grid points in L, VDS and VSB the figures are interpolated linearly, as is customary. A request outside the grid, a temperature or corner that was not swept, or a gm/ID outside the branch is an error that names the bound.

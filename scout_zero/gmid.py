@@ -18,8 +18,8 @@ DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (0, 27, 85)
 LENGTHS = (0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0)
-VDS = tuple(round(0.1 * step, 3) for step in range(1, 13))
-VSB = (0.0, 0.3)
+VDS = (0.05,) + tuple(round(0.1 * step, 3) for step in range(1, 13))
+VSB = (0.0, 0.15, 0.3, 0.45, 0.6)
 VGS_STEP = 0.0125
 VGS_STOP = 1.2
 
@@ -30,7 +30,7 @@ BOLTZMANN = 1.380649e-23
 # one column a PSP operating-point output, in the order stored; the last two
 # are the overlaps of a one-finger device beside the ten-finger one
 COLUMNS = ("id", "gm", "gmb", "gds", "cgg", "cgs", "cgd", "cdd", "cgsol", "cgdol", "cjd", "vth", "vdss", "fug", "sid",
-           "cgsol1", "cgdol1")
+           "cgb", "cjs", "sfl", "cgsol1", "cgdol1")
 
 
 def _trace(device, column):
@@ -254,7 +254,7 @@ class Table:
         if count != len(rows) or count != math.prod(shape):
             raise TableError(f"{path}: {len(rows)} rows where the header's grid holds {math.prod(shape)}")
         try:
-            data = np.array([[float(word) for word in row.split()] for row in rows])
+            data = np.loadtxt(rows, ndmin=2)
         except ValueError:
             raise TableError(f"{path}: a row that does not parse") from None
         if data.ndim != 2 or data.shape[1] != len(GRID) + len(COLUMNS):
@@ -296,6 +296,9 @@ class Point:
     cgs_w: float
     cgd_w: float
     cdd_w: float
+    cgb_w: float
+    csb_w: float
+    sfl_w: float
     cgs_end: float
     cgd_end: float
     gmb_gm: float
@@ -335,6 +338,19 @@ class Point:
     @property
     def cdd(self):
         return self.cdd_w * self.w + self.cgd_end
+
+    @property
+    def cgb(self):
+        return self.cgb_w * self.w
+
+    @property
+    def csb(self):
+        return self.csb_w * self.w
+
+    @property
+    def sfl(self):
+        """Flicker noise of the drain current at 1 Hz, A^2/Hz; it falls as 1/f."""
+        return self.sfl_w * self.w
 
     @property
     def sid(self):
@@ -387,8 +403,8 @@ def _at(curve, key, target, name, unit):
     found = {"vgs": gate}
     for column in COLUMNS + ("gm_id",):
         series = curve[column]
-        if column in ("id", "sid", "fug"):
-            found[column] = float(np.exp(np.interp(gate, curve["vgs"], np.log(series))))
+        if column in ("id", "sid", "fug", "sfl"):
+            found[column] = float(np.exp(np.interp(gate, curve["vgs"], np.log(np.maximum(series, 1e-300)))))
         else:
             found[column] = float(np.interp(gate, curve["vgs"], series))
     # gm from gm/ID keeps a lookup by current and one by gm/ID the inverse of each other
@@ -462,6 +478,9 @@ class Tables:
             cgs_w=(total["cgs"] + source_finger * FINGERS) / width,
             cgd_w=(total["cgd"] + drain_finger * FINGERS) / width,
             cdd_w=(total["cdd"] + drain_finger * FINGERS + total["cjd"]) / width,
+            cgb_w=total["cgb"] / width,
+            csb_w=total["cjs"] / width,
+            sfl_w=total["sfl"] / width,
             cgs_end=total["cgsol1"] - source_finger,
             cgd_end=total["cgdol1"] - drain_finger,
             gmb_gm=total["gmb"] / gm,
