@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 CELLS := tia_core
 
-.PHONY: all venv run test tables netlist layout signoff check-macromodel pending clean
+.PHONY: all venv run test tables size netlist layout signoff check-macromodel pending clean
 
 all: netlist layout
 
@@ -31,7 +31,7 @@ run: check-macromodel signoff
 check-macromodel: $(VENV)/.installed
 	$(PY) -m scout_zero verify
 
-signoff: netlist layout
+signoff: size netlist layout
 	signoff run signoff/tia.toml
 
 TABLES := build/tables/.built
@@ -42,6 +42,9 @@ $(TABLES): $(VENV)/.installed scout_zero/gmid.py scout_zero/spice.py
 	touch $@
 
 tables: $(TABLES)
+
+size: $(TABLES)
+	$(VENV)/bin/scout-zero size
 
 test: $(VENV)/.installed $(TABLES)
 	$(PY) -m pytest -q

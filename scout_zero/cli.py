@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from . import gmid, macromodel, netlist, paper, sizes, spice
+from . import gmid, macromodel, netlist, paper, passives, sizes, sizing, spice
 
 
 class Parser(argparse.ArgumentParser):
@@ -65,7 +65,37 @@ def build_parser():
     check.add_argument("--design", default=macromodel.DESIGN)
     check.add_argument("--out", default="build/macromodel")
     check.add_argument("--limits", default="signoff/tia.limits.toml", help="the specification, for the noise limit")
+
+    size = commands.add_parser("size", help="size tia_core from design/tia.toml and predict it at every corner")
+    size.add_argument("--choices", default=sizing.CHOICES)
+    size.add_argument("--out", default="build/design/tia.sizes.toml")
+    size.add_argument("--tables", default="build/tables")
+    size.add_argument("--limits", default=sizing.LIMITS)
     return parser
+
+
+def print_size(arguments):
+    path, dc, refused, misses, ac = sizing.write(arguments.choices, arguments.out, arguments.tables, arguments.limits)
+    names = list(sizing.RULES)
+    lines = [f"{'corner':22} {'vdd':>5} " + " ".join(f"{name[:-2]:>16}" for name in names) + f" {'vb2_v':>7} {'idd_ma':>7}"]
+    for point in dc:
+        values = point.values()
+        lines.append(f"{point.corner.name:22} {point.vdd:5.2f} " + " ".join(f"{values[name]:16.4g}" for name in names)
+                     + f" {point.nodes['VB2']:7.4g} {point.idd * 1e3:7.4g}")
+    lines.append("")
+    lines.append(f"{'corner':12} {'vdd':>5} {'zt_dbohm':>9} {'bw_05_mhz':>10} {'bw_10_mhz':>10} {'ratio':>7} "
+                 f"{'peak_05_db':>10} {'peak_10_db':>10} {'in_05_pa':>9} {'in_10_pa':>9}")
+    for point, (half, full) in ac:
+        lines.append(f"{point.corner.name:12} {point.vdd:5.2f} {half.zt_dbohm:9.3f} {half.bw_mhz:10.1f} {full.bw_mhz:10.1f} "
+                     f"{full.bw_mhz / half.bw_mhz:7.4f} {half.peak_db:10.3f} {full.peak_db:10.3f} {half.in_avg_pa:9.3f} {full.in_avg_pa:9.3f}")
+    lines += [f"miss at a crossing: {miss}" for miss in misses]
+    print("\n".join(lines))
+    if refused:
+        for breach in refused:
+            print(f"scout-zero: refused: {breach}", file=sys.stderr)
+        return 1
+    print(f"wrote {path}")
+    return 0
 
 
 def spec_noise(path):
@@ -192,7 +222,9 @@ def main(argv=None):
             print_paper(arguments)
         elif arguments.command == "verify":
             return print_verify(arguments)
-    except (sizes.SizesError, gmid.TableError, spice.SpiceError, paper.PaperError) as error:
+        elif arguments.command == "size":
+            return print_size(arguments)
+    except (sizes.SizesError, gmid.TableError, spice.SpiceError, paper.PaperError, sizing.SizingError, passives.PassiveError) as error:
         print(f"scout-zero: {error}", file=sys.stderr)
         return 1
     return 0

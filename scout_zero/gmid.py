@@ -269,6 +269,7 @@ class Table:
             if len(axes[name]) > 1 and not np.all(np.diff(axes[name]) > 0):
                 raise TableError(f"{path}: the {name} axis is not increasing")
         self.axes = axes
+        self.curves = {}
         self.values = {name: data[:, len(GRID) + index].reshape(shape) for index, name in enumerate(COLUMNS)}
 
 
@@ -297,6 +298,7 @@ class Point:
     cgd_w: float
     cdd_w: float
     cgb_w: float
+    cdb_w: float
     csb_w: float
     sfl_w: float
     cgs_end: float
@@ -342,6 +344,10 @@ class Point:
     @property
     def cgb(self):
         return self.cgb_w * self.w
+
+    @property
+    def cdb(self):
+        return self.cdb_w * self.w
 
     @property
     def csb(self):
@@ -450,7 +456,10 @@ class Tables:
         for length_index, length_weight in weights[0]:
             for bulk_index, bulk_weight in weights[1]:
                 for drain_index, drain_weight in weights[2]:
-                    curve = _curve(table, (length_index, bulk_index, drain_index))
+                    index = (length_index, bulk_index, drain_index)
+                    curve = table.curves.get(index)
+                    if curve is None:
+                        curve = table.curves[index] = _curve(table, index)
                     if gm_id is not None:
                         found = _at(curve, "gm_id", gm_id, "gm/ID", "1/V")
                     else:
@@ -479,6 +488,7 @@ class Tables:
             cgd_w=(total["cgd"] + drain_finger * FINGERS) / width,
             cdd_w=(total["cdd"] + drain_finger * FINGERS + total["cjd"]) / width,
             cgb_w=total["cgb"] / width,
+            cdb_w=total["cjd"] / width,
             csb_w=total["cjs"] / width,
             sfl_w=total["sfl"] / width,
             cgs_end=total["cgsol1"] - source_finger,

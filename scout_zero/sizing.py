@@ -1,0 +1,519 @@
+"""tia_core from the designer's choices: device sizes, the DC point at every corner and its headroom rules."""
+
+import math
+import tomllib
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from scipy.optimize import brentq
+
+from . import gmid, passives
+
+CHOICES = "design/tia.toml"
+LIMITS = "signoff/tia.limits.toml"
+SUPPLIES = (1.08, 1.2, 1.32)
+MOS = ("M1", "M2", "M3", "M4")
+RESISTORS = ("Rbleed", "R3", "Rin", "R4", "R5", "R1", "R2")
+DERIVED = ("Rin", "Rbleed", "R3")
+CAPACITORS = ("C1", "C2")
+BIAS = ("m1_current_ua", "in_level_v", "bleed_share", "m1_drain_above_in_v", "vb2_below_vdd_v")
+TYPICAL = dict(process="tt", res="typ", cap="typ", temp=27, vdd=1.2)
+
+# core_op table: the node or difference each rule reads
+RULES = {
+    "input_level_v": "IN",
+    "m1_headroom_v": "D1 - IN",
+    "stage1_output_v": "S1",
+    "r3_drop_v": "VDD - S1",
+    "r4_drop_v": "VDD - G4",
+    "r5_drop_mv": "VDD - OUT",
+    "output_level_v": "OUT",
+    "vb1_floor_v": "VB1",
+    "vb1_ceiling_v": "VDD - VB1",
+    "m2_gate_margin_v": "VDD - VB2",
+}
+NETS = ("IN", "D1", "S1", "G4", "F", "OUT")
+
+
+class SizingError(ValueError):
+    pass
+
+
+# CHOICES
+def _number(where, value, low=0.0, high=math.inf, whole=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{where} = {value!r} is not a number")
+    if whole and (not isinstance(value, int) or value < 1):
+        raise SizingError(f"{where} = {value!r} must be a whole number of at least 1")
+    if not low < value < high:
+        raise SizingError(f"{where} = {value:g} is outside {low:g} to {high:g}")
+    return float(value) if not whole else value
+
+
+def _table(where, value, required, optional=()):
+    if not isinstance(value, dict):
+        raise SizingError(f"{where}: not a table")
+    for key in value:
+        if key not in required and key not in optional:
+            raise SizingError(f"{where}: unknown key {key!r}")
+    for key in required:
+        if key not in value:
+            raise SizingError(f"{where}: missing {key!r}")
+    return value
+
+
+@dataclass
+class Choices:
+    mos: dict
+    bias: dict
+    resistors: dict
+    capacitors: dict
+    rules: dict
+    wiring: dict
+    finger_width: float
+    length_step: float
+    wiring_run: str = ""
+    source: str = ""
+
+
+def load_choices(path=CHOICES):
+    """design/tia.toml, checked whole; a missing, unknown or out-of-range entry is an error."""
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from None
+    top = _table(str(path), data, ("tia_core",))
+    core = _table(f"{path}: tia_core", top["tia_core"],
+                  MOS + ("bias", "resistors", "capacitors", "rules", "wiring", "layout"))
+    layout = _table("tia_core.layout", core["layout"], ("finger_width_um", "length_step_um"))
+    finger = _number("tia_core.layout.finger_width_um", layout["finger_width_um"], 0.15, 10.0)
+    step = _number("tia_core.layout.length_step_um", layout["length_step_um"], 0.0, 1.0)
+    if abs(step / passives.GRID - round(step / passives.GRID)) > 1e-9:
+        raise SizingError(f"tia_core.layout.length_step_um = {step:g} is not on the kit's {passives.GRID} um grid")
+
+    mos = {}
+    for name in MOS:
+        entry = _table(f"tia_core.{name}", core[name], ("l",), ("w", "gm_id"))
+        if ("w" in entry) == ("gm_id" in entry):
+            raise SizingError(f"tia_core.{name}: give either w or gm_id")
+        mos[name] = {"l": _number(f"tia_core.{name}.l", entry["l"], 0.1299, 10.0)}
+        if "w" in entry:
+            width = _number(f"tia_core.{name}.w", entry["w"], 0.0, 1000.0)
+            fingers = width / finger
+            if abs(fingers - round(fingers)) > 1e-9:
+                raise SizingError(f"tia_core.{name}.w = {width:g} um is not a whole number of {finger:g} um fingers")
+            mos[name]["w"] = width
+        else:
+            mos[name]["gm_id"] = _number(f"tia_core.{name}.gm_id", entry["gm_id"], 2.0, 30.0)
+
+    bias = _table("tia_core.bias", core["bias"], BIAS)
+    bias = {
+        "m1_current_ua": _number("tia_core.bias.m1_current_ua", bias["m1_current_ua"], 1.0, 5000.0),
+        "in_level_v": _number("tia_core.bias.in_level_v", bias["in_level_v"], 0.05, 0.6),
+        "bleed_share": _number("tia_core.bias.bleed_share", bias["bleed_share"], 0.0, 1.0),
+        "m1_drain_above_in_v": _number("tia_core.bias.m1_drain_above_in_v", bias["m1_drain_above_in_v"], 0.05, 0.6),
+        "vb2_below_vdd_v": _number("tia_core.bias.vb2_below_vdd_v", bias["vb2_below_vdd_v"], 0.0, 0.6),
+    }
+
+    resistors = {}
+    table = _table("tia_core.resistors", core["resistors"], RESISTORS)
+    for name in RESISTORS:
+        entry = _table(f"tia_core.resistors.{name}", table[name], ("w",), () if name in DERIVED else ("ohms",))
+        if name not in DERIVED and "ohms" not in entry:
+            raise SizingError(f"tia_core.resistors.{name}: missing 'ohms'")
+        resistors[name] = {"w": _number(f"tia_core.resistors.{name}.w", entry["w"], 0.4999, 50.0)}
+        if "ohms" in entry:
+            resistors[name]["ohms"] = _number(f"tia_core.resistors.{name}.ohms", entry["ohms"], 0.0, 1e6)
+
+    capacitors = {}
+    table = _table("tia_core.capacitors", core["capacitors"], CAPACITORS)
+    for name in CAPACITORS:
+        entry = _table(f"tia_core.capacitors.{name}", table[name], ("w", "ff"))
+        capacitors[name] = {
+            "w": _number(f"tia_core.capacitors.{name}.w", entry["w"], 1.1399, 100.0),
+            "ff": _number(f"tia_core.capacitors.{name}.ff", entry["ff"], 0.0, 10000.0),
+        }
+
+    rules = {}
+    table = _table("tia_core.rules", core["rules"], tuple(RULES))
+    for name in RULES:
+        entry = _table(f"tia_core.rules.{name}", table[name], (), ("min", "max"))
+        if not entry:
+            raise SizingError(f"tia_core.rules.{name}: needs a min or a max")
+        rules[name] = {key: _number(f"tia_core.rules.{name}.{key}", value, -10.0, 2000.0) for key, value in entry.items()}
+
+    wiring = _table("tia_core.wiring", core["wiring"], ("run",) + NETS)
+    run = wiring["run"]
+    if not isinstance(run, str) or not run.strip():
+        raise SizingError("tia_core.wiring.run must name the extraction run that gave the values")
+    nets = {net: _number(f"tia_core.wiring.{net}", wiring[net], -1e-9, 1000.0) * 1e-15 for net in NETS}
+    return Choices(mos, bias, resistors, capacitors, rules, nets, finger, step, run, str(path))
+
+
+# CORNERS
+@dataclass(frozen=True)
+class Corner:
+    name: str
+    process: str
+    res: str
+    cap: str
+    temp: float
+    supplies: tuple = SUPPLIES
+    vdd: float = 1.2  # the corner's own supply, where the small-signal figures are taken
+
+
+# crossings beyond the locked corners, run by the solver alone
+CROSSINGS = (
+    Corner("fast_hot_low", "ff", "typ", "typ", 85, (1.08,), 1.08),
+    Corner("ss_passives_low_hot", "ss", "bcs", "bcs", 85),
+    Corner("ss_passives_low_cold", "ss", "bcs", "bcs", 0),
+    Corner("ff_passives_high_hot", "ff", "wcs", "wcs", 85),
+    Corner("ff_passives_high_cold", "ff", "wcs", "wcs", 0),
+)
+
+
+def locked_corners(path=LIMITS):
+    """The specification's corners, in its order."""
+    path = Path(path)
+    try:
+        data = tomllib.loads(path.read_text())
+    except (OSError, tomllib.TOMLDecodeError) as error:
+        raise SizingError(f"{path}: {error}") from None
+    found = []
+    for entry in data.get("corner", []):
+        try:
+            found.append(Corner(entry["name"], entry["process"], entry.get("res", "typ"), entry.get("cap", "typ"),
+                                float(entry["temp"]), SUPPLIES, float(entry["vdd"])))
+        except KeyError as error:
+            raise SizingError(f"{path}: a corner lacks {error}") from None
+    if not found:
+        raise SizingError(f"{path}: no [[corner]]")
+    return found
+
+
+# GEOMETRY
+def _stepped(value, step):
+    return round(round(value / step) * step, 3)
+
+
+def geometry(choices, tables):
+    """Every device's drawn size, and the typical point the derived values came from."""
+    bias = choices.bias
+    vdd = TYPICAL["vdd"]
+    vin = bias["in_level_v"]
+    i1 = bias["m1_current_ua"] * 1e-6
+    vd1 = vin + bias["m1_drain_above_in_v"]
+
+    def ohms(name):
+        return choices.resistors[name]["ohms"]
+
+    def width(name, current, vds, vsb):
+        entry = choices.mos[name]
+        if "w" in entry:
+            return entry["w"]
+        point = tables.lookup("sg13_lv_nmos", "tt", 27, entry["l"], vds, vsb, gm_id=entry["gm_id"])
+        fingers = max(1, round(current / point.id_w / choices.finger_width))
+        return fingers * choices.finger_width
+
+    def gate(name, w, current, vds, vsb):
+        return tables.lookup("sg13_lv_nmos", "tt", 27, choices.mos[name]["l"], vds, vsb, w=w, id=current).vgs
+
+    i4 = vin / ohms("R2")
+    vout = vdd - i4 * ohms("R5")
+    w4 = width("M4", i4, vout - vin, vin)
+    vg4 = vin + gate("M4", w4, i4, vout - vin, vin)
+    i3 = (vdd - vg4) / ohms("R4")
+    if i3 <= 0:
+        raise SizingError(f"at the typical point M4's gate ({vg4:.3f} V) leaves R4 no current")
+    w3 = width("M3", i3, vg4, 0.0)
+    vs1 = gate("M3", w3, i3, vg4, 0.0)
+    i2 = (1 - bias["bleed_share"]) * i1
+    if vs1 <= vd1 + 0.05:
+        raise SizingError(f"at the typical point the stage-1 output ({vs1:.3f} V) leaves M2 no room above M1's drain ({vd1:.3f} V)")
+    w2 = width("M2", i2, vs1 - vd1, vd1)
+    w1 = width("M1", i1, vd1 - vin, vin)
+    derived = {"Rin": vin / i1, "Rbleed": (vdd - vd1) / (bias["bleed_share"] * i1), "R3": (vdd - vs1) / i2}
+
+    devices = {}
+    for name, w in (("M1", w1), ("M2", w2), ("M3", w3), ("M4", w4)):
+        devices[name] = {"model": "sg13_lv_nmos", "w": w, "l": choices.mos[name]["l"], "ng": round(w / choices.finger_width)}
+    for name in RESISTORS:
+        value = derived.get(name) or ohms(name)
+        w = choices.resistors[name]["w"]
+        length = _stepped(passives.rppd_length(value, w), choices.length_step)
+        devices[name] = {"model": "rppd", "w": w, "l": length}
+    for name in CAPACITORS:
+        w = choices.capacitors[name]["w"]
+        length = _stepped(passives.cmim_length(choices.capacitors[name]["ff"] * 1e-15, w), choices.length_step)
+        devices[name] = {"model": "cap_cmim", "w": w, "l": length}
+    typical = {"IN": vin, "D1": vd1, "S1": vs1, "G4": vg4, "OUT": vout, "I1": i1, "I2": i2, "I3": i3, "I4": i4}
+    return devices, typical
+
+
+# DC POINT
+@dataclass
+class Point:
+    corner: Corner
+    vdd: float
+    nodes: dict
+    currents: dict
+    devices: dict
+    resistors: dict = field(default_factory=dict)
+    capacitors: dict = field(default_factory=dict)
+
+    def values(self):
+        """The core_op table."""
+        nodes = self.nodes
+        return {
+            "input_level_v": nodes["IN"],
+            "m1_headroom_v": nodes["D1"] - nodes["IN"],
+            "stage1_output_v": nodes["S1"],
+            "r3_drop_v": self.vdd - nodes["S1"],
+            "r4_drop_v": self.vdd - nodes["G4"],
+            "r5_drop_mv": (self.vdd - nodes["OUT"]) * 1e3,
+            "output_level_v": nodes["OUT"],
+            "vb1_floor_v": nodes["VB1"],
+            "vb1_ceiling_v": self.vdd - nodes["VB1"],
+            "m2_gate_margin_v": self.vdd - nodes["VB2"],
+        }
+
+    @property
+    def idd(self):
+        return self.currents["bleed"] + self.currents["R3"] + self.currents["R4"] + self.currents["R5"]
+
+
+class NoPoint(SizingError):
+    pass
+
+
+def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
+    """The core's DC point with the servo's condition of no DC current in R1.
+
+    VB2 is either set by the bias cell so that M1's drain sits drain_above_in
+    over IN, or held at a fixed vb2 as the benches hold it today.
+    """
+    if (drain_above_in is None) == (vb2 is None):
+        raise SizingError("give either the bias cell's M1 drain level or a fixed VB2")
+    ohms = {name: passives.rppd_ohms(devices[name]["w"], devices[name]["l"], corner.res, corner.temp) for name in RESISTORS}
+    farads = {name: passives.cmim_farads(devices[name]["w"], devices[name]["l"], corner.cap, corner.temp) for name in CAPACITORS}
+
+    def look(name, current, vds, vsb):
+        device = devices[name]
+        return tables.lookup(device["model"], corner.process, corner.temp, device["l"], vds, vsb, w=device["w"], id=current)
+
+    def branch(vin):
+        i1 = vin / ohms["Rin"]
+        i4 = vin / ohms["R2"]
+        vout = vdd - i4 * ohms["R5"]
+        m4 = look("M4", i4, vout - vin, vin)
+        vg4 = vin + m4.vgs
+        i3 = (vdd - vg4) / ohms["R4"]
+        if i3 <= 0:
+            raise gmid.TableError("R4 carries no current")
+        m3 = look("M3", i3, vg4, 0.0)
+        vs1 = m3.vgs
+        i2 = (vdd - vs1) / ohms["R3"]
+        if vb2 is None:
+            vd1 = vin + drain_above_in
+            m2 = look("M2", i2, vs1 - vd1, vd1)
+            gate2 = vd1 + m2.vgs
+        else:
+            # M2's source settles where its VGS at the branch current meets VB2
+            def source(vd1):
+                return vb2 - look("M2", i2, vs1 - vd1, vd1).vgs - vd1
+
+            top = min(vs1 - 0.05, 0.6)
+            if top <= 0 or source(top) > 0:
+                raise gmid.TableError("M2 would need a drain-source voltage under the tables' 0.05 V")
+            if source(0.0) < 0:
+                raise gmid.TableError("M2's source would sit below VSS")
+            vd1 = brentq(source, 0.0, top, xtol=1e-10)
+            m2 = look("M2", i2, vs1 - vd1, vd1)
+            gate2 = vb2
+        bleed = (vdd - vd1) / ohms["Rbleed"]
+        state = dict(vin=vin, vd1=vd1, vs1=vs1, vg4=vg4, vout=vout, vb2=gate2, i1=i1, i2=i2, i3=i3, i4=i4, bleed=bleed,
+                     m2=m2, m3=m3, m4=m4)
+        return i1 - bleed - i2, state
+
+    def residual(vin):
+        return branch(vin)[0]
+
+    # bracket the balance on a coarse scan; points the tables do not cover are passed over
+    previous = None
+    bracket = None
+    for step in range(1, 29):
+        vin = step * 0.025
+        try:
+            value = residual(vin)
+        except gmid.TableError:
+            previous = None
+            continue
+        if previous is not None and (previous[1] < 0) != (value < 0):
+            bracket = (previous[0], vin)
+            break
+        previous = (vin, value)
+    if bracket is None:
+        raise NoPoint(f"no DC point at {corner.name}, {vdd:g} V: KCL at M1's drain never balances within the tables")
+    vin = brentq(residual, *bracket, xtol=1e-9)
+    _, state = branch(vin)
+    m1 = look("M1", state["i1"], state["vd1"] - vin, vin)
+    nodes = {"IN": vin, "F": vin, "D1": state["vd1"], "S1": state["vs1"], "G4": state["vg4"], "OUT": state["vout"],
+             "VB1": vin + m1.vgs, "VB2": state["vb2"], "VDD": vdd}
+    currents = {"M1": state["i1"], "bleed": state["bleed"], "M2": state["i2"], "R3": state["i2"], "R4": state["i3"],
+                "M3": state["i3"], "M4": state["i4"], "R5": state["i4"], "R2": state["i4"], "Rin": state["i1"], "R1": 0.0}
+    return Point(corner, vdd, nodes, currents, {"M1": m1, "M2": state["m2"], "M3": state["m3"], "M4": state["m4"]},
+                 ohms, farads)
+
+
+# RULES
+@dataclass(frozen=True)
+class Breach:
+    rule: str
+    node: str
+    corner: str
+    vdd: float
+    value: float
+    bound: str
+
+    def __str__(self):
+        return f"{self.rule} fails at {self.corner}, {self.vdd:g} V: {self.node} is {self.value:.4g}, {self.bound}"
+
+
+def breaches(point, rules):
+    found = []
+    for name, value in point.values().items():
+        limits = rules[name]
+        # a tolerance of 1 nV keeps a value held exactly at its limit, such as VB2 at its ceiling, inside
+        if "min" in limits and not value >= limits["min"] - 1e-9:
+            found.append(Breach(name, RULES[name], point.corner.name, point.vdd, value, f"at least {limits['min']:g}"))
+        if "max" in limits and not value <= limits["max"] + 1e-9:
+            found.append(Breach(name, RULES[name], point.corner.name, point.vdd, value, f"at most {limits['max']:g}"))
+    return found
+
+
+def worst(points, rule, pick):
+    """The point whose rule value is least or greatest; the first such on a tie."""
+    if pick not in ("least", "greatest"):
+        raise SizingError(f"pick must be least or greatest, not {pick!r}")
+    if not points:
+        raise SizingError("no points to pick from")
+    sign = 1 if pick == "least" else -1
+    best = None
+    for point in points:
+        value = point.values()[rule]
+        if best is None or sign * value < sign * best[1]:
+            best = (point, value)
+    return best[0]
+
+
+def bias_cell(devices, corner, vdd, tables, bias):
+    """The DC point with VB2 as the bias cell will set it.
+
+    The cell aims M1's drain at m1_drain_above_in_v over IN, and its output
+    cannot rise above VDD less vb2_below_vdd_v, so at low supply the ceiling
+    holds VB2 and M1's drain headroom shrinks instead.
+    """
+    point = solve(devices, corner, vdd, tables, drain_above_in=bias["m1_drain_above_in_v"])
+    ceiling = vdd - bias["vb2_below_vdd_v"]
+    if point.nodes["VB2"] > ceiling:
+        point = solve(devices, corner, vdd, tables, vb2=ceiling)
+    return point
+
+
+def every_point(corners=None):
+    """(corner, supply) pairs: the locked corners at each supply, then the crossings."""
+    corners = list(corners or locked_corners()) + list(CROSSINGS)
+    return [(corner, vdd) for corner in corners for vdd in corner.supplies]
+
+
+# SIZES FILE
+GROUPS = (("STAGE 1", ("M1", "M2", "Rbleed", "R3", "Rin")), ("STAGE 2 AND FOLLOWER", ("M3", "R4", "M4", "R5")),
+          ("FEEDBACK NETWORK", ("R1", "C1", "R2", "C2")))
+CAPACITANCES = (0.5e-12, 1.0e-12)
+
+
+def _format(value):
+    return f"{value:.4g}" if isinstance(value, float) else str(value)
+
+
+def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None):
+    """The DC point at every corner and supply, refused points, crossing misses and the small-signal figures."""
+    from . import smallsignal
+
+    corners = list(corners or locked_corners())
+    locked = {corner.name for corner in corners}
+    dc, refused, misses, ac = [], [], [], []
+    for corner, vdd in every_point(corners):
+        point = bias_cell(devices, corner, vdd, tables, choices.bias)
+        found = breaches(point, choices.rules)
+        (refused if corner.name in locked else misses).extend(found)
+        dc.append(point)
+    for corner in corners:
+        point = next(p for p in dc if p.corner == corner and abs(p.vdd - corner.vdd) < 1e-9)
+        figures = [smallsignal.figures(point, devices, cpd, choices.wiring if wiring else None, pole_hz) for cpd in CAPACITANCES]
+        ac.append((point, figures))
+    return dc, refused, misses, ac
+
+
+def render(devices, dc, misses, ac, choices):
+    """The sizes file: drawn sizes first, then the predicted figures, every number to four digits."""
+    lines = [
+        f"# tia_core sizes, generated by scout-zero size from {choices.source}; do not edit.",
+        "# Lengths and widths in um. MOS w is the total width over ng fingers.",
+    ]
+    for title, names in GROUPS:
+        lines += ["", f"# {title}"]
+        for name in names:
+            device = devices[name]
+            lines.append(f"[tia_core.{name}]")
+            lines.append(f'model = "{device["model"]}"')
+            lines += [f"{key} = {float(device[key])!r}" for key in ("w", "l")]
+            if "ng" in device:
+                lines.append(f"ng = {device['ng']}")
+            lines.append("")
+        lines.pop()
+    lines += ["", "# PREDICTED DC POINT",
+              "# From the gm/ID tables and the kit's rppd model, with no DC current in R1 and VB2 as the",
+              "# bias cell will set it. Crossings beyond the locked corners carry their misses."]
+    for point in dc:
+        lines += ["", "[[predicted.dc]]", f'corner = "{point.corner.name}"', f"vdd = {point.vdd!r}"]
+        lines += [f"{key} = {_format(float(value))}" for key, value in point.values().items()]
+        lines.append(f"vb2_v = {_format(float(point.nodes['VB2']))}")
+        lines.append(f"idd_ma = {_format(point.idd * 1e3)}")
+        found = [str(miss) for miss in misses if miss.corner == point.corner.name and abs(miss.vdd - point.vdd) < 1e-9]
+        if found:
+            lines.append("misses = [" + ", ".join(f'"{text}"' for text in found) + "]")
+    lines += ["", "# PREDICTED SMALL-SIGNAL FIGURES",
+              f"# Nodal model at each corner's own supply, with the wiring of {choices.wiring_run}."]
+    for point, (half, full) in ac:
+        lines += ["", "[[predicted.ac]]", f'corner = "{point.corner.name}"', f"vdd = {point.vdd!r}"]
+        lines += [
+            f"zt_dbohm = {_format(half.zt_dbohm)}",
+            f"bw_05_mhz = {_format(half.bw_mhz)}",
+            f"bw_10_mhz = {_format(full.bw_mhz)}",
+            f"ratio = {_format(full.bw_mhz / half.bw_mhz)}",
+            f"peak_05_db = {_format(half.peak_db)}",
+            f"peak_10_db = {_format(full.peak_db)}",
+            f"in_05_pa = {_format(half.in_avg_pa)}",
+            f"in_10_pa = {_format(full.in_avg_pa)}",
+        ]
+    return "\n".join(lines) + "\n"
+
+
+def write(choices_path=CHOICES, out="build/design/tia.sizes.toml", tables_folder="build/tables", limits=LIMITS):
+    """Sizes tia_core and writes its sizes file whole; a refused point writes nothing."""
+    choices = load_choices(choices_path)
+    tables = gmid.Tables(tables_folder)
+    devices, _ = geometry(choices, tables)
+    dc, refused, misses, ac = predict(devices, choices, tables, locked_corners(limits))
+    if refused:
+        return None, dc, refused, misses, ac
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    partial = out.with_suffix(".part")
+    partial.write_text(render(devices, dc, misses, ac, choices))
+    partial.replace(out)
+    return out, dc, refused, misses, ac

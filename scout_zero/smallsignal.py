@@ -1,0 +1,164 @@
+"""Nodal small-signal and noise model of tia_core at a solved DC point."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+
+from . import passives
+from .gmid import BOLTZMANN
+
+NODES = ("IN", "D1", "S1", "G4", "F", "OUT")
+INDEX = {name: number for number, name in enumerate(NODES)}
+LOAD = 50e-15
+# terminals of each MOS (drain, gate, source); gate nodes outside NODES are AC ground
+TERMINALS = {"M1": ("D1", "VB1", "IN"), "M2": ("S1", "VB2", "D1"), "M3": ("G4", "S1", None), "M4": ("OUT", "G4", "F")}
+# each rppd's two ends; None is an AC ground (VDD or VSS)
+ENDS = {"Rbleed": (None, "D1"), "R3": (None, "S1"), "Rin": ("IN", None), "R4": (None, "G4"), "R5": (None, "OUT"),
+        "R1": ("IN", "F"), "R2": ("F", None)}
+AC = np.logspace(5, math.log10(20e9), 531)  # 100 points a decade, as core_ac
+NOISE = np.logspace(6, 9, 601)  # 200 points a decade, as core_noise
+
+
+class ModelError(ValueError):
+    pass
+
+
+def _node(name):
+    return INDEX.get(name)
+
+
+class Network:
+    """Admittance stamps, real conductances and capacitances kept apart so any frequency is cheap."""
+
+    def __init__(self):
+        self.g = np.zeros((len(NODES), len(NODES)))
+        self.c = np.zeros((len(NODES), len(NODES)))
+        self.noise = []  # (a, b, white A^2/Hz, flicker A^2 at 1 Hz)
+
+    def _two(self, matrix, a, b, value):
+        a, b = _node(a), _node(b)
+        if a is not None:
+            matrix[a, a] += value
+        if b is not None:
+            matrix[b, b] += value
+        if a is not None and b is not None:
+            matrix[a, b] -= value
+            matrix[b, a] -= value
+
+    def conductance(self, a, b, value):
+        self._two(self.g, a, b, value)
+
+    def capacitor(self, a, b, value):
+        self._two(self.c, a, b, value)
+
+    def transconductance(self, out, into, plus, minus, value):
+        """A current value * (v(plus) - v(minus)) leaving node out and entering node into."""
+        for node, sign in ((_node(out), 1), (_node(into), -1)):
+            if node is None:
+                continue
+            for control, weight in ((_node(plus), 1), (_node(minus), -1)):
+                if control is not None:
+                    self.g[node, control] += sign * weight * value
+
+    def source(self, a, b, white, flicker=0.0):
+        self.noise.append((_node(a), _node(b), white, flicker))
+
+    def matrices(self, frequencies):
+        return self.g[None, :, :] + 2j * math.pi * np.asarray(frequencies)[:, None, None] * self.c[None, :, :]
+
+
+def build(point, devices, cpd, wiring=None, load=LOAD):
+    """The network of one solved point; devices are the drawn sizes."""
+    network = Network()
+    temp = point.corner.temp + 273.15
+    for name, (drain, gate, source) in TERMINALS.items():
+        device = point.devices[name]
+        # the DC solve held each device at its own width, so the point is already sized
+        network.transconductance(drain, source, gate, source, device.gm)
+        network.transconductance(drain, source, None, source, device.gmb)
+        network.transconductance(drain, source, drain, source, device.gds)
+        network.capacitor(gate, source, device.cgs)
+        network.capacitor(gate, drain, device.cgd)
+        network.capacitor(gate, None, device.cgb)
+        network.capacitor(drain, None, device.cdb)
+        network.capacitor(source, None, device.csb)
+        network.source(drain, source, device.sid, device.sfl)
+    for name, (first, second) in ENDS.items():
+        ohms = point.resistors[name]
+        network.conductance(first, second, 1 / ohms)
+        network.source(first, second, 4 * BOLTZMANN * temp / ohms)
+        body = passives.rppd_body_cap(devices[name]["w"], devices[name]["l"])
+        network.capacitor(first, None, body)
+        network.capacitor(second, None, body)
+    network.capacitor("IN", "F", point.capacitors["C1"])
+    network.capacitor("F", None, point.capacitors["C2"])
+    network.capacitor("IN", None, cpd)
+    network.capacitor("OUT", None, load)
+    for net, farads in (wiring or {}).items():
+        network.capacitor(net, None, farads)
+    return network
+
+
+def transimpedance(network, frequencies=AC):
+    """V(OUT) for 1 A into IN."""
+    matrices = network.matrices(frequencies)
+    current = np.zeros((len(frequencies), len(NODES), 1), dtype=complex)
+    current[:, INDEX["IN"], 0] = 1.0
+    return np.linalg.solve(matrices, current)[:, INDEX["OUT"], 0]
+
+
+def input_noise(network, frequencies=NOISE):
+    """Input-referred noise density, A^2/Hz, and the share of each source."""
+    matrices = network.matrices(frequencies)
+    # one adjoint solve gives V(OUT) for a unit current into every node
+    unit = np.zeros((len(frequencies), len(NODES), 1), dtype=complex)
+    unit[:, INDEX["OUT"], 0] = 1.0
+    adjoint = np.linalg.solve(np.transpose(matrices, (0, 2, 1)), unit)[:, :, 0]
+    gain = adjoint[:, INDEX["IN"]]
+    shares = []
+    total = np.zeros(len(frequencies))
+    for a, b, white, flicker in network.noise:
+        transfer = (adjoint[:, a] if a is not None else 0) - (adjoint[:, b] if b is not None else 0)
+        density = np.abs(transfer) ** 2 * (white + flicker / frequencies)
+        total += density
+        shares.append(density)
+    return total / np.abs(gain) ** 2, [share / np.abs(gain) ** 2 for share in shares]
+
+
+def average(frequencies, density):
+    """sqrt of the density's integral over the band, over the band."""
+    integral = np.trapezoid(density, frequencies)
+    return math.sqrt(integral / (frequencies[-1] - frequencies[0]))
+
+
+def first_crossing(frequencies, magnitude, reference=10e6):
+    """First downward crossing above the reference of its gain less 3 dB, Hz; None if it never falls."""
+    decibels = 20 * np.log10(np.abs(magnitude))
+    level = np.interp(math.log10(reference), np.log10(frequencies), decibels) - 3.0
+    above = np.flatnonzero((frequencies[1:] > reference) & (decibels[:-1] >= level) & (decibels[1:] < level))
+    if not len(above):
+        return None
+    index = above[0]
+    fraction = (decibels[index] - level) / (decibels[index] - decibels[index + 1])
+    return float(frequencies[index] + fraction * (frequencies[index + 1] - frequencies[index]))
+
+
+@dataclass
+class Figures:
+    zt_dbohm: float
+    bw_mhz: float
+    peak_db: float
+    in_avg_pa: float
+
+
+def figures(point, devices, cpd, wiring=None, pole_hz=None, noise=True):
+    network = build(point, devices, cpd, wiring)
+    z = transimpedance(network)
+    if pole_hz is not None:
+        z = z / (1 + 1j * AC / pole_hz)
+    reference = float(np.interp(7.0, np.log10(AC), 20 * np.log10(np.abs(z))))
+    bandwidth = first_crossing(AC, z)
+    relative = 20 * np.log10(np.abs(z[AC >= 10e6])) - reference
+    average_noise = average(NOISE, input_noise(network)[0]) * 1e12 if noise else math.nan
+    return Figures(reference, bandwidth / 1e6 if bandwidth else math.nan, max(0.0, float(relative.max())), average_noise)
