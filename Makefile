@@ -8,7 +8,7 @@ export PDK := ihp-sg13g2
 
 CELLS := tia_core
 
-.PHONY: all venv run test tables size netlist layout signoff check-macromodel pending clean
+.PHONY: all venv run test tables size netlist layout signoff check-macromodel bench-model pending clean
 
 all: netlist layout
 
@@ -27,6 +27,9 @@ layout: $(VENV)/.installed
 	$(PY) -m scout_zero.layout $(CELLS)
 
 run: check-macromodel signoff
+
+bench-model: $(TABLES)
+	$(VENV)/bin/scout-zero bench-model
 
 check-macromodel: $(VENV)/.installed
 	$(PY) -m scout_zero verify

@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from . import gmid, macromodel, netlist, paper, passives, sizes, sizing, spice
+from . import benchmark, gmid, macromodel, netlist, paper, passives, sizes, sizing, smallsignal, spice, wiring
 
 
 class Parser(argparse.ArgumentParser):
@@ -71,7 +71,60 @@ def build_parser():
     size.add_argument("--out", default="build/design/tia.sizes.toml")
     size.add_argument("--tables", default="build/tables")
     size.add_argument("--limits", default=sizing.LIMITS)
+
+    model = commands.add_parser("model", help="the small-signal model's figures at every corner and Cpd")
+    model.add_argument("--sizes", default="design/tia.sizes.toml")
+    model.add_argument("--choices", default=sizing.CHOICES)
+    model.add_argument("--tables", default="build/tables")
+    model.add_argument("--limits", default=sizing.LIMITS)
+    model.add_argument("--pole-mhz", type=float, help="a pole after the core that does not depend on Cpd")
+    model.add_argument("--no-wiring", action="store_true", help="leave out the extracted wiring, as on the schematic")
+    model.add_argument("--vb2", type=float, help="hold VB2 fixed as the benches do, in V")
+    model.add_argument("--beside", help="signoff's spec/values.csv, whose tt figures are printed beside the model's")
+
+    timing = commands.add_parser("bench-model", help="time the model against ngspice for the same figures")
+    timing.add_argument("--points", type=int, default=1000)
+    timing.add_argument("--spice-points", type=int, default=10)
+
+    nets = commands.add_parser("wiring", help="wiring capacitance per net of an extracted tia_core")
+    nets.add_argument("netlist", nargs="?", default="build/signoff/tia/netlists/tia_core.spice")
     return parser
+
+
+def print_model(arguments):
+    devices, _ = sizes.load(arguments.sizes)
+    choices = sizing.load_choices(arguments.choices)
+    tables = gmid.Tables(arguments.tables)
+    wiring = None if arguments.no_wiring else choices.wiring
+    pole = arguments.pole_mhz * 1e6 if arguments.pole_mhz is not None else None
+    if pole is not None and not pole > 0:
+        raise sizing.SizingError("--pole-mhz must be above zero")
+    lines = [f"{'corner':12} {'vdd':>5} {'cpd':>5} {'zt_dbohm':>9} {'bw_mhz':>8} {'peak_db':>8} {'in_avg_pa':>9} {'ratio':>7}"]
+    rows = {}
+    for corner in sizing.locked_corners(arguments.limits):
+        if arguments.vb2 is None:
+            point = sizing.bias_cell(devices, corner, corner.vdd, tables, choices.bias)
+        else:
+            point = sizing.solve(devices, corner, corner.vdd, tables, vb2=arguments.vb2)
+        half, full = (smallsignal.figures(point, devices, cpd, wiring, pole) for cpd in sizing.CAPACITANCES)
+        rows[corner.name] = (half, full)
+        for cpd, figure in (("0.5p", half), ("1.0p", full)):
+            ratio = f"{full.bw_mhz / half.bw_mhz:7.4f}" if cpd == "1.0p" else ""
+            lines.append(f"{corner.name:12} {corner.vdd:5.2f} {cpd:>5} {figure.zt_dbohm:9.3f} {figure.bw_mhz:8.1f} "
+                         f"{figure.peak_db:8.3f} {figure.in_avg_pa:9.3f} {ratio}")
+    if arguments.beside:
+        lines += ["", "beside the extracted figures at tt (gates nothing)"]
+        lines += sizing.beside(rows["tt"], arguments.beside)
+    print("\n".join(lines))
+    return 0
+
+
+def print_wiring(arguments):
+    totals = wiring.per_net(arguments.netlist, sizing.NETS)
+    for net, farads in totals.items():
+        print(f"{net} = {farads * 1e15:.2f}")
+    print(f"# fF, every extracted capacitor on the net, from {arguments.netlist}")
+    return 0
 
 
 def print_size(arguments):
@@ -224,7 +277,19 @@ def main(argv=None):
             return print_verify(arguments)
         elif arguments.command == "size":
             return print_size(arguments)
-    except (sizes.SizesError, gmid.TableError, spice.SpiceError, paper.PaperError, sizing.SizingError, passives.PassiveError) as error:
+        elif arguments.command == "model":
+            return print_model(arguments)
+        elif arguments.command == "wiring":
+            return print_wiring(arguments)
+        elif arguments.command == "bench-model":
+            if arguments.points < 1 or arguments.spice_points < 1:
+                raise sizing.SizingError("--points and --spice-points must be at least 1")
+            model, simulated, corners = benchmark.run(arguments.points, arguments.spice_points, progress=lambda line: print(line, flush=True))
+            print(f"model: {model * 1e3:.1f} ms a point ({corners} corners, DC point, ac and noise at 2 Cpd)")
+            print(f"ngspice: {simulated:.2f} s a point (op, ac at 2 Cpd and noise at 2 Cpd on the schematic at each corner)")
+            print(f"ratio: {simulated / model:.0f}")
+    except (sizes.SizesError, gmid.TableError, spice.SpiceError, paper.PaperError, sizing.SizingError, passives.PassiveError,
+            wiring.WiringError, smallsignal.ModelError) as error:
         print(f"scout-zero: {error}", file=sys.stderr)
         return 1
     return 0

@@ -391,22 +391,27 @@ def _curve(table, index):
     curve = {name: values[name][branch] for name in COLUMNS}
     curve["vgs"] = table.axes["vgs"][branch]
     curve["gm_id"] = gm_id[branch]
+    curve["log_id"] = np.log(np.maximum(curve["id"], 1e-300))
+    curve["id_monotonic"] = bool(np.all(np.diff(curve["log_id"]) > 0))
+    curve["gm_id_monotonic"] = bool(np.all(np.diff(curve["gm_id"][::-1]) > 0))
     return curve
 
 
-def _at(curve, key, target, name, unit):
-    """The quantities where the curve's key reaches a target, interpolated in VGS."""
-    along = curve[key]
+def _at(curve, key, target, name, unit, full=True):
+    """The quantities where the curve's key reaches a target, interpolated in VGS; with full False, VGS alone."""
     increasing = key == "id"
-    ordered = along if increasing else along[::-1]
-    if not np.all(np.diff(ordered) > 0):
+    ordered = curve["log_id"] if increasing else curve["gm_id"][::-1]
+    if not curve[f"{key}_monotonic"]:
         raise TableError(f"{key} is not monotonic along VGS at this bias")
-    if not (ordered[0] <= target <= ordered[-1]):
-        raise TableError(f"{name} = {target:g} {unit} is outside the swept range {ordered[0]:g} to {ordered[-1]:g} {unit}")
+    wanted = math.log(target) if increasing else target
+    if not (ordered[0] <= wanted <= ordered[-1]):
+        low, high = (math.exp(ordered[0]), math.exp(ordered[-1])) if increasing else (ordered[0], ordered[-1])
+        raise TableError(f"{name} = {target:g} {unit} is outside the swept range {low:g} to {high:g} {unit}")
     vgs = curve["vgs"] if increasing else curve["vgs"][::-1]
-    gate = float(np.interp(np.log(target) if key == "id" else target,
-                           np.log(ordered) if key == "id" else ordered, vgs))
+    gate = float(np.interp(wanted, ordered, vgs))
     found = {"vgs": gate}
+    if not full:
+        return found
     for column in COLUMNS + ("gm_id",):
         series = curve[column]
         if column in ("id", "sid", "fug", "sfl"):
@@ -438,8 +443,8 @@ class Tables:
             self._read[key] = Table(self.folder / table_name(device, process, int(temp)))
         return self._read[key]
 
-    def lookup(self, device, process, temp, l, vds, vsb=0.0, gm_id=None, w=None, id=None):
-        """A device's figures at a gm/ID, or at a width (um) and drain current (A)."""
+    def lookup(self, device, process, temp, l, vds, vsb=0.0, gm_id=None, w=None, id=None, full=True):
+        """A device's figures at a gm/ID, or at a width (um) and drain current (A); with full False, its VGS alone."""
         if (gm_id is None) == (id is None):
             raise TableError("give either a gm/ID or a width and a drain current")
         if id is not None and (w is None or not w > 0 or not id > 0):
@@ -461,12 +466,14 @@ class Tables:
                     if curve is None:
                         curve = table.curves[index] = _curve(table, index)
                     if gm_id is not None:
-                        found = _at(curve, "gm_id", gm_id, "gm/ID", "1/V")
+                        found = _at(curve, "gm_id", gm_id, "gm/ID", "1/V", full)
                     else:
-                        found = _at(curve, "id", id / w * table.width, "ID/W", "A/um")
+                        found = _at(curve, "id", id / w * table.width, "ID/W", "A/um", full)
                     weight = length_weight * bulk_weight * drain_weight
                     for key, value in found.items():
                         total[key] = total.get(key, 0.0) + weight * value
+        if not full:
+            return total["vgs"]
         width = table.width
         current, gm = total["id"], total["gm"]
         # PSP's cgs and cgd leave out the overlaps, which it gives as cgsol and cgdol.

@@ -15,13 +15,17 @@ def um(value):
 
 def render(cell="tia_core", sizes_path="design/tia.sizes.toml"):
     devices, scalars = sizes.load(sizes_path, cell)
+    return render_devices(devices, scalars, cell)
+
+
+def render_devices(devices, scalars=None, cell="tia_core"):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
         keep_trailing_newline=True,
     )
     template = environment.get_template(f"{cell}.spice.j2")
-    return template.render(dev=devices, cell=scalars, um=um)
+    return template.render(dev=devices, cell=scalars or {}, um=um)
 
 
 def write(cell="tia_core", sizes_path="design/tia.sizes.toml", out_dir="build/netlist"):

@@ -300,30 +300,31 @@ def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
     ohms = {name: passives.rppd_ohms(devices[name]["w"], devices[name]["l"], corner.res, corner.temp) for name in RESISTORS}
     farads = {name: passives.cmim_farads(devices[name]["w"], devices[name]["l"], corner.cap, corner.temp) for name in CAPACITORS}
 
-    def look(name, current, vds, vsb):
+    def look(name, current, vds, vsb, full=True):
         device = devices[name]
-        return tables.lookup(device["model"], corner.process, corner.temp, device["l"], vds, vsb, w=device["w"], id=current)
+        return tables.lookup(device["model"], corner.process, corner.temp, device["l"], vds, vsb, w=device["w"], id=current,
+                             full=full)
+
+    def gate(name, current, vds, vsb):
+        return look(name, current, vds, vsb, full=False)
 
     def branch(vin):
         i1 = vin / ohms["Rin"]
         i4 = vin / ohms["R2"]
         vout = vdd - i4 * ohms["R5"]
-        m4 = look("M4", i4, vout - vin, vin)
-        vg4 = vin + m4.vgs
+        vg4 = vin + gate("M4", i4, vout - vin, vin)
         i3 = (vdd - vg4) / ohms["R4"]
         if i3 <= 0:
             raise gmid.TableError("R4 carries no current")
-        m3 = look("M3", i3, vg4, 0.0)
-        vs1 = m3.vgs
+        vs1 = gate("M3", i3, vg4, 0.0)
         i2 = (vdd - vs1) / ohms["R3"]
         if vb2 is None:
             vd1 = vin + drain_above_in
-            m2 = look("M2", i2, vs1 - vd1, vd1)
-            gate2 = vd1 + m2.vgs
+            gate2 = vd1 + gate("M2", i2, vs1 - vd1, vd1)
         else:
             # M2's source settles where its VGS at the branch current meets VB2
             def source(vd1):
-                return vb2 - look("M2", i2, vs1 - vd1, vd1).vgs - vd1
+                return vb2 - gate("M2", i2, vs1 - vd1, vd1) - vd1
 
             top = min(vs1 - 0.05, 0.6)
             if top <= 0 or source(top) > 0:
@@ -331,11 +332,9 @@ def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
             if source(0.0) < 0:
                 raise gmid.TableError("M2's source would sit below VSS")
             vd1 = brentq(source, 0.0, top, xtol=1e-10)
-            m2 = look("M2", i2, vs1 - vd1, vd1)
             gate2 = vb2
         bleed = (vdd - vd1) / ohms["Rbleed"]
-        state = dict(vin=vin, vd1=vd1, vs1=vs1, vg4=vg4, vout=vout, vb2=gate2, i1=i1, i2=i2, i3=i3, i4=i4, bleed=bleed,
-                     m2=m2, m3=m3, m4=m4)
+        state = dict(vin=vin, vd1=vd1, vs1=vs1, vg4=vg4, vout=vout, vb2=gate2, i1=i1, i2=i2, i3=i3, i4=i4, bleed=bleed)
         return i1 - bleed - i2, state
 
     def residual(vin):
@@ -360,12 +359,14 @@ def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
     vin = brentq(residual, *bracket, xtol=1e-9)
     _, state = branch(vin)
     m1 = look("M1", state["i1"], state["vd1"] - vin, vin)
+    m2 = look("M2", state["i2"], state["vs1"] - state["vd1"], state["vd1"])
+    m3 = look("M3", state["i3"], state["vg4"], 0.0)
+    m4 = look("M4", state["i4"], state["vout"] - vin, vin)
     nodes = {"IN": vin, "F": vin, "D1": state["vd1"], "S1": state["vs1"], "G4": state["vg4"], "OUT": state["vout"],
              "VB1": vin + m1.vgs, "VB2": state["vb2"], "VDD": vdd}
     currents = {"M1": state["i1"], "bleed": state["bleed"], "M2": state["i2"], "R3": state["i2"], "R4": state["i3"],
                 "M3": state["i3"], "M4": state["i4"], "R5": state["i4"], "R2": state["i4"], "Rin": state["i1"], "R1": 0.0}
-    return Point(corner, vdd, nodes, currents, {"M1": m1, "M2": state["m2"], "M3": state["m3"], "M4": state["m4"]},
-                 ohms, farads)
+    return Point(corner, vdd, nodes, currents, {"M1": m1, "M2": m2, "M3": m3, "M4": m4}, ohms, farads)
 
 
 # RULES
@@ -517,3 +518,54 @@ def write(choices_path=CHOICES, out="build/design/tia.sizes.toml", tables_folder
     partial.write_text(render(devices, dc, misses, ac, choices))
     partial.replace(out)
     return out, dc, refused, misses, ac
+
+
+# BESIDE THE EXTRACTED FIGURES
+EXTRACTED = {
+    "core_transimpedance_05": ("zt 0.5 pF", "dBOhm", lambda half, full: half.zt_dbohm),
+    "core_bandwidth_05": ("bw 0.5 pF", "MHz", lambda half, full: half.bw_mhz),
+    "core_bandwidth_10": ("bw 1.0 pF", "MHz", lambda half, full: full.bw_mhz),
+    "core_retention": ("retention", "", lambda half, full: full.bw_mhz / half.bw_mhz),
+    "core_peaking_05": ("peaking 0.5 pF", "dB", lambda half, full: half.peak_db),
+    "core_peaking_10": ("peaking 1.0 pF", "dB", lambda half, full: full.peak_db),
+}
+
+
+def extracted_at(path, corner="tt"):
+    """signoff's per-corner figures from its spec/values.csv; its report.json keeps only the worst."""
+    import csv
+
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such file")
+    found = {}
+    with open(path, newline="") as handle:
+        for row in csv.DictReader(handle):
+            try:
+                if row["where"] == corner or row["where"].startswith(f"{corner} "):
+                    found[(row["row"], row["where"])] = float(row["value"])
+            except (KeyError, TypeError, ValueError):
+                raise SizingError(f"{path}: a row that does not parse") from None
+    if not found:
+        raise SizingError(f"{path}: no figures at {corner}")
+    return found
+
+
+def beside(figures, path):
+    """Model and extracted figures at tt, one line each."""
+    half, full = figures
+    found = extracted_at(path)
+    lines = [f"{'figure':16} {'model':>10} {'extracted':>10} {'error':>8}"]
+    for row, (label, unit, pick) in EXTRACTED.items():
+        if (row, "tt") not in found:
+            raise SizingError(f"{path}: no {row} at tt")
+        model, measured = pick(half, full), found[(row, "tt")]
+        error = f"{(model / measured - 1) * 100:+.1f} %" if unit not in ("dB", "dBOhm") else f"{model - measured:+.2f} dB"
+        lines.append(f"{label:16} {model:10.4g} {measured:10.4g} {error:>8}")
+    for cpd, figure in (("0.5p", half), ("1.0p", full)):
+        key = ("core_noise", f"tt cpd={cpd}")
+        if key not in found:
+            raise SizingError(f"{path}: no core_noise at tt, cpd={cpd}")
+        lines.append(f"{'noise ' + cpd[:-1] + ' pF':16} {figure.in_avg_pa:10.4g} {found[key]:10.4g} "
+                     f"{(figure.in_avg_pa / found[key] - 1) * 100:+.1f} %")
+    return lines

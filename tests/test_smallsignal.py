@@ -1,0 +1,144 @@
+import math
+
+import numpy as np
+import pytest
+
+from conftest import CASES, ROOT
+from scout_zero import cli, gmid, netlist, sizes, sizing, smallsignal, spice, wiring
+
+CAPACITANCES = {"0.5p": 0.5e-12, "1.0p": 1.0e-12}
+
+
+@pytest.fixture(scope="module")
+def tables():
+    assert (ROOT / "build/tables/sg13_lv_nmos_tt_27.tab").is_file(), "no tables in build/tables: run make tables"
+    return gmid.Tables(ROOT / "build/tables")
+
+
+# AGAINST THE SCHEMATIC BENCHES
+@pytest.mark.parametrize("name", ["tt", "ss_slow", "ff_hot_low"])
+def test_model_against_the_core_benches(tmp_path, tables, name):
+    corner = {corner.name: corner for corner in sizing.locked_corners()}[name]
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    # the schematic has no wiring, and its benches hold VB2 at 1.05 V
+    point = sizing.solve(devices, corner, corner.vdd, tables, vb2=1.05)
+    setting = dict(process=corner.process, res=corner.res, cap=corner.cap, temp=corner.temp)
+    cells = netlist.render()
+    ac = spice.bench(ROOT / "benches/core_ac.sp", cells, tmp_path / "ac", params={"vdd": corner.vdd}, **setting)
+    for tag, (cpd, farads) in zip(("05", "10"), CAPACITANCES.items()):
+        model = smallsignal.figures(point, devices, farads)
+        noise = spice.bench(ROOT / "benches/core_noise.sp", cells, tmp_path / f"noise_{tag}",
+                            params={"vdd": corner.vdd, "cpd": cpd}, **setting)
+        assert model.zt_dbohm == pytest.approx(ac.figure(f"zt_{tag}_dbohm"), abs=0.3)
+        assert model.bw_mhz == pytest.approx(ac.figure(f"bw_{tag}_mhz"), rel=0.08)
+        assert model.in_avg_pa == pytest.approx(noise.figure("in_avg_pa"), rel=0.08)
+
+
+# THE NETWORK ITSELF
+def quiet():
+    """A network whose inner nodes are tied to ground through 1 S, so only IN and OUT matter."""
+    network = smallsignal.Network()
+    for node in ("D1", "S1", "G4", "F"):
+        network.conductance(node, None, 1.0)
+    return network
+
+
+def test_a_lone_resistor_prints_4kt_over_r():
+    network = quiet()
+    network.conductance("IN", None, 1e-3)
+    network.conductance("IN", "OUT", 1.0)
+    network.conductance("OUT", None, 1.0)
+    network.source("IN", None, 4 * gmid.BOLTZMANN * 300.15 / 1e3)
+    density, shares = smallsignal.input_noise(network)
+    assert density == pytest.approx(4 * gmid.BOLTZMANN * 300.15 / 1e3, rel=1e-9)
+    assert len(shares) == 1
+
+
+def test_a_transconductance_inverts():
+    # 10 mS into 1 kOhm: V(OUT) = -10 V(IN) with 1 kOhm at IN
+    network = quiet()
+    network.conductance("IN", None, 1e-3)
+    network.conductance("OUT", None, 1e-3)
+    network.transconductance("OUT", None, "IN", None, 10e-3)
+    assert smallsignal.transimpedance(network, np.array([1e6]))[0] == pytest.approx(-10e3, rel=1e-9)
+
+
+def test_the_average_of_a_flat_density():
+    frequency = smallsignal.NOISE
+    assert smallsignal.average(frequency, np.full(len(frequency), 4e-24)) == pytest.approx(2e-12, rel=1e-9)
+
+
+def test_the_first_crossing_comes_before_a_recovered_dip():
+    frequency = np.logspace(6, 10, 4001)
+    gain_db = -3.5 * np.exp(-((np.log10(frequency) - np.log10(300e6)) / 0.05) ** 2) - 10 * np.log10(1 + (frequency / 2e9) ** 2)
+    assert 250e6 < smallsignal.first_crossing(frequency, 10 ** (gain_db / 20)) < 300e6
+    assert smallsignal.first_crossing(frequency, np.ones(len(frequency))) is None
+
+
+def test_a_pole_after_the_core_lowers_the_bandwidth(tables):
+    corner = sizing.locked_corners()[0]
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    point = sizing.solve(devices, corner, corner.vdd, tables, vb2=1.05)
+    alone = smallsignal.figures(point, devices, 0.5e-12, noise=False)
+    behind = smallsignal.figures(point, devices, 0.5e-12, pole_hz=1e9, noise=False)
+    # the core's own peaking carries the pair of poles a little past 1 GHz
+    assert 1000.0 < behind.bw_mhz < 0.5 * alone.bw_mhz
+    assert behind.peak_db < alone.peak_db
+    assert behind.zt_dbohm == pytest.approx(alone.zt_dbohm, abs=0.01)
+
+
+# BESIDE THE EXTRACTED FIGURES
+VALUES = "row,where,value,unit,netlist\n" + "".join(
+    f"{row},tt,{value},u,layout\n" for row, value in (
+        ("core_transimpedance_05", 63.2), ("core_bandwidth_05", 2000), ("core_bandwidth_10", 1500),
+        ("core_retention", 0.75), ("core_peaking_05", 1.2), ("core_peaking_10", 0.7))
+) + "core_noise,tt cpd=0.5p,8.1,pA/rtHz,layout\ncore_noise,tt cpd=1.0p,10.2,pA/rtHz,layout\n"
+
+
+def test_beside_reads_the_tt_figures(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text(VALUES)
+    half = smallsignal.Figures(63.0, 2200.0, 1.3, 8.0)
+    full = smallsignal.Figures(63.0, 1650.0, 0.9, 10.0)
+    lines = sizing.beside((half, full), path)
+    assert lines[2].split()[-2:] == ["+10.0", "%"]
+    assert len(lines) == 1 + 6 + 2
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no such file"),
+    (VALUES.replace("core_bandwidth_10,tt", "core_bandwidth_10,ss_slow"), "no core_bandwidth_10 at tt"),
+    (VALUES.replace("0.75", "garbled"), "does not parse"),
+    (VALUES.replace("core_noise,tt cpd=1.0p", "core_noise,tt cpd=2.0p"), "no core_noise at tt, cpd=1.0p"),
+])
+def test_beside_refuses_a_missing_or_garbled_file(tmp_path, text, reason):
+    path = tmp_path / "values.csv"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(sizing.SizingError, match=reason):
+        sizing.beside((smallsignal.Figures(63, 2000, 1, 8), smallsignal.Figures(63, 1500, 1, 10)), path)
+
+
+# WIRING
+def test_wiring_sums_every_capacitor_on_a_net():
+    totals = wiring.per_net(CASES / "extracted_core.spice", sizing.NETS)
+    # IN: 0.35 + 1.5 + 2.0 fF; D1: 2.0 + 1.0 fF; the capacitor inside OUT counts for nothing
+    assert totals["IN"] == pytest.approx(3.85e-15, rel=1e-9)
+    assert totals["D1"] == pytest.approx(3.0e-15, rel=1e-9)
+    assert totals["G4"] == pytest.approx(0.25e-15, rel=1e-9)
+    assert totals["OUT"] == 0.0 and totals["F"] == 0.0
+
+
+def test_wiring_refuses_a_missing_or_garbled_netlist(tmp_path, capsys):
+    with pytest.raises(wiring.WiringError, match="no such netlist"):
+        wiring.per_net(tmp_path / "none.spice", sizing.NETS)
+    garbled = tmp_path / "garbled.spice"
+    garbled.write_text((CASES / "extracted_core.spice").read_text().replace("3.5e-16", "3.5x"))
+    with pytest.raises(wiring.WiringError, match="does not parse"):
+        wiring.per_net(garbled, sizing.NETS)
+    empty = tmp_path / "empty.spice"
+    empty.write_text(".subckt tia_core IN OUT\n.ends\n")
+    with pytest.raises(wiring.WiringError, match="no extracted capacitors"):
+        wiring.per_net(empty, sizing.NETS)
+    assert cli.main(["wiring", str(tmp_path / "none.spice")]) == 1
+    assert len(capsys.readouterr().err.strip().splitlines()) == 1
