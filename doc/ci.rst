@@ -34,6 +34,11 @@ gm/ID tables
 
 ``taskset -c 0,1 scout-zero tables`` at commit 98e9c4a built all 18 tables (two devices, three corners, three temperatures, 126 ngspice runs) in 15.6 s on 2 workers. The tables take 67 MB in build/tables.
 
+Model against ngspice
+---------------------
+
+``taskset -c 3 scout-zero bench-model`` at commit 07cdc4e, on one core: the small-signal model took 35.6 ms a point for 1,000 designs, each at five corners with its DC point, ac and noise at two Cpd. ngspice took 4.73 s a point for ten of them (op, ac at both Cpd and noise at both Cpd on the schematic at each corner). The model is 133 times faster, from this one run.
+
 Single benches on the extracted core
 ------------------------------------
 

@@ -15,8 +15,8 @@ The plan's review found ten faults (DR1 to DR10). The table gives each in our wo
    * - DR1
      - With VB1 fixed and resistor bleed and sink, the core's DC point follows VDD. A 0.12 V supply step puts tens of uA into R1, and the core collapses (M4 off) at some supply.
      - high
-     - A servo per core sets VB1 so that no DC current flows in R1. In tia_core's benches a behavioural integrator stands in for it. The servo cell and the tool's DC solver are not built yet (sizing and tia_front).
-     - core_op rows core_r1_balance, core_input_level, core_m1_headroom, core_stage1_output, core_r3_drop, core_r4_drop, core_vb1_floor and core_vb1_ceiling at every corner and at 1.08, 1.2 and 1.32 V. DC solver tests: not built yet.
+     - A servo per core sets VB1 so that no DC current flows in R1. In tia_core's benches a behavioural integrator stands in for it. The tool's DC solver holds the same condition and solves every corner and supply before it writes sizes (doc/sizing.rst). The servo cell is not built yet (tia_front).
+     - core_op rows core_r1_balance, core_input_level, core_m1_headroom, core_stage1_output, core_r3_drop, core_r4_drop, core_vb1_floor and core_vb1_ceiling at every corner and at 1.08, 1.2 and 1.32 V. tests/test_sizing.py: the solver against ngspice .op at tt and 1.2 V and at ss_cold and 1.32 V.
    * - DR2
      - With C2 set for 1.0 pF and a small Ceff1, the 0.5 pF case is over-compensated and retention lands at 0.53 to 0.68.
      - high
@@ -84,3 +84,38 @@ Two further cases were found by reading the plan. We ran the shortest simulation
      - Taking the last downward -3 dB crossing hides a dip below -3 dB and overstates bandwidth and retention.
      - core_ac on a stand-in with a pole at 150 MHz, a zero at 375 MHz and a pole pair at 1 GHz with Q = 2 (tests/cases/dip_response.spice). The gain crosses the level at 199 MHz, 687 MHz and 1104 MHz.
      - Held and fixed in core_ac, which takes the first downward crossing above 10 MHz of the 10 MHz gain less 3 dB and prints 198.6 MHz (tests/test_benches.py). The macromodel check takes the same crossing, and tests/test_macromodel.py holds it to the first crossing before a dip of -3.5 dB that recovers, and passes over a dip of -2.9 dB.
+
+Review of the changed plan
+--------------------------
+
+The second review of the plan found four faults (DR11 to DR14) after the first core's sign-off figures. The table gives each in our words.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - DR11
+     - The differential stage's pole moves with rppd and cmim, down to about 0.82 of its tt value at ss_slow, and the pair's input capacitance loads the core output through R5 as a second pole. Two poles near 1 GHz fail the 900 MHz row at ss_slow.
+     - high
+     - The stage's pole is placed by its ss_slow value, and R5 times the pair's input and OUT's wiring is held under 50 ps at tt. The small-signal model takes a pole after the core that does not depend on Cpd. The stage itself and its place in the study are not built yet (the retention and noise study, tia_front).
+     - tests/test_smallsignal.py puts a 1 GHz pole behind the core and checks that it sets the bandwidth. The core_stage_ac bench with a drawn pair behind the extracted core: not built yet.
+   * - DR12
+     - The noise budget left out the offset loop's injection through the dummy node and the dummy core below its filter corner, together 3 to 4 pA/rtHz at ss_slow.
+     - medium
+     - A lower filter resistor with a larger transconductor at the same loop gain, a filter corner near 1 MHz, and both terms in the noise model and the budget. Not built yet (ocl, tia_front, and their terms in the model).
+     - The model's terms against ngspice .noise of the block: not built yet.
+   * - DR13
+     - The first sizing took rppd from its sheet value alone. The kit adds 35 ohm um over W at each end, so a 2 um wide load is about 15 % above its sheet value.
+     - medium
+     - scout_zero.passives models rppd as the kit does, with the width offsets, the ends and their own temperature coefficient, read from the kit's model files. The DC solver and the small-signal model use it.
+     - tests/test_sizing.py: a 2 um wide rppd of 235 ohm at typ against ngspice at ss_slow (0.000 % apart, 15 % above its sheet value), three more sizes and corners within 0.2 %, and the solver's branch currents within 3 % of ngspice.
+   * - DR14
+     - The input stack has no room at ss, 0 C and 1.08 V: M2's gate must sit about 0.5 V above M1's drain and at least 0.1 V under VDD, and 50 uA of photocurrent on Rin would lift IN by about 100 mV.
+     - medium
+     - The solver models VB2 as the bias cell will set it, aiming M1's drain at a fixed height over IN under a ceiling 0.1 V below VDD, and refuses a sizing whose M1 headroom or M2 gate rule fails. A slow sink at IN takes the photocurrent. The sink and its two operating points (0 and 50 uA) are not modelled yet (the retention and noise study).
+     - tests/test_sizing.py: a rule just past its limit is refused and one just inside passes, and scout-zero size refuses the design and writes nothing when the M1 headroom limit is raised past its 0.152 V at ss_cold and 1.08 V. The sink's headroom: not built yet.
