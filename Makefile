@@ -7,8 +7,9 @@ endif
 export PDK := ihp-sg13g2
 
 CELLS := tia_core
+TABLES := build/tables/.built
 
-.PHONY: all venv run test tables size netlist layout signoff check-macromodel bench-model pending clean
+.PHONY: all venv run test tables size netlist layout signoff check-macromodel check-antenna bench-model pending clean
 
 all: netlist layout
 
@@ -34,10 +35,11 @@ bench-model: $(TABLES)
 check-macromodel: $(VENV)/.installed
 	$(PY) -m scout_zero verify
 
+check-antenna: $(VENV)/.installed
+	$(PY) -m scout_zero.checks.antenna
+
 signoff: size netlist layout
 	signoff run signoff/tia.toml
-
-TABLES := build/tables/.built
 
 $(TABLES): $(VENV)/.installed scout_zero/gmid.py scout_zero/spice.py
 	rm -rf build/tables

@@ -1,7 +1,7 @@
 gm/ID tables
 ============
 
-The sizing code reads the kit's 1.2 V devices through gm/ID tables. ``scout-zero tables`` (``make tables``) sweeps sg13_lv_nmos and sg13_lv_pmos with batch ngspice 45, the kit's .spiceinit and the PSP model of cornerMOSlv, and writes one text file per device, process corner and temperature into build/tables. The files are not committed, because the sweep takes seconds. The grid reaches VSB = 0.6 V and VDS = 0.05 V, because the core's cascode M2 sits near 0.5 V above VSS and M1's drain can come within 0.1 V of IN.
+The sizing code reads the kit's 1.2 V devices through gm/ID tables. ``scout-zero tables`` (``make tables``) sweeps sg13_lv_nmos and sg13_lv_pmos with batch ngspice 45, the kit's .spiceinit and the PSP model of cornerMOSlv, and writes one text file per device, process corner and temperature into build/tables. The files are not committed, because the sweep takes seconds. The grid reaches VSB = 0.75 V and VDS = 0.05 V, because the differential pair's sources sit near 0.65 V at ff_fast, the core's cascode M2 near 0.5 V, and M1's drain can come within 0.1 V of IN.
 
 Grid
 ----
@@ -18,7 +18,7 @@ Grid
    * - L
      - 0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0 um
    * - VSB
-     - 0 to 0.6 V in steps of 0.15 V
+     - 0 to 0.75 V in steps of 0.15 V
    * - VDS
      - 0.05 V, and 0.1 to 1.2 V in steps of 0.1 V
    * - VGS

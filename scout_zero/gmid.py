@@ -19,7 +19,7 @@ PROCESSES = ("tt", "ss", "ff")
 TEMPERATURES = (0, 27, 85)
 LENGTHS = (0.13, 0.18, 0.25, 0.35, 0.5, 1.0, 2.0)
 VDS = (0.05,) + tuple(round(0.1 * step, 3) for step in range(1, 13))
-VSB = (0.0, 0.15, 0.3, 0.45, 0.6)
+VSB = (0.0, 0.15, 0.3, 0.45, 0.6, 0.75)
 VGS_STEP = 0.0125
 VGS_STOP = 1.2
 

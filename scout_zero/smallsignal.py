@@ -162,3 +162,94 @@ def figures(point, devices, cpd, wiring=None, pole_hz=None, noise=True):
     relative = 20 * np.log10(np.abs(z[AC >= 10e6])) - reference
     average_noise = average(NOISE, input_noise(network)[0]) * 1e12 if noise else math.nan
     return Figures(reference, bandwidth / 1e6 if bandwidth else math.nan, max(0.0, float(relative.max())), average_noise)
+
+
+# DIFFERENTIAL STAGE
+@dataclass(frozen=True)
+class Stage:
+    """The NMOS pair behind the core, each side w um in fingers, with rppd loads and a cmim on each output."""
+
+    w: float
+    l: float
+    fingers: int
+    tail_ua: float
+    load_w: float
+    load_l: float
+    cap_w: float
+    cap_l: float
+
+
+@dataclass
+class StagePoint:
+    gm: float
+    gain: float
+    pole_hz: float
+    input_cap: float
+    noise_v2: float  # white input-referred density of the pair, V^2/Hz
+    flicker_v2: float  # at 1 Hz
+    source_v: float
+    output_v: float
+
+
+def stage_point(stage, corner, vdd, input_v, tables, load=LOAD):
+    """The pair at one corner, driven on one side from the core output with the other side held at the same level."""
+    from . import passives
+
+    half = stage.tail_ua * 0.5e-6
+    ohms = passives.rppd_ohms(stage.load_w, stage.load_l, corner.res, corner.temp)
+    output_v = vdd - half * ohms
+    source_v = input_v - 0.5
+    for _ in range(20):
+        device = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, stage.l, output_v - source_v, source_v,
+                               w=stage.w, id=half)
+        moved = input_v - device.vgs
+        if abs(moved - source_v) < 1e-6:
+            break
+        source_v = moved
+    gain = device.gm * ohms
+    kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
+    output_cap = (passives.cmim_farads(stage.cap_w, stage.cap_l, corner.cap, corner.temp) + load
+                  + device.cdb + device.cgd + passives.rppd_body_cap(stage.load_w, stage.load_l))
+    return StagePoint(
+        gm=device.gm,
+        gain=gain,
+        pole_hz=1 / (2 * math.pi * ohms * output_cap),
+        input_cap=device.cgs / 2 + device.cgd * (1 + gain / 2),
+        noise_v2=2 * (device.sid + kt4 / ohms) / device.gm ** 2,
+        flicker_v2=2 * device.sfl / device.gm ** 2,
+        source_v=source_v,
+        output_v=output_v,
+    )
+
+
+@dataclass
+class BlockFigures:
+    zt_dbohm: float
+    bw_mhz: float
+    peak_db: float
+    core_pa: float
+    stage_pa: float
+    in_avg_pa: float
+    time_constant_ps: float
+
+
+def block_figures(point, devices, cpd, pair, wiring=None, extra_pa=0.0):
+    """The core with the pair's input on OUT, the pair's gain and pole behind it, and the pair's noise at IN.
+
+    extra_pa adds, in power, averaged terms of cells not drawn yet.
+    """
+    network = build(point, devices, cpd, wiring, load=pair.input_cap)
+    core = transimpedance(network)
+    z = core * pair.gain / (1 + 1j * AC / pair.pole_hz)
+    reference = float(np.interp(7.0, np.log10(AC), 20 * np.log10(np.abs(z))))
+    bandwidth = first_crossing(AC, z)
+    relative = 20 * np.log10(np.abs(z[AC >= 10e6])) - reference
+    density, _ = input_noise(network)
+    at_in = np.abs(np.interp(NOISE, AC, np.abs(core))) ** 2
+    stage = (pair.noise_v2 + pair.flicker_v2 / NOISE) / at_in
+    core_pa = average(NOISE, density) * 1e12
+    stage_pa = average(NOISE, stage) * 1e12
+    block = math.sqrt(core_pa ** 2 + stage_pa ** 2 + extra_pa ** 2)
+    out_cap = pair.input_cap + (wiring or {}).get("OUT", 0.0)
+    return BlockFigures(reference, bandwidth / 1e6 if bandwidth else math.nan, max(0.0, float(relative.max())),
+                        core_pa, stage_pa, block, point.resistors["R5"] * out_cap * 1e12)
