@@ -22,7 +22,7 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 netlist: $(VENV)/.installed
-	$(VENV)/bin/scout-zero netlist $(CELLS)
+	$(VENV)/bin/scout-zero netlist $(CELLS) tia_stage
 
 layout: $(VENV)/.installed
 	$(PY) -m scout_zero.layout $(CELLS)

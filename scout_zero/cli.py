@@ -138,9 +138,17 @@ def print_size(arguments):
     lines.append("")
     lines.append(f"{'corner':12} {'vdd':>5} {'zt_dbohm':>9} {'bw_05_mhz':>10} {'bw_10_mhz':>10} {'ratio':>7} "
                  f"{'peak_05_db':>10} {'peak_10_db':>10} {'in_05_pa':>9} {'in_10_pa':>9}")
-    for point, (half, full) in ac:
+    for point, (half, full), _, _ in ac:
         lines.append(f"{point.corner.name:12} {point.vdd:5.2f} {half.zt_dbohm:9.3f} {half.bw_mhz:10.1f} {full.bw_mhz:10.1f} "
                      f"{full.bw_mhz / half.bw_mhz:7.4f} {half.peak_db:10.3f} {full.peak_db:10.3f} {half.in_avg_pa:9.3f} {full.in_avg_pa:9.3f}")
+    lines += ["", "with the differential stage behind the core",
+              f"{'corner':12} {'gain':>5} {'pole_mhz':>8} {'cin_ff':>6} {'zt_dbohm':>9} {'bw_05_mhz':>10} {'bw_10_mhz':>10} "
+              f"{'ratio':>7} {'peak_db':>8} {'core_pa':>8} {'stage_pa':>8} {'block_pa':>8} {'tau_ps':>6}"]
+    for point, _, pair, (half, full) in ac:
+        lines.append(f"{point.corner.name:12} {pair.gain:5.2f} {pair.pole_hz / 1e6:8.0f} {pair.input_cap * 1e15:6.1f} "
+                     f"{half.zt_dbohm:9.3f} {half.bw_mhz:10.1f} {full.bw_mhz:10.1f} {full.bw_mhz / half.bw_mhz:7.4f} "
+                     f"{max(half.peak_db, full.peak_db):8.3f} {full.core_pa:8.3f} {full.stage_pa:8.3f} {full.in_avg_pa:8.3f} "
+                     f"{half.time_constant_ps:6.1f}")
     lines += [f"miss at a crossing: {miss}" for miss in misses]
     print("\n".join(lines))
     if refused:

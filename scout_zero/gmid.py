@@ -507,6 +507,25 @@ class Tables:
         )
         return point.sized(w) if w is not None else point
 
+    def drain_current(self, device, process, temp, l, vds, vsb, vgs, w):
+        """ID in A of a device of width w um at a gate-source voltage, interpolated in log ID along VGS."""
+        table = self.table(device, process, temp)
+        axis = table.axes["vgs"]
+        if not axis[0] <= vgs <= axis[-1]:
+            raise TableError(f"VGS = {vgs:g} V is outside the swept range {axis[0]:g} to {axis[-1]:g} V")
+        weights = [
+            _bracket(table.axes["l"], l, "L", "um"),
+            _bracket(table.axes["vsb"], vsb, "VSB", "V"),
+            _bracket(table.axes["vds"], vds, "VDS", "V"),
+        ]
+        total = 0.0
+        for length_index, length_weight in weights[0]:
+            for bulk_index, bulk_weight in weights[1]:
+                for drain_index, drain_weight in weights[2]:
+                    current = table.values["id"][length_index, bulk_index, drain_index]
+                    total += length_weight * bulk_weight * drain_weight * np.interp(vgs, axis, np.log(np.maximum(current, 1e-300)))
+        return float(np.exp(total)) * w / table.width
+
     def across(self, corners, pick, quantity, **bias):
         """The corner whose figure is least or greatest, with its point."""
         points = [((process, temp), self.lookup(process=process, temp=temp, **bias)) for process, temp in corners]

@@ -20,6 +20,8 @@ MINIMUM = {
 }
 
 TIA_CORE_DEVICES = ("M1", "M2", "M3", "M4", "Rbleed", "R3", "Rin", "R4", "R5", "R1", "C1", "R2", "C2")
+TIA_STAGE_DEVICES = ("M5", "M6", "M7", "M8", "RL1", "RL2", "CL1", "CL2")
+CELLS = {"tia_core": TIA_CORE_DEVICES, "tia_stage": TIA_STAGE_DEVICES}
 
 
 class SizesError(ValueError):
@@ -70,11 +72,13 @@ def load(path="design/tia.sizes.toml", cell="tia_core"):
             devices[key] = _device(cell, key, value)
         else:
             scalars[key] = value
-    if cell == "tia_core":
-        missing = [name for name in TIA_CORE_DEVICES if name not in devices]
-        if missing:
-            raise SizesError(f"{path}: {cell} lacks {missing[0]}")
-        extra = [name for name in devices if name not in TIA_CORE_DEVICES]
-        if extra:
-            raise SizesError(f"{path}: {cell} has an unknown device {extra[0]}")
+    expected = CELLS.get(cell)
+    if expected is None:
+        raise SizesError(f"{path}: no device list for cell {cell}")
+    missing = [name for name in expected if name not in devices]
+    if missing:
+        raise SizesError(f"{path}: {cell} lacks {missing[0]}")
+    extra = [name for name in devices if name not in expected]
+    if extra:
+        raise SizesError(f"{path}: {cell} has an unknown device {extra[0]}")
     return devices, scalars

@@ -34,6 +34,13 @@ RULES = {
     "sink_margin_v": "IN - sink drop - sink VDSAT",
 }
 SINK = ("w", "l", "degeneration_ohms", "degeneration_w", "photocurrent_ua")
+STAGE_RANGES = {
+    "pair_w": (0.1499, 500.0), "pair_l": (0.1299, 10.0), "tail_w": (0.1499, 500.0), "reference_w": (0.1499, 500.0),
+    "mirror_l": (0.1299, 10.0), "reference_ua": (0.0, 5000.0), "load_w": (0.4999, 50.0), "load_ohms": (0.0, 1e5),
+    "cap_w": (1.1399, 100.0), "cap_ff": (0.0, 10000.0),
+}
+STAGE = tuple(STAGE_RANGES)
+STAGE_DEVICES = ("M5", "M6", "M7", "M8", "RL1", "RL2", "CL1", "CL2")
 NETS = ("IN", "D1", "S1", "G4", "F", "OUT")
 
 
@@ -77,6 +84,7 @@ class Choices:
     wiring_run: str = ""
     source: str = ""
     sink: dict = field(default_factory=dict)
+    stage: dict = field(default_factory=dict)
 
 
 def load_choices(path=CHOICES):
@@ -88,7 +96,7 @@ def load_choices(path=CHOICES):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
-    top = _table(str(path), data, ("tia_core",))
+    top = _table(str(path), data, ("tia_core", "tia_stage"))
     core = _table(f"{path}: tia_core", top["tia_core"],
                   MOS + ("bias", "resistors", "capacitors", "rules", "wiring", "layout", "sink"))
     layout = _table("tia_core.layout", core["layout"], ("finger_width_um", "length_step_um"))
@@ -162,7 +170,13 @@ def load_choices(path=CHOICES):
     if not isinstance(run, str) or not run.strip():
         raise SizingError("tia_core.wiring.run must name the extraction run that gave the values")
     nets = {net: _number(f"tia_core.wiring.{net}", wiring[net], -1e-9, 1000.0) * 1e-15 for net in NETS}
-    return Choices(mos, bias, resistors, capacitors, rules, nets, finger, step, run, str(path), sink)
+    table = _table("tia_stage", top["tia_stage"], STAGE)
+    stage = {key: _number(f"tia_stage.{key}", table[key], *STAGE_RANGES[key]) for key in STAGE}
+    for key in ("pair_w", "tail_w", "reference_w"):
+        fingers = stage[key] / finger
+        if abs(fingers - round(fingers)) > 1e-9:
+            raise SizingError(f"tia_stage.{key} = {stage[key]:g} um is not a whole number of {finger:g} um fingers")
+    return Choices(mos, bias, resistors, capacitors, rules, nets, finger, step, run, str(path), sink, stage)
 
 
 # CORNERS
@@ -265,6 +279,36 @@ def geometry(choices, tables):
     return devices, typical
 
 
+def stage_geometry(choices):
+    """The differential stage's drawn sizes: pair M5 and M6, tail M7 mirrored from M8, loads and output capacitors."""
+    stage = choices.stage
+    finger = choices.finger_width
+    load_l = _stepped(passives.rppd_length(stage["load_ohms"], stage["load_w"]), choices.length_step)
+    cap_l = _stepped(passives.cmim_length(stage["cap_ff"] * 1e-15, stage["cap_w"]), choices.length_step)
+    devices = {}
+    for name, w, l in (("M5", stage["pair_w"], stage["pair_l"]), ("M6", stage["pair_w"], stage["pair_l"]),
+                       ("M7", stage["tail_w"], stage["mirror_l"]), ("M8", stage["reference_w"], stage["mirror_l"])):
+        devices[name] = {"model": "sg13_lv_nmos", "w": w, "l": l, "ng": round(w / finger)}
+    for name in ("RL1", "RL2"):
+        devices[name] = {"model": "rppd", "w": stage["load_w"], "l": load_l}
+    for name in ("CL1", "CL2"):
+        devices[name] = {"model": "cap_cmim", "w": stage["cap_w"], "l": cap_l}
+    return devices
+
+
+def stage_model(choices):
+    """The pair as the small-signal model takes it."""
+    from . import smallsignal
+
+    devices = stage_geometry(choices)
+    stage = choices.stage
+    return smallsignal.Stage(
+        w=stage["pair_w"], l=stage["pair_l"], fingers=devices["M5"]["ng"], reference_ua=stage["reference_ua"],
+        tail_w=stage["tail_w"], reference_w=stage["reference_w"], mirror_l=stage["mirror_l"],
+        load_w=stage["load_w"], load_l=devices["RL1"]["l"], cap_w=stage["cap_w"], cap_l=devices["CL1"]["l"],
+    )
+
+
 # DC POINT
 @dataclass
 class Point:
@@ -355,19 +399,25 @@ def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
         return branch(vin)[0]
 
     # bracket the balance on a coarse scan; points the tables do not cover are passed over
-    previous = None
-    bracket = None
-    for step in range(1, 29):
-        vin = step * 0.025
-        try:
-            value = residual(vin)
-        except gmid.TableError:
-            previous = None
-            continue
-        if previous is not None and (previous[1] < 0) != (value < 0):
-            bracket = (previous[0], vin)
-            break
-        previous = (vin, value)
+    def sign_change(levels):
+        previous = None
+        for vin in levels:
+            try:
+                value = residual(vin)
+            except gmid.TableError:
+                # the tables end inside this step, so look again at a finer step before the gap
+                if previous is not None and vin - previous[0] > 0.006:
+                    found = sign_change([previous[0] + 0.005 * index for index in range(round((vin - previous[0]) / 0.005))])
+                    if found:
+                        return found
+                previous = None
+                continue
+            if previous is not None and (previous[1] < 0) != (value < 0):
+                return previous[0], vin
+            previous = (vin, value)
+        return None
+
+    bracket = sign_change([step * 0.025 for step in range(1, 29)])
     if bracket is None:
         raise NoPoint(f"no DC point at {corner.name}, {vdd:g} V: KCL at M1's drain never balances within the tables")
     vin = brentq(residual, *bracket, xtol=1e-9)
@@ -394,6 +444,8 @@ class Breach:
     bound: str
 
     def __str__(self):
+        if math.isnan(self.value):
+            return f"{self.rule} fails at {self.corner}, {self.vdd:g} V: {self.bound}"
         return f"{self.rule} fails at {self.corner}, {self.vdd:g} V: {self.node} is {self.value:.4g}, {self.bound}"
 
 
@@ -468,6 +520,9 @@ def every_point(corners=None):
 GROUPS = (("STAGE 1", ("M1", "M2", "Rbleed", "R3", "Rin")), ("STAGE 2 AND FOLLOWER", ("M3", "R4", "M4", "R5")),
           ("FEEDBACK NETWORK", ("R1", "C1", "R2", "C2")))
 CAPACITANCES = (0.5e-12, 1.0e-12)
+# averaged input noise of cells not drawn yet, summed in power, from the noise budget:
+# the offset loop through the dummy node (1.0 pA/rtHz) and the dummy core below its filter corner (0.5)
+BUDGET_EXTRA_PA = math.sqrt(1.0 ** 2 + 0.5 ** 2)
 
 
 def _format(value):
@@ -475,44 +530,66 @@ def _format(value):
 
 
 def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None):
-    """The DC point at every corner and supply, refused points, crossing misses and the small-signal figures."""
+    """The DC point at every corner and supply, refused points, crossing misses, and at each corner's own supply
+    the core's figures with 50 fF on OUT and the block's with the differential stage behind the core."""
     from . import smallsignal
 
     corners = list(corners or locked_corners())
     locked = {corner.name for corner in corners}
     dc, refused, misses, ac = [], [], [], []
     for corner, vdd in every_point(corners):
-        point = bias_cell(devices, corner, vdd, tables, choices.bias, choices.sink)
+        try:
+            point = bias_cell(devices, corner, vdd, tables, choices.bias, choices.sink)
+        except NoPoint as error:
+            # a crossing without a point inside the tables is a miss; a locked corner without one stops the sizing
+            if corner.name in locked:
+                raise
+            misses.append(Breach("dc_point", "every node", corner.name, vdd, math.nan, str(error).split(": ", 1)[1]))
+            continue
         found = breaches(point, choices.rules)
         (refused if corner.name in locked else misses).extend(found)
         dc.append(point)
+    nets = choices.wiring if wiring else None
+    stage = stage_model(choices)
     for corner in corners:
         point = next(p for p in dc if p.corner == corner and abs(p.vdd - corner.vdd) < 1e-9)
-        figures = [smallsignal.figures(point, devices, cpd, choices.wiring if wiring else None, pole_hz) for cpd in CAPACITANCES]
-        ac.append((point, figures))
+        figures = [smallsignal.figures(point, devices, cpd, nets, pole_hz) for cpd in CAPACITANCES]
+        pair = smallsignal.stage_point(stage, corner, corner.vdd, point.nodes["OUT"], tables)
+        block = [smallsignal.block_figures(point, devices, cpd, pair, nets, BUDGET_EXTRA_PA) for cpd in CAPACITANCES]
+        ac.append((point, figures, pair, block))
     return dc, refused, misses, ac
 
 
-def render(devices, dc, misses, ac, choices):
+def _device_lines(cell, name, device):
+    lines = [f"[{cell}.{name}]", f'model = "{device["model"]}"']
+    lines += [f"{key} = {float(device[key])!r}" for key in ("w", "l")]
+    if "ng" in device:
+        lines.append(f"ng = {device['ng']}")
+    return lines + [""]
+
+
+def render(devices, stage, dc, misses, ac, choices):
     """The sizes file: drawn sizes first, then the predicted figures, every number to four digits."""
     lines = [
-        f"# tia_core sizes, generated by scout-zero size from {choices.source}; do not edit.",
+        f"# tia_core and tia_stage sizes, generated by scout-zero size from {choices.source}; do not edit.",
         "# Lengths and widths in um. MOS w is the total width over ng fingers.",
     ]
     for title, names in GROUPS:
         lines += ["", f"# {title}"]
         for name in names:
-            device = devices[name]
-            lines.append(f"[tia_core.{name}]")
-            lines.append(f'model = "{device["model"]}"')
-            lines += [f"{key} = {float(device[key])!r}" for key in ("w", "l")]
-            if "ng" in device:
-                lines.append(f"ng = {device['ng']}")
-            lines.append("")
+            lines += _device_lines("tia_core", name, devices[name])
         lines.pop()
+    lines += ["", "# DIFFERENTIAL STAGE",
+              "# Pair M5 and M6, tail M7 mirrored from M8, loads RL1 and RL2, output capacitors CL1 and CL2."]
+    for name in STAGE_DEVICES:
+        lines += _device_lines("tia_stage", name, stage[name])
+    lines.pop()
     lines += ["", "# PREDICTED DC POINT",
               "# From the gm/ID tables and the kit's rppd model, with no DC current in R1 and VB2 as the",
               "# bias cell will set it. Crossings beyond the locked corners carry their misses."]
+    for miss in misses:
+        if miss.rule == "dc_point":
+            lines += ["", "[[predicted.dc]]", f'corner = "{miss.corner}"', f"vdd = {miss.vdd!r}", f'misses = ["{miss}"]']
     for point in dc:
         lines += ["", "[[predicted.dc]]", f'corner = "{point.corner.name}"', f"vdd = {point.vdd!r}"]
         lines += [f"{key} = {_format(float(value))}" for key, value in point.values().items()]
@@ -522,8 +599,10 @@ def render(devices, dc, misses, ac, choices):
         if found:
             lines.append("misses = [" + ", ".join(f'"{text}"' for text in found) + "]")
     lines += ["", "# PREDICTED SMALL-SIGNAL FIGURES",
-              f"# Nodal model at each corner's own supply, with the wiring of {choices.wiring_run}."]
-    for point, (half, full) in ac:
+              f"# Nodal model at each corner's own supply, with the wiring of {choices.wiring_run}.",
+              "# core: 50 fF on OUT, as the core benches; block: the differential stage behind the core,",
+              "# its noise and the budget's 1.12 pA/rtHz for cells not drawn yet added in power."]
+    for point, (half, full), pair, (block_half, block_full) in ac:
         lines += ["", "[[predicted.ac]]", f'corner = "{point.corner.name}"', f"vdd = {point.vdd!r}"]
         lines += [
             f"zt_dbohm = {_format(half.zt_dbohm)}",
@@ -534,6 +613,18 @@ def render(devices, dc, misses, ac, choices):
             f"peak_10_db = {_format(full.peak_db)}",
             f"in_05_pa = {_format(half.in_avg_pa)}",
             f"in_10_pa = {_format(full.in_avg_pa)}",
+            f"stage_gain = {_format(pair.gain)}",
+            f"stage_pole_mhz = {_format(pair.pole_hz / 1e6)}",
+            f"stage_input_ff = {_format(pair.input_cap * 1e15)}",
+            f"block_zt_dbohm = {_format(block_half.zt_dbohm)}",
+            f"block_bw_05_mhz = {_format(block_half.bw_mhz)}",
+            f"block_bw_10_mhz = {_format(block_full.bw_mhz)}",
+            f"block_ratio = {_format(block_full.bw_mhz / block_half.bw_mhz)}",
+            f"block_peak_05_db = {_format(block_half.peak_db)}",
+            f"block_peak_10_db = {_format(block_full.peak_db)}",
+            f"block_stage_10_pa = {_format(block_full.stage_pa)}",
+            f"block_in_10_pa = {_format(block_full.in_avg_pa)}",
+            f"r5_tau_ps = {_format(block_half.time_constant_ps)}",
         ]
     return "\n".join(lines) + "\n"
 
@@ -549,7 +640,7 @@ def write(choices_path=CHOICES, out="build/design/tia.sizes.toml", tables_folder
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_suffix(".part")
-    partial.write_text(render(devices, dc, misses, ac, choices))
+    partial.write_text(render(devices, stage_geometry(choices), dc, misses, ac, choices))
     partial.replace(out)
     return out, dc, refused, misses, ac
 

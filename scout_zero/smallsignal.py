@@ -167,12 +167,18 @@ def figures(point, devices, cpd, wiring=None, pole_hz=None, noise=True):
 # DIFFERENTIAL STAGE
 @dataclass(frozen=True)
 class Stage:
-    """The NMOS pair behind the core, each side w um in fingers, with rppd loads and a cmim on each output."""
+    """The NMOS pair behind the core, each side w um in fingers, with rppd loads and a cmim on each output.
+
+    The tail M7 mirrors the reference current from M8 by their widths, both at the mirror length.
+    """
 
     w: float
     l: float
     fingers: int
-    tail_ua: float
+    reference_ua: float
+    tail_w: float
+    reference_w: float
+    mirror_l: float
     load_w: float
     load_l: float
     cap_w: float
@@ -189,36 +195,50 @@ class StagePoint:
     flicker_v2: float  # at 1 Hz
     source_v: float
     output_v: float
+    tail_a: float
 
 
 def stage_point(stage, corner, vdd, input_v, tables, load=LOAD):
     """The pair at one corner, driven on one side from the core output with the other side held at the same level."""
     from . import passives
 
-    half = stage.tail_ua * 0.5e-6
-    ohms = passives.rppd_ohms(stage.load_w, stage.load_l, corner.res, corner.temp)
-    output_v = vdd - half * ohms
-    source_v = input_v - 0.5
-    for _ in range(20):
-        device = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, stage.l, output_v - source_v, source_v,
-                               w=stage.w, id=half)
-        moved = input_v - device.vgs
-        if abs(moved - source_v) < 1e-6:
+    reference = stage.reference_ua * 1e-6
+    # the diode M8 sets the gate of both mirror devices
+    gate = 0.5
+    for _ in range(30):
+        moved = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, stage.mirror_l, gate, 0.0,
+                              w=stage.reference_w, id=reference, full=False)
+        if abs(moved - gate) < 1e-7:
             break
-        source_v = moved
-    gain = device.gm * ohms
+        gate = moved
+    ohms = passives.rppd_ohms(stage.load_w, stage.load_l, corner.res, corner.temp)
+    source_v = input_v - 0.5
+    for _ in range(40):
+        tail = tables.drain_current("sg13_lv_nmos", corner.process, corner.temp, stage.mirror_l, source_v, 0.0, gate,
+                                    stage.tail_w)
+        output_v = vdd - 0.5 * tail * ohms
+        device = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, stage.l, output_v - source_v, source_v,
+                               w=stage.w, id=0.5 * tail)
+        moved = input_v - device.vgs
+        if abs(moved - source_v) < 1e-7:
+            break
+        source_v = 0.5 * (source_v + moved)
+    # the pair's own output conductance loads each output beside its rppd
+    load_ohms = 1 / (1 / ohms + device.gds)
+    gain = device.gm * load_ohms
     kt4 = 4 * BOLTZMANN * (corner.temp + 273.15)
     output_cap = (passives.cmim_farads(stage.cap_w, stage.cap_l, corner.cap, corner.temp) + load
                   + device.cdb + device.cgd + passives.rppd_body_cap(stage.load_w, stage.load_l))
     return StagePoint(
         gm=device.gm,
         gain=gain,
-        pole_hz=1 / (2 * math.pi * ohms * output_cap),
-        input_cap=device.cgs / 2 + device.cgd * (1 + gain / 2),
+        pole_hz=1 / (2 * math.pi * load_ohms * output_cap),
+        input_cap=device.cgs / 2 + device.cgb + device.cgd * (1 + gain / 2),
         noise_v2=2 * (device.sid + kt4 / ohms) / device.gm ** 2,
         flicker_v2=2 * device.sfl / device.gm ** 2,
         source_v=source_v,
         output_v=output_v,
+        tail_a=tail,
     )
 
 

@@ -6,10 +6,6 @@ from dataclasses import dataclass, field
 
 from . import sizing, smallsignal
 
-# averaged input noise of cells not drawn yet, from the noise budget: the offset
-# loop through the dummy node and the dummy core below its filter corner
-BUDGET_PA = {"offset loop": 1.0, "dummy core": 0.5}
-EXTRA_PA = math.sqrt(sum(value ** 2 for value in BUDGET_PA.values()))
 
 
 def vary(choices, changes):
@@ -59,13 +55,9 @@ def evaluate(choices, stage, tables, corners=None, wiring=True):
         pair = smallsignal.stage_point(stage, corner, corner.vdd, point.nodes["OUT"], tables)
         figures = []
         for cpd in sizing.CAPACITANCES:
-            figures.append(smallsignal.block_figures(point, devices, cpd, pair, nets, smallsignal_extra()))
+            figures.append(smallsignal.block_figures(point, devices, cpd, pair, nets, sizing.BUDGET_EXTRA_PA))
         result.corners[corner.name] = (figures[0], figures[1], pair, point)
     return result
-
-
-def smallsignal_extra():
-    return EXTRA_PA
 
 
 def summary(result):

@@ -164,7 +164,7 @@ def well_ring(plan, left, bottom, right, top):
 
 
 def floorplan(plan):
-    """The input devices inside both rings with C2 above them, then M4 and R2, then the gain stages with their loads."""
+    """The input devices inside both rings, then M4 with R2 and C2 on its source, then the gain stages with their loads."""
     base = 4
 
     # INPUT ISLAND
@@ -182,10 +182,11 @@ def floorplan(plan):
     plan.place("M4", middle, base)
     plan.tap_row(middle, plan.right("M4"), base)
     plan.place("R2", middle, plan.top("M4"))
-    plan.place("C2", middle - plan.extent("C2")[0], outer[3] + 2)
+    # C2 sits on M4's source strap, beside R2, so node F stays short
+    plan.place("C2", plan.right("R2"), plan.top("M4"))
 
     # GAIN STAGES AND LOADS
-    start = plan.right("M4", "R2") + 1
+    start = plan.right("M4", "R2", "C2") + 1
     plan.place("M2", start, base)
     plan.place("M3", plan.right("M2"), base)
     plan.tap_row(start, plan.right("M3"), base)
