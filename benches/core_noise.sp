@@ -1,13 +1,12 @@
 core_noise: tia_core input-referred noise averaged from 1 MHz to 1 GHz
 
 * VB1 comes from the servo stand-in in servo_standin.inc, a behavioural
-* integrator that nulls the DC current in R1. VB2 is a fixed source until
-* the bias cell exists.
-.param cpd=0.5p vb2=1.05 cload=50f
+* integrator that nulls the DC current in R1. VB2 comes from the bias
+* stand-in in bias_standin.inc.
+.param cpd=0.5p cload=50f
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vb2 vb2 vss {vb2}
 xdut vdd vss in out vb1 vb2 tia_core
 
 * PHOTODIODE AND LOAD
@@ -15,8 +14,9 @@ iin vss in dc 0 ac 1
 cpd in vss {cpd}
 cload out vss {cload}
 
-* SERVO STAND-IN
+* SERVO AND BIAS STAND-INS
 .include servo_standin.inc
+.include bias_standin.inc
 
 .control
 * AVERAGE INPUT NOISE

@@ -1,19 +1,19 @@
 core_op: tia_core operating point and headroom at zero photocurrent
 
 * VB1 comes from the servo stand-in in servo_standin.inc, a behavioural
-* integrator that nulls the DC current in R1. VB2 is a fixed source until
-* the bias cell exists.
-.param vb2=1.05 cpd=0.5p
+* integrator that nulls the DC current in R1. VB2 comes from the bias
+* stand-in in bias_standin.inc.
+.param cpd=0.5p
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vb2 vb2 vss {vb2}
 xdut vdd vss in out vb1 vb2 tia_core
 iin vss in dc 0
 cpd in vss {cpd}
 
-* SERVO STAND-IN
+* SERVO AND BIAS STAND-INS
 .include servo_standin.inc
+.include bias_standin.inc
 
 .control
 op

@@ -5,12 +5,12 @@ core_stage_ac: extracted tia_core with the differential stage behind it, Cpd of 
 * input is OUT through a 100 kHz low-pass, which stands in for the dummy core's
 * filtered output; the corner sits well under 10 MHz so the 10 MHz reference of
 * the measures is not lifted by the filter. VB1 comes from the servo stand-in in
-* servo_standin.inc, and VB2 is a fixed source until the bias cell exists.
-.param cpd=0.5p vb2=1.05 cload=50f
+* servo_standin.inc, and VB2 from the bias stand-in in
+* bias_standin.inc.
+.param cpd=0.5p cload=50f
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-vb2 vb2 vss {vb2}
 xdut vdd vss in out vb1 vb2 tia_core
 
 * PHOTODIODE
@@ -26,8 +26,9 @@ iref vdd iref dc 100u
 cloadp outp vss {cload}
 cloadn outn vss {cload}
 
-* SERVO STAND-IN
+* SERVO AND BIAS STAND-INS
 .include servo_standin.inc
+.include bias_standin.inc
 
 .control
 * BANDWIDTH DEFINITION

@@ -1,20 +1,21 @@
 core_startup: tia_core power-up with the servo stand-in starting from VB1 = 0
 
-* VDD and VB2 ramp in 1 us with no light. The integrator starts at the
-* bottom of its range and carries an input offset vos of either sign.
+* VDD ramps in 1 us with no light, and VB2 comes from the bias stand-in.
+* The servo's integrator starts at the bottom of its range and carries an
+* input offset vos of either sign.
 * Without the start-up term the core stays in its dead state (M1 off,
 * M4 off, OUT at VDD, IN = F = 0), which the servo alone takes as settled.
-.param vb2=1.05 cpd=1.0p vos=5m
+.param cpd=1.0p vos=5m
 
 vdd vdd 0 pwl(0 0 1u {vdd})
 vss vss 0 0
-vb2 vb2 vss pwl(0 0 1u {vb2})
 xdut vdd vss in out vb1 vb2 tia_core
 iin vss in dc 0
 cpd in vss {cpd}
 
-* SERVO STAND-IN
+* SERVO AND BIAS STAND-INS
 .include servo_standin.inc
+.include bias_standin.inc
 vos fos xdut.f {vos}
 goffset vss vbi fos xdut.f 1m
 .ic v(vbi)=-1

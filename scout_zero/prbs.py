@@ -41,12 +41,12 @@ core_tran: tia_core PRBS{order} at {rate:g} Gb/s, {periods} periods, 0 to {high_
 
 * The operating point is taken at the pattern's average current, as the
 * servo would have settled to it, and the pattern starts after one UI.
-* VB1 comes from the servo stand-in in servo_standin.inc; VB2 is fixed.
-.param vb2=1.05 cpd={cpd} cload=50f
+* VB1 comes from the servo stand-in in servo_standin.inc, VB2 from the bias
+* stand-in in bias_standin.inc.
+.param cpd={cpd} cload=50f
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-vb2 vb2 vss {{vb2}}
 xdut vdd vss in out vb1 vb2 tia_core
 cpd in vss {{cpd}}
 cload out vss {{cload}}
@@ -56,8 +56,9 @@ iin vss in pwl(
 {points}
 + )
 
-* SERVO STAND-IN
+* SERVO AND BIAS STAND-INS
 .include servo_standin.inc
+.include bias_standin.inc
 
 .control
 tran {step} {stop} 0 {step}

@@ -16,7 +16,7 @@ MOS = ("M1", "M2", "M3", "M4")
 RESISTORS = ("Rbleed", "R3", "Rin", "R4", "R5", "R1", "R2")
 DERIVED = ("Rin", "Rbleed", "R3")
 CAPACITORS = ("C1", "C2")
-BIAS = ("m1_current_ua", "in_level_v", "bleed_share", "m1_drain_above_in_v", "vb2_below_vdd_v")
+BIAS = ("m1_current_ua", "in_level_v", "bleed_share", "m1_drain_above_in_v", "vb2_below_vdd_v", "replica_w", "replica_ua")
 TYPICAL = dict(process="tt", res="typ", cap="typ", temp=27, vdd=1.2)
 
 # core_op table: the node or difference each rule reads
@@ -127,6 +127,8 @@ def load_choices(path=CHOICES):
         "bleed_share": _number("tia_core.bias.bleed_share", bias["bleed_share"], 0.0, 1.0),
         "m1_drain_above_in_v": _number("tia_core.bias.m1_drain_above_in_v", bias["m1_drain_above_in_v"], 0.05, 0.6),
         "vb2_below_vdd_v": _number("tia_core.bias.vb2_below_vdd_v", bias["vb2_below_vdd_v"], 0.0, 0.6),
+        "replica_w": _number("tia_core.bias.replica_w", bias["replica_w"], 0.1499, 100.0),
+        "replica_ua": _number("tia_core.bias.replica_ua", bias["replica_ua"], 0.0, 1000.0),
     }
 
     resistors = {}
@@ -351,7 +353,7 @@ def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
     """The core's DC point with the servo's condition of no DC current in R1.
 
     VB2 is either set by the bias cell so that M1's drain sits drain_above_in
-    over IN, or held at a fixed vb2 as the benches hold it today.
+    over IN, or given as a voltage or as a function of IN's level.
     """
     if (drain_above_in is None) == (vb2 is None):
         raise SizingError("give either the bias cell's M1 drain level or a fixed VB2")
@@ -380,9 +382,11 @@ def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
             vd1 = vin + drain_above_in
             gate2 = vd1 + gate("M2", i2, vs1 - vd1, vd1)
         else:
+            gate2 = vb2(vin) if callable(vb2) else vb2
+
             # M2's source settles where its VGS at the branch current meets VB2
             def source(vd1):
-                return vb2 - gate("M2", i2, vs1 - vd1, vd1) - vd1
+                return gate2 - gate("M2", i2, vs1 - vd1, vd1) - vd1
 
             top = min(vs1 - 0.05, 0.6)
             if top <= 0 or source(top) > 0:
@@ -390,7 +394,6 @@ def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
             if source(0.0) < 0:
                 raise gmid.TableError("M2's source would sit below VSS")
             vd1 = brentq(source, 0.0, top, xtol=1e-10)
-            gate2 = vb2
         bleed = (vdd - vd1) / ohms["Rbleed"]
         state = dict(vin=vin, vd1=vd1, vs1=vs1, vg4=vg4, vout=vout, vb2=gate2, i1=i1, i2=i2, i3=i3, i4=i4, bleed=bleed)
         return i1 - bleed - i2, state
@@ -479,14 +482,27 @@ def worst(points, rule, pick):
 def bias_cell(devices, corner, vdd, tables, bias, sink=None):
     """The DC point with VB2 as the bias cell will set it.
 
-    The cell aims M1's drain at m1_drain_above_in_v over IN, and its output
-    cannot rise above VDD less vb2_below_vdd_v, so at low supply the ceiling
-    holds VB2 and M1's drain headroom shrinks instead.
+    The cell is a replica of M2, replica_w wide at M2's length, carrying
+    replica_ua with its source m1_drain_above_in_v over IN; its gate is VB2.
+    Its output cannot rise above VDD less vb2_below_vdd_v, so at low supply the
+    ceiling holds VB2 and M1's drain headroom shrinks instead.
     """
-    point = solve(devices, corner, vdd, tables, drain_above_in=bias["m1_drain_above_in_v"])
     ceiling = vdd - bias["vb2_below_vdd_v"]
-    if point.nodes["VB2"] > ceiling:
-        point = solve(devices, corner, vdd, tables, vb2=ceiling)
+    length = devices["M2"]["l"]
+    current = bias["replica_ua"] * 1e-6
+
+    def replica(vin):
+        source = vin + bias["m1_drain_above_in_v"]
+        gate = 0.5
+        for _ in range(40):
+            moved = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, length, gate, source,
+                                  w=bias["replica_w"], id=current, full=False)
+            if abs(moved - gate) < 1e-7:
+                break
+            gate = moved
+        return min(source + gate, ceiling)
+
+    point = solve(devices, corner, vdd, tables, vb2=replica)
     if sink:
         point.sink_margin = sink_margin(point, sink, tables)
     return point

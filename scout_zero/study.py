@@ -8,6 +8,21 @@ from . import sizing, smallsignal
 
 
 
+# The extracted IN and D1 nets grow with M1, whose drain and source straps run
+# over every finger: 0.21 and 0.23 fF per um of M1 between the layouts of
+# 40 and 120 um (extractions of commits ea37df5 and 91ea30c).
+WIRING_PER_M1_UM = {"IN": 0.21e-15, "D1": 0.23e-15}
+
+
+def scaled_wiring(choices, extracted_m1_w):
+    """The choices' wiring, moved for an M1 of another width than the extracted one."""
+    width = choices.mos["M1"].get("w", extracted_m1_w)
+    wiring = dict(choices.wiring)
+    for net, per_um in WIRING_PER_M1_UM.items():
+        wiring[net] = max(0.0, wiring[net] + per_um * (width - extracted_m1_w))
+    return wiring
+
+
 def vary(choices, changes):
     """A copy of the choices with dotted keys replaced, as in {"M1.w": 60.0, "resistors.R4.ohms": 3000.0}."""
     varied = copy.deepcopy(choices)
@@ -36,9 +51,13 @@ class Result:
     idd_ma: float = math.nan
 
 
-def evaluate(choices, stage, tables, corners=None, wiring=True):
-    """Rules at every locked corner and supply, and the core and block figures at each corner's own supply."""
+def evaluate(choices, tables, stage=None, corners=None, wiring=True, extracted_m1_w=None):
+    """Rules at every locked corner and supply, and the core and block figures at each corner's own supply.
+
+    With extracted_m1_w the wiring of IN and D1 is moved for M1's width against the extracted layout's.
+    """
     corners = list(corners or sizing.locked_corners())
+    stage = stage or sizing.stage_model(choices)
     devices, _ = sizing.geometry(choices, tables)
     refused, points = [], {}
     for corner, vdd in sizing.every_point(corners):
@@ -49,7 +68,9 @@ def evaluate(choices, stage, tables, corners=None, wiring=True):
         points[(corner.name, vdd)] = point
     result = Result(devices, refused, [])
     result.idd_ma = max(point.idd for point in points.values()) * 1e3
-    nets = choices.wiring if wiring else None
+    nets = None
+    if wiring:
+        nets = scaled_wiring(choices, extracted_m1_w) if extracted_m1_w else choices.wiring
     for corner in corners:
         point = points[(corner.name, corner.vdd)]
         pair = smallsignal.stage_point(stage, corner, corner.vdd, point.nodes["OUT"], tables)

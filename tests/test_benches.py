@@ -67,6 +67,8 @@ FLAT = """.subckt tia_core VDD VSS IN OUT VB1 VB2
 vsense IN F 0
 rtie F VSS 1m
 hflat OUT VSS vsense 1k
+rd1 D1 VSS 1k
+rs1 S1 VSS 1k
 .ends tia_core
 """
 

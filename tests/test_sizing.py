@@ -31,11 +31,11 @@ def choices_file(tmp_path, text):
 # CHOICES
 @pytest.mark.parametrize("edit, reason", [
     (lambda text: text + "\n[tia_core.extra]\nl = 1.0\n", "unknown key 'extra'"),
-    (lambda text: text.replace("m1_current_ua = 285.7", "m1_current_ua = -285.7"), "m1_current_ua = -285.7 is outside"),
-    (lambda text: text.replace("in_level_v = 0.25\n", ""), "missing 'in_level_v'"),
-    (lambda text: text.replace("[tia_core.M3]\nl = 0.13\nw = 4.0", "[tia_core.M3]\nl = 0.13\nw = 5.0"), "not a whole number of 2 um fingers"),
-    (lambda text: text.replace("[tia_core.M3]\nl = 0.13\nw = 4.0", "[tia_core.M3]\nl = 0.13\nw = 4.0\ngm_id = 12.0"), "either w or gm_id"),
-    (lambda text: text.replace("R4 = {w = 1.0, ohms = 2331.0}", "R4 = {w = 1.0}"), "R4: missing 'ohms'"),
+    (lambda text: text.replace("m1_current_ua = 205.5", "m1_current_ua = -205.5"), "m1_current_ua = -205.5 is outside"),
+    (lambda text: text.replace("in_level_v = 0.254\n", ""), "missing 'in_level_v'"),
+    (lambda text: text.replace("[tia_core.M3]\nl = 0.13\nw = 12.0", "[tia_core.M3]\nl = 0.13\nw = 13.0"), "not a whole number of 2 um fingers"),
+    (lambda text: text.replace("[tia_core.M3]\nl = 0.13\nw = 12.0", "[tia_core.M3]\nl = 0.13\nw = 12.0\ngm_id = 12.0"), "either w or gm_id"),
+    (lambda text: text.replace("R4 = {w = 1.0, ohms = 1754.0}", "R4 = {w = 1.0}"), "R4: missing 'ohms'"),
     (lambda text: text.replace('run = "signoff run', 'run = "" #'), "must name the extraction run"),
     (lambda text: text.replace("length_step_um = 0.1", "length_step_um = 0.0123"), "not on the kit's 0.005 um grid"),
     (lambda text: text.replace("[tia_core.bias]", "[tia_core.bias"), "Expected ']'"),
@@ -56,13 +56,13 @@ def test_a_missing_choices_file_fails(tmp_path):
 
 
 def test_a_gm_id_outside_the_tables_fails(tmp_path, tables):
-    text = CHOICES.replace("[tia_core.M4]\nl = 0.13\nw = 30.0", "[tia_core.M4]\nl = 0.13\ngm_id = 29.0")
+    text = CHOICES.replace("[tia_core.M4]\nl = 0.13\nw = 50.0", "[tia_core.M4]\nl = 0.13\ngm_id = 29.0")
     with pytest.raises(gmid.TableError, match="gm/ID = 29 1/V is outside the swept range"):
         sizing.geometry(sizing.load_choices(choices_file(tmp_path, text)), tables)
 
 
 def test_a_gm_id_choice_sizes_whole_fingers(tmp_path, tables):
-    text = CHOICES.replace("[tia_core.M4]\nl = 0.13\nw = 30.0", "[tia_core.M4]\nl = 0.13\ngm_id = 12.0")
+    text = CHOICES.replace("[tia_core.M4]\nl = 0.13\nw = 50.0", "[tia_core.M4]\nl = 0.13\ngm_id = 12.0")
     devices, typical = sizing.geometry(sizing.load_choices(choices_file(tmp_path, text)), tables)
     m4 = devices["M4"]
     assert m4["w"] == 2.0 * m4["ng"]
@@ -180,16 +180,21 @@ def test_worst_refuses_bad_input(corners):
         sizing.worst([], "input_level_v", "least")
 
 
-def test_size_refuses_a_design_past_a_rule_and_writes_nothing(tmp_path, capsys):
-    # the least M1 headroom over the locked corners is 0.1523 V at ss_cold and 1.08 V
-    for limit, code in ((0.1524, 1), (0.1522, 0)):
-        text = CHOICES.replace("m1_headroom_v = {min = 0.15}", f"m1_headroom_v = {{min = {limit}}}")
-        out = tmp_path / str(limit) / "tia.sizes.toml"
+def test_size_refuses_a_design_past_a_rule_and_writes_nothing(tmp_path, tables, capsys):
+    choices = sizing.load_choices()
+    devices, _ = sizing.geometry(choices, tables)
+    dc = sizing.predict(devices, choices, tables)[0]
+    least = sizing.worst([point for point in dc if point.corner.name in {c.name for c in sizing.locked_corners()}],
+                         "m1_headroom_v", "least")
+    value = least.values()["m1_headroom_v"]
+    for limit, code in ((value + 1e-4, 1), (value - 1e-4, 0)):
+        text = CHOICES.replace("m1_headroom_v = {min = 0.15}", f"m1_headroom_v = {{min = {limit:.6f}}}")
+        out = tmp_path / f"{code}" / "tia.sizes.toml"
         assert cli.main(["size", "--choices", str(choices_file(tmp_path, text)), "--out", str(out)]) == code
         err = capsys.readouterr().err
         assert out.is_file() == (code == 0)
         if code:
-            assert "refused: m1_headroom_v fails at ss_cold, 1.08 V: D1 - IN is 0.1523" in err
+            assert f"refused: m1_headroom_v fails at {least.corner.name}, {least.vdd:g} V: D1 - IN is" in err
 
 
 # DC POINT AGAINST NGSPICE
@@ -207,13 +212,14 @@ def sensed(cells):
 
 
 def operating_point(tmp_path, corner, vdd):
-    shutil.copy(ROOT / "benches/servo_standin.inc", tmp_path)
+    for name in ("servo_standin.inc", "bias_standin.inc"):
+        shutil.copy(ROOT / "benches" / name, tmp_path)
     bench = (ROOT / "benches/core_op.sp").read_text()
     names = " ".join(f"i_{name.lower()}" for name in SENSED)
     control = "\n".join([".control", "op", "let in_v = v(in)", "let d1_v = v(xdut.d1)", "let s1_v = v(xdut.s1)",
-                         "let g4_v = v(xdut.g4)", "let out_v = v(out)", "let vb1_v = v(vb1)"]
+                         "let g4_v = v(xdut.g4)", "let out_v = v(out)", "let vb1_v = v(vb1)", "let vb2_v = v(vb2)"]
                         + [f"let i_{name.lower()} = i(v.xdut.vsense_{name.lower()})" for name in SENSED]
-                        + [f"print in_v d1_v s1_v g4_v out_v vb1_v {names}", ".endc", ".end"])
+                        + [f"print in_v d1_v s1_v g4_v out_v vb1_v vb2_v {names}", ".endc", ".end"])
     (tmp_path / "op.sp").write_text(bench[:bench.index(".control")] + control + "\n")
     return spice.bench(tmp_path / "op.sp", sensed(netlist.render()), tmp_path / "run", params={"vdd": vdd},
                        process=corner.process, res=corner.res, cap=corner.cap, temp=corner.temp)
@@ -222,10 +228,10 @@ def operating_point(tmp_path, corner, vdd):
 @pytest.mark.parametrize("name, vdd", [("tt", 1.2), ("ss_cold", 1.32)])
 def test_dc_point_against_ngspice(tmp_path, tables, corners, name, vdd):
     devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
-    # VB2 fixed at 1.05 V, as the benches hold it
-    point = sizing.solve(devices, corners[name], vdd, tables, vb2=1.05)
+    # VB2 from the bias cell, as the bias stand-in of the benches sets it
+    point = sizing.bias_cell(devices, corners[name], vdd, tables, sizing.load_choices().bias)
     simulated = operating_point(tmp_path, corners[name], vdd)
-    for node in ("IN", "D1", "S1", "G4", "OUT", "VB1"):
+    for node in ("IN", "D1", "S1", "G4", "OUT", "VB1", "VB2"):
         assert point.nodes[node] == pytest.approx(simulated.figure(f"{node.lower()}_v"), abs=0.015), node
     currents = {"Rin": "Rin", "Rbleed": "bleed", "R3": "R3", "R4": "R4", "R5": "R5", "R2": "R2"}
     for resistor, branch in currents.items():

@@ -20,8 +20,8 @@ def tables():
 def test_model_against_the_core_benches(tmp_path, tables, name):
     corner = {corner.name: corner for corner in sizing.locked_corners()}[name]
     devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
-    # the schematic has no wiring, and its benches hold VB2 at 1.05 V
-    point = sizing.solve(devices, corner, corner.vdd, tables, vb2=1.05)
+    # the schematic has no wiring, and VB2 comes from the bias cell as the benches' stand-in sets it
+    point = sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias)
     setting = dict(process=corner.process, res=corner.res, cap=corner.cap, temp=corner.temp)
     cells = netlist.render()
     ac = spice.bench(ROOT / "benches/core_ac.sp", cells, tmp_path / "ac", params={"vdd": corner.vdd}, **setting)
@@ -81,9 +81,10 @@ def test_a_pole_after_the_core_lowers_the_bandwidth(tables):
     point = sizing.solve(devices, corner, corner.vdd, tables, vb2=1.05)
     alone = smallsignal.figures(point, devices, 0.5e-12, noise=False)
     behind = smallsignal.figures(point, devices, 0.5e-12, pole_hz=1e9, noise=False)
-    # the core's own peaking carries the pair of poles a little past 1 GHz
-    assert 1000.0 < behind.bw_mhz < 0.5 * alone.bw_mhz
-    assert behind.peak_db < alone.peak_db
+    # the core's own band lies well above 1 GHz, so the pole sets the bandwidth near it
+    assert behind.bw_mhz < 0.6 * alone.bw_mhz
+    assert 700.0 < behind.bw_mhz < 1300.0
+    assert behind.peak_db <= alone.peak_db
     assert behind.zt_dbohm == pytest.approx(alone.zt_dbohm, abs=0.01)
 
 
@@ -142,3 +143,42 @@ def test_wiring_refuses_a_missing_or_garbled_netlist(tmp_path, capsys):
         wiring.per_net(empty, sizing.NETS)
     assert cli.main(["wiring", str(tmp_path / "none.spice")]) == 1
     assert len(capsys.readouterr().err.strip().splitlines()) == 1
+
+
+# THE DIFFERENTIAL STAGE AGAINST NGSPICE
+def test_stage_model_against_ngspice(tmp_path, tables):
+    corner = sizing.locked_corners()[0]
+    stage = sizing.stage_model(sizing.load_choices())
+    pair = smallsignal.stage_point(stage, corner, 1.2, 1.05, tables)
+    deck = f"""* tia_stage alone, its inputs at 1.05 V
+.lib cornerMOSlv.lib mos_tt
+.lib cornerRES.lib res_typ
+.lib cornerCAP.lib cap_typ
+{(ROOT / "views/tia_stage.spice").read_text()}
+vdd vdd 0 1.2
+vss vss 0 0
+vinp inp vss dc 1.05 ac 1
+vinn inn vss dc 1.05
+xstage vdd vss inp inn outp outn iref tia_stage
+iref vdd iref dc 100u
+cloadp outp vss 50f
+cloadn outn vss 50f
+.control
+op
+let tail_ua = @n.xstage.xm7.nsg13_lv_nmos[ids] * 1e6
+let outp_v = v(outp)
+print tail_ua outp_v
+ac dec 50 1e6 10e9
+let gain = mag(v(outp) - v(outn))
+meas ac gain_10 find gain at=10meg
+let gain_db = db(gain)
+meas ac gain_db_10 find gain_db at=10meg
+meas ac pole_hz when gain_db=gain_db_10-3 fall=1
+.endc
+.end
+"""
+    result = spice.run(deck, tmp_path, "stage")
+    assert pair.tail_a * 1e6 == pytest.approx(result.figure("tail_ua"), rel=0.01)
+    assert pair.output_v == pytest.approx(result.figure("outp_v"), abs=0.005)
+    assert pair.gain == pytest.approx(result.figure("gain_10"), rel=0.03)
+    assert pair.pole_hz == pytest.approx(result.figure("pole_hz"), rel=0.05)

@@ -3,7 +3,7 @@
 * stage 1
 XM1 D1 VB1 IN VSS sg13_lv_nmos w=120u l=0.13u ng=60
 XM2 S1 VB2 D1 VSS sg13_lv_nmos w=32u l=0.13u ng=16
-XRbleed VDD D1 VSS rppd w=1u l=24.7u b=0
+XRbleed VDD D1 VSS rppd w=1u l=24.3u b=0
 XR3 VDD S1 VSS rppd w=1u l=26.1u b=0
 XRin IN VSS VSS rppd w=2u l=9.3u b=0
 * stage 2 and follower
@@ -13,7 +13,7 @@ XM4 OUT G4 F VSS sg13_lv_nmos w=50u l=0.13u ng=25
 XR5 VDD OUT VSS rppd w=4u l=6.8u b=0
 * feedback network
 XR1 IN F VSS rppd w=1u l=9.9u b=0
-XC1 IN F cap_cmim w=5u l=6u
+XC1 IN F cap_cmim w=5u l=6.5u
 XR2 F VSS VSS rppd w=2u l=8.9u b=0
-XC2 F VSS cap_cmim w=6u l=6.6u
+XC2 F VSS cap_cmim w=6u l=6u
 .ends tia_core

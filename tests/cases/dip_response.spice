@@ -10,4 +10,7 @@ hsense x VSS vsense 1k
 adip %vd(x VSS) %vd(OUT VSS) dip
 .model dip s_xfer(gain=1 num_coeff=[4.24413e-10 1] den_coeff=[2.68763e-29 1.09765e-19 1.14061e-09 1]
 + int_ic=[0 0 0] denormalized_freq=1)
+* D1 and S1 exist only for the benches' bias stand-in and its starting values.
+rd1 D1 VSS 1k
+rs1 S1 VSS 1k
 .ends tia_core

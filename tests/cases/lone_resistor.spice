@@ -4,4 +4,7 @@
 rlone IN VSS 1k
 vtie F IN 0
 ebuffer OUT VSS IN VSS 1
+* D1 and S1 exist only for the benches' bias stand-in and its starting values.
+rd1 D1 VSS 1k
+rs1 S1 VSS 1k
 .ends tia_core

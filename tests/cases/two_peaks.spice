@@ -16,4 +16,7 @@ lpb n3 VSS {rpb/(4*3.14159265*fb)}
 cpb n3 VSS {1/(3.14159265*fb*rpb)}
 alp %vd(n1 VSS) %vd(OUT VSS) lowpass
 .model lowpass s_xfer(gain=1 num_coeff=[1] den_coeff=[1.59155e-11 1] int_ic=[0] denormalized_freq=1)
+* D1 and S1 exist only for the benches' bias stand-in and its starting values.
+rd1 D1 VSS 1k
+rs1 S1 VSS 1k
 .ends tia_core
