@@ -9,7 +9,7 @@ export PDK := ihp-sg13g2
 CELLS := tia_core
 TABLES := build/tables/.built
 
-.PHONY: all venv run test tables size netlist layout signoff check-macromodel check-antenna bench-model pending clean
+.PHONY: all venv run test tables size netlist layout signoff check-macromodel check-antenna bench-model pending clean plots
 
 all: netlist layout
 
@@ -53,6 +53,13 @@ size: $(TABLES)
 
 test: $(VENV)/.installed $(TABLES)
 	$(PY) -m pytest -q
+
+$(VENV)/.plots: $(VENV)/.installed
+	$(PY) -m pip install --quiet -e ".[plots]"
+	touch $@
+
+plots: $(VENV)/.plots $(TABLES)
+	$(PY) -m scout_zero.plots
 
 pending:
 	@cat signoff/pending

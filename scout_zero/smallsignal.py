@@ -9,7 +9,6 @@ from . import passives
 from .gmid import BOLTZMANN
 
 NODES = ("IN", "D1", "S1", "G4", "F", "OUT")
-INDEX = {name: number for number, name in enumerate(NODES)}
 LOAD = 50e-15
 # terminals of each MOS (drain, gate, source); gate nodes outside NODES are AC ground
 TERMINALS = {"M1": ("D1", "VB1", "IN"), "M2": ("S1", "VB2", "D1"), "M3": ("G4", "S1", None), "M4": ("OUT", "G4", "F")}
@@ -24,20 +23,24 @@ class ModelError(ValueError):
     pass
 
 
-def _node(name):
-    return INDEX.get(name)
-
-
 class Network:
-    """Admittance stamps, real conductances and capacitances kept apart so any frequency is cheap."""
+    """Admittance stamps, real conductances and capacitances kept apart so any frequency is cheap.
 
-    def __init__(self):
-        self.g = np.zeros((len(NODES), len(NODES)))
-        self.c = np.zeros((len(NODES), len(NODES)))
+    Nodes outside the network's list, and None, are AC ground.
+    """
+
+    def __init__(self, nodes=NODES):
+        self.nodes = tuple(nodes)
+        self.index = {name: number for number, name in enumerate(self.nodes)}
+        self.g = np.zeros((len(self.nodes), len(self.nodes)))
+        self.c = np.zeros((len(self.nodes), len(self.nodes)))
         self.noise = []  # (a, b, white A^2/Hz, flicker A^2 at 1 Hz)
 
+    def _node(self, name):
+        return self.index.get(name)
+
     def _two(self, matrix, a, b, value):
-        a, b = _node(a), _node(b)
+        a, b = self._node(a), self._node(b)
         if a is not None:
             matrix[a, a] += value
         if b is not None:
@@ -54,25 +57,28 @@ class Network:
 
     def transconductance(self, out, into, plus, minus, value):
         """A current value * (v(plus) - v(minus)) leaving node out and entering node into."""
-        for node, sign in ((_node(out), 1), (_node(into), -1)):
+        for node, sign in ((self._node(out), 1), (self._node(into), -1)):
             if node is None:
                 continue
-            for control, weight in ((_node(plus), 1), (_node(minus), -1)):
+            for control, weight in ((self._node(plus), 1), (self._node(minus), -1)):
                 if control is not None:
                     self.g[node, control] += sign * weight * value
 
     def source(self, a, b, white, flicker=0.0):
-        self.noise.append((_node(a), _node(b), white, flicker))
+        self.noise.append((self._node(a), self._node(b), white, flicker))
 
     def matrices(self, frequencies):
         return self.g[None, :, :] + 2j * math.pi * np.asarray(frequencies)[:, None, None] * self.c[None, :, :]
 
 
-def build(point, devices, cpd, wiring=None, load=LOAD):
-    """The network of one solved point; devices are the drawn sizes."""
-    network = Network()
+def build(point, devices, cpd, wiring=None, load=LOAD, terminals=None, ends=None, nodes=NODES):
+    """The network of one solved point; devices are the drawn sizes. Variants of the core give their own
+    terminals, resistor ends and nodes."""
+    terminals = TERMINALS if terminals is None else terminals
+    ends = ENDS if ends is None else ends
+    network = Network(nodes)
     temp = point.corner.temp + 273.15
-    for name, (drain, gate, source) in TERMINALS.items():
+    for name, (drain, gate, source) in terminals.items():
         device = point.devices[name]
         # the DC solve held each device at its own width, so the point is already sized
         network.transconductance(drain, source, gate, source, device.gm)
@@ -84,7 +90,7 @@ def build(point, devices, cpd, wiring=None, load=LOAD):
         network.capacitor(drain, None, device.cdb)
         network.capacitor(source, None, device.csb)
         network.source(drain, source, device.sid, device.sfl)
-    for name, (first, second) in ENDS.items():
+    for name, (first, second) in ends.items():
         ohms = point.resistors[name]
         network.conductance(first, second, 1 / ohms)
         network.source(first, second, 4 * BOLTZMANN * temp / ohms)
@@ -103,19 +109,19 @@ def build(point, devices, cpd, wiring=None, load=LOAD):
 def transimpedance(network, frequencies=AC):
     """V(OUT) for 1 A into IN."""
     matrices = network.matrices(frequencies)
-    current = np.zeros((len(frequencies), len(NODES), 1), dtype=complex)
-    current[:, INDEX["IN"], 0] = 1.0
-    return np.linalg.solve(matrices, current)[:, INDEX["OUT"], 0]
+    current = np.zeros((len(frequencies), len(network.nodes), 1), dtype=complex)
+    current[:, network.index["IN"], 0] = 1.0
+    return np.linalg.solve(matrices, current)[:, network.index["OUT"], 0]
 
 
 def input_noise(network, frequencies=NOISE):
     """Input-referred noise density, A^2/Hz, and the share of each source."""
     matrices = network.matrices(frequencies)
     # one adjoint solve gives V(OUT) for a unit current into every node
-    unit = np.zeros((len(frequencies), len(NODES), 1), dtype=complex)
-    unit[:, INDEX["OUT"], 0] = 1.0
+    unit = np.zeros((len(frequencies), len(network.nodes), 1), dtype=complex)
+    unit[:, network.index["OUT"], 0] = 1.0
     adjoint = np.linalg.solve(np.transpose(matrices, (0, 2, 1)), unit)[:, :, 0]
-    gain = adjoint[:, INDEX["IN"]]
+    gain = adjoint[:, network.index["IN"]]
     shares = []
     total = np.zeros(len(frequencies))
     for a, b, white, flicker in network.noise:
