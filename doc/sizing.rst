@@ -3,7 +3,7 @@ Sizing notes: tia_core
 
 ``scout-zero size`` (``make size``) turns the designer's choices in design/tia.toml into build/design/tia.sizes.toml. It draws every device on the kit's grid, solves the core's DC point at every corner and supply from the gm/ID tables and the kit's rppd model, checks the headroom rules, and predicts the small-signal figures with a nodal model. The committed design/tia.sizes.toml must equal the rebuilt one, which signoff checks as a [[rebuilt]] view. Netlist and layout read the sizes file and nothing else.
 
-The present choices reproduce the first hand sizing exactly, so the layout and the sign-off figures are those of the last run.
+The first choices reproduced the first hand sizing exactly, so the solver and the model could be compared with the sign-off of that layout. The present choices are the point picked by the retention and noise study below.
 
 Choices
 -------
@@ -19,8 +19,12 @@ Choices
      - M1's current and IN's level at tt, 27 C and 1.2 V, so Rin = IN / I1
    * - bleed_share
      - the bleed's part of M1's current at tt; the bleed and R3 follow from the typical point
-   * - m1_drain_above_in_v, vb2_below_vdd_v
+   * - m1_drain_above_in_v, vb2_below_vdd_v, replica_w, replica_ua
      - the bias cell's model (below)
+   * - sink: w, l, degeneration_ohms, degeneration_w, photocurrent_ua
+     - the photocurrent sink at IN, modelled for its headroom only
+   * - tia_stage: pair, tail mirror, loads, output capacitors
+     - the differential stage behind the core
    * - R4, R5, R1, R2 in ohm, C1 and C2 in fF, every width
      - values at typ and 27 C, drawn to the nearest length_step_um
    * - rules
@@ -35,13 +39,17 @@ DC solver
 
 The solver's unknown is IN. For a trial level it follows the core from the output side: the servo leaves no DC current in R1, so R2 carries IN / R2, which is M4's current and R5's. M4's VGS from the tables gives G4, R4 gives M3's current, M3's VGS gives S1, and R3 gives M2's current. The bias cell gives M1's drain, the bleed follows, and KCL at M1's drain against IN / Rin closes the loop. A coarse scan brackets the balance and a bisection finds it, and VB1 follows from M1's VGS at the end.
 
-- Each MOS is looked up by width and current at its own VDS and VSB, so the body effect of M1, M2 and M4 is in the tables. The tables reach VSB = 0.6 V and VDS = 0.05 V for this reason.
+- Each MOS is looked up by width and current at its own VDS and VSB, so the body effect of M1, M2 and M4 is in the tables. The tables reach VSB = 0.75 V and VDS = 0.05 V for this reason.
 - Each rppd is the kit's model: sheet resistance per corner over W + 0.012 um (the subcircuit's and the model's width offsets), with tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2, plus 35 ohm um over W at each end with its own tc1rc of -950 ppm/K. The constants are read from the kit's model files. A 2 um wide rppd of 255.9 ohm at ss_slow (235 ohm at typ, 1.55 um long) is 15 % above its sheet value, which is finding DR13.
 - cap_cmim is 1.5 fF/um2 at typ, 0.9 and 1.1 times that at bcs and wcs, plus 40 aF/um of perimeter.
 
-VB2 comes from the bias cell, which is not drawn yet. We model it as a cell that sets VB2 so that M1's drain sits m1_drain_above_in_v (0.217 V, today's figure at tt) over IN, and whose output cannot rise above VDD less vb2_below_vdd_v (0.1 V). At 1.08 V the ceiling holds VB2 at 0.98 V at tt, ss_slow and ss_cold, and M1's drain headroom shrinks to 0.152 V at ss_cold. That is finding DR14 in numbers: the rule on M2's gate is held by the ceiling, and its cost shows in M1's headroom. The benches still hold VB2 at a fixed 1.05 V until the bias cell exists, so the signoff figure core_m1_headroom differs from the solver's.
+VB2 comes from the bias cell, which is not drawn yet. We model it as a replica of M2, replica_w (4 um) wide at M2's length, carrying replica_ua (14 uA, M2's current density at 1.32 V) with its source m1_drain_above_in_v (0.21 V) over IN. Its gate is VB2, and the cell's output cannot rise above VDD less vb2_below_vdd_v (0.1 V). VB2 therefore follows IN, which follows VDD through the servo. At 1.08 V the ceiling holds VB2 at 0.98 V at ss_cold and M1's drain sits 0.187 V over IN there. That is finding DR14 in numbers: the rule on M2's gate is held by the ceiling, and its cost shows in M1's headroom. The benches carry the same replica (benches/bias_standin.inc). In a run by hand of core_op on the schematic against the solver, with the sizes of commit 3d838fd, the two agreed within 2.5 mV on every node at all fifteen corner and supply points.
 
-The solver runs at the five locked corners at 1.08, 1.2 and 1.32 V and refuses a sizing whose rule fails at any of them, naming the rule, the node, the corner and the supply. It also runs the crossings fast and hot at low supply (ff, typ passives, 85 C, 1.08 V) and passives against transistors (ss with rppd and cmim bcs, ff with them wcs, each at 0 and 85 C and at every supply). A crossing that misses a rule is printed and written into the sizes file, and stands in signoff/pending. Today's sizing misses two, both at ss with bcs passives and 0 C: M1's drain headroom of 0.146 V at 1.08 V, and a stage-1 output of 0.753 V at 1.32 V.
+A VB2 that tracks VDD one for one was tried first. Of 14,000 random designs around the first core, none passed the rules: the stack between IN and the stage-1 output is about 0.3 V, and a VB2 that moves 0.24 V over the supply range starves M2 at 1.32 V or M1 at 1.08 V.
+
+The photocurrent sink at IN is not drawn either. It takes the whole average photocurrent, so the core's DC point is the same at 0 and at 50 uA, and only the sink's own headroom changes. The solver checks it at 50 uA as IN less the drop on its degeneration less the sink's VDSAT (sink_margin_v, at least 0 V). The present sink of 40 / 0.5 um over 1 kOhm keeps 0.015 V of that margin at ss_slow and 1.08 V, its least, and 0.045 V at ss_cold and 1.08 V.
+
+The solver runs at the five locked corners at 1.08, 1.2 and 1.32 V and refuses a sizing whose rule fails at any of them, naming the rule, the node, the corner and the supply. It also runs the crossings fast and hot at low supply (ff, typ passives, 85 C, 1.08 V) and passives against transistors (ss with rppd and cmim bcs, ff with them wcs, each at 0 and 85 C and at every supply). A crossing that misses a rule is printed and written into the sizes file, and stands in signoff/pending. The first sizing missed two, both at ss with bcs passives and 0 C. The chosen sizing misses none.
 
 Small-signal and noise model
 ----------------------------
@@ -57,7 +65,7 @@ It prints Z at 10 MHz, the bandwidth as the first downward crossing above 10 MHz
 Comparison with ngspice
 -----------------------
 
-The figures below come from the functions of commit 07cdc4e, run by hand with the tests' helpers (tests/test_sizing.py and tests/test_smallsignal.py). The solver holds VB2 at 1.05 V, as the benches do, and the model leaves out the wiring, as the schematic does.
+The figures below are those of the first sizing (M1 of 40 um), from the functions of commit 07cdc4e, run by hand with the tests' helpers (tests/test_sizing.py and tests/test_smallsignal.py). The solver held VB2 at 1.05 V, as the benches did then, and the model leaves out the wiring, as the schematic does. The same tests hold the chosen sizing to the same limits in every CI run.
 
 DC point against ngspice .op of the rendered core with the servo stand-in (limits 15 mV and 3 %):
 
@@ -176,6 +184,156 @@ Beside the extracted core
      - -2.3 / -5.7 %
 
 Lumped wiring recovers about half of the bandwidth the extraction loses (2670 on the schematic, 2261 in the model, 2055 extracted at 0.5 pF). The rest is the series resistance of the wiring and the couplings between nets, which the model puts to ground. The study of the next issue should read its bandwidth and noise margins with that in mind.
+
+Retention and noise study
+-------------------------
+
+The study decides the design point of the block on the model. The first core missed retention at ss_slow and ff_hot_low (0.737 and 0.722) and its noise there (12.09 and 12.55 pA/rtHz with 1.0 pF, signoff run at commit 7f46122).
+
+The differential stage
+~~~~~~~~~~~~~~~~~~~~~~
+
+``scout_zero.smallsignal.stage_point`` models the pair from the tables at each corner. The mirror's diode M8 sets the gate of the tail M7, whose current follows from the tables at the pair's source level. Each side's gm, gds and capacitances come from the tables at half the tail current. The gain is gm times the load rppd in parallel with the pair's own output resistance, and the pole is set by that resistance and the output capacitance (the cmim at its corner, 50 fF of load, the drain junction, cgd and the load's body capacitance), so it tracks rppd and cmim. The input capacitance on the core output is Cgs/2 plus cgb plus the Miller part of Cgd. The pair's input-referred noise is 2 (sid + 4kT/R) / gm^2 with its flicker part, referred to IN through the core's transimpedance.
+
+The block is the core with the pair's input capacitance on OUT in place of the 50 fF, times the pair's gain and pole. Its noise adds, in power, the core's, the pair's, and 1.12 pA/rtHz for the offset loop (1.0) and the dummy core (0.5) of the noise budget, which are not drawn yet.
+
+Against ngspice on the schematic of tia_stage at tt with both inputs at 1.05 V (tests/test_smallsignal.py), the model gave a tail of 1151.8 uA against 1152.2 uA, a gain of 2.366 against 2.367 and a pole of 1.897 GHz against 1.894 GHz, run by hand at commit 3d838fd. The first version of the model left out the pair's output resistance and read 2.93 for the gain.
+
+Sweeps
+~~~~~~
+
+Random designs around the first core were evaluated on the model with the wiring of the first layout, with fixed seeds, by scripts run by hand. We varied M1's current (180 to 550 uA), its width (40 to 160 um), the IN level (0.21 to 0.33 V), the bleed's share, M2, M3, M4, R4, R2 and R1 at the same transimpedance, C1, C2 and the bias cell's settings, and later the stage's width, tail current, load and capacitor.
+
+- Of 14,000 designs with a fixed stage, 770 passed every rule and 91 met retention, bandwidth, peaking, current and transimpedance. The least core noise among them was 10.34 pA/rtHz with 1.0 pF at the worst corner, and no design at all, passing the rules or not, went below 10.25.
+- A 1-GHz-class pole after the core that does not depend on Cpd carries retention, as the plan expected: 0.83 to 0.88 at the worst corner for most of those designs.
+- Larger C1 lowers the core's own peaking, and the stage's pole then sets the bandwidth. C2 trades the block's bandwidth at ss_slow against retention.
+
+``make plots`` draws two of these sweeps on the chosen point (doc/plots/retention.png, doc/plots/noise.png, generated by scout_zero.plots with the wiring of the last extraction): retention against the stage's pole at ss_slow for four values of C2, and the core's noise against M1's current for three IN levels.
+
+- Retention stays above 0.80 for every pole from 0.77 to 2.79 GHz at ss_slow and every C2 from 40 to 85 fF. At the chosen 150 fF on each output (1.64 GHz) it is 0.840 with the chosen C2 of 55 fF, and it rises as the pole falls or C2 shrinks.
+- The core's noise has a shallow minimum over M1's current: 10.87 pA/rtHz at the chosen 205.5 uA, 10.70 at 233 uA, where M1's headroom at ff_hot_low and 1.32 V falls to 0.149 V and the solver refuses the point. A lower IN level fails the input-level rule at 1.08 V, and a higher one fails M1's headroom or finds no DC point.
+
+Input-stage variants
+~~~~~~~~~~~~~~~~~~~~
+
+Both variants aim at more voltage across Rin, the bleed and R3, whose noise goes as their current over their drop.
+
+- A level shift between the stage-1 output and M3's gate would let the stage-1 output sit lower and R3 drop more. It fails on headroom in the model. The stage-1 output is pinned at one VGS of M3 (0.53 to 0.66 V), M1's drain must sit at least 0.15 V above IN, and the room left for M2 is already as small as 0.084 V at ff_hot_low and 1.32 V. Any shift that raises R3's drop takes it from M2.
+- Without the cascode (scout_zero.variants), M1's drain is the stage-1 output, R3 carries all of M1's current and the bleed goes. IN can then rise, since M1 needs only its own VDS below the stage-1 output. On the model at ss_slow with 1.0 pF this core gave 11.22 pA/rtHz against 10.87 for the chosen one, and the block's bandwidth at 0.5 pF fell to 800 MHz against 1204 MHz, because halving stage 1's load halves the loop gain A. In ngspice on the schematic at ss_slow (core_ac and core_noise, run by hand at commit 3d838fd) it gave 10.99 pA/rtHz against 10.35, 967 MHz against 1673 MHz at 0.5 pF and 60.40 dBOhm against 61.87. It fails on noise and bandwidth both.
+
+The chosen point
+~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - choice
+     - first core
+     - chosen
+   * - M1
+     - 40 um
+     - 120 um (60 fingers)
+   * - M1's current, IN level at tt
+     - 285.7 uA, 0.25 V
+     - 205.5 uA, 0.254 V
+   * - bleed's share
+     - 0.547
+     - 0.567
+   * - M2, M3, M4
+     - 20, 4, 30 um
+     - 32, 12, 50 um
+   * - R4, R5, R1, R2
+     - 2331, 601, 2896, 1004 ohm
+     - 1754, 460, 2613, 1184 ohm
+   * - C1, C2
+     - 24.6, 100.4 fF
+     - 50, 55 fF
+   * - VB2
+     - fixed 1.05 V in the benches
+     - replica of M2, 0.21 V over IN, at most VDD less 0.1 V
+   * - stage
+     - ideal pole in exploratory runs
+     - pair of 40 um, 1.15 mA tail at tt, 444 ohm loads, 150 fF on each output
+
+Wider M1 at lower current density raises gm1 for the same current, a longer Rin and a larger R1 and R2 lower the resistor noise, and the larger C1 with the stage's pole keeps peaking down while the stage carries retention.
+
+Attempts on the noise target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The study's target for the core after extraction is 10.7 pA/rtHz with 1.0 pF at every corner, and with the stage 11 for the block. Neither is met.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - core noise, 1.0 pF, extracted (pA/rtHz)
+     - retention, extracted
+     - run
+   * - first core, VB2 fixed at 1.05 V
+     - 12.09 at ss_slow, 12.55 at ff_hot_low
+     - 0.737 and 0.722
+     - signoff at commit 7f46122 and at commit 62dc710
+   * - chosen core with C1 of 46 fF and C2 of 60 fF, VB2 fixed at 1.05 V
+     - 12.02 at ss_slow, 12.72 at ff_hot_low, where the fixed VB2 put M2 in triode
+     - 0.799
+     - signoff of the layout at commit 91ea30c
+   * - chosen core with C1 of 50 fF and C2 of 55 fF, VB2 from the replica
+     - 11.71 at ss_slow, 11.42 at ff_hot_low
+     - 0.800 alone, 0.831 with the stage
+     - signoff at commit 3d838fd
+   * - cascodeless variant
+     - 10.99 on the schematic at ss_slow, against 10.35 for the chosen core
+     - not extracted
+     - ngspice by hand at commit 3d838fd
+
+The target is out of reach in this input stage for three reasons. Rin, the bleed and R3 add noise as their current over their drop, and the drop is capped by the stack at ss, 0 C and 1.08 V, where the bias cell's ceiling and the photocurrent sink's headroom hold IN near 0.22 V. No design of the sweeps reached 10.25 pA/rtHz on the model, whatever its rules. And a wider M1 brings its own wiring: the extracted IN and D1 nets grew by 0.21 and 0.23 fF per um of M1 between the layouts of 40 and 120 um, and the model, which puts that wiring to ground, reads 6 to 7 % under the extraction. The block's predicted noise is 11.98 pA/rtHz at ss_slow (the extracted core, the stage's 2.27 from the model and the budget's 1.12), under the specification's 12. Both targets stand in signoff/pending with these figures.
+
+The model beside the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Predictions of design/tia.sizes.toml (wiring of the extraction at commit 3d838fd) against the signoff run at commit 3d838fd, model / extracted:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - core BW 0.5 pF (MHz)
+     - core retention
+     - core noise 1.0 pF (pA/rtHz)
+     - block BW 0.5 pF (MHz)
+     - block retention
+   * - tt
+     - 1748 / 1573 (+11.1 %)
+     - 0.807 / 0.803 (+0.6 %)
+     - 9.06 / 9.69 (-6.5 %)
+     - 1492 / 1391 (+7.3 %)
+     - 0.852 / 0.833 (+2.3 %)
+   * - ss_slow
+     - 1389 / 1245 (+11.5 %)
+     - 0.801 / 0.800 (+0.1 %)
+     - 10.87 / 11.71 (-7.2 %)
+     - 1204 / 1103 (+9.2 %)
+     - 0.840 / 0.831 (+1.0 %)
+   * - ss_cold
+     - 1584 / 1411 (+12.3 %)
+     - 0.811 / 0.807 (+0.4 %)
+     - 8.97 / 9.61 (-6.7 %)
+     - 1372 / 1250 (+9.8 %)
+     - 0.844 / 0.833 (+1.4 %)
+   * - ff_fast
+     - 2052 / 1838 (+11.6 %)
+     - 0.816 / 0.806 (+1.2 %)
+     - 8.24 / 8.80 (-6.3 %)
+     - 1727 / 1617 (+6.8 %)
+     - 0.870 / 0.840 (+3.5 %)
+   * - ff_hot_low
+     - 1458 / 1325 (+10.1 %)
+     - 0.814 / 0.809 (+0.7 %)
+     - 10.67 / 11.42 (-6.6 %)
+     - 1302 / 1201 (+8.4 %)
+     - 0.849 / 0.838 (+1.4 %)
+
+The model reads the bandwidth 7 to 12 % high and the noise 6 to 7 % low against the extraction, steadily over the corners, while retention agrees within 3.5 %. Its transimpedance reads 0.4 to 0.7 dB low. The lumped wiring misses the series resistance of the nets and their couplings, and the model leaves out M1's gate and wiring resistance, whose noise sits at a common-gate input's gate.
 
 Speed
 -----

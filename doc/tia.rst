@@ -1,7 +1,7 @@
 Design notes: tia_core
 ======================
 
-``tia_core`` is the single-ended core of the zero-pole cancellation TIA, the cascode, common-source and shunt-series stage of the paper's Fig. 2 ("1-Gb/s zero-pole cancellation CMOS transimpedance amplifier for Gigabit Ethernet applications", section 3) redrawn for SG13G2 at 1.2 V. The full block ``tia`` will hold two of them (main and dummy), a differential stage, an offset loop and a bias reference. Until then VB1 and VB2 are ports of the core.
+``tia_core`` is the single-ended core of the zero-pole cancellation TIA, the cascode, common-source and shunt-series stage of the paper's Fig. 2 ("1-Gb/s zero-pole cancellation CMOS transimpedance amplifier for Gigabit Ethernet applications", section 3) redrawn for SG13G2 at 1.2 V. The full block ``tia`` will hold two of them (main and dummy), a differential stage, an offset loop and a bias reference. Until then VB1 and VB2 are ports of the core, and the differential stage ``tia_stage`` exists as a schematic behind it.
 
 Circuit
 -------
@@ -17,47 +17,51 @@ M1 is a common-gate input with its source on IN, so the gain A from IN to the ga
      - role
    * - M1
      - D1, VB1, IN, VSS
-     - sg13_lv_nmos 40 / 0.13 um, 20 fingers
+     - sg13_lv_nmos 120 / 0.13 um, 60 fingers
      - common-gate input
    * - M2
      - S1, VB2, D1, VSS
-     - sg13_lv_nmos 20 / 0.13 um, 10 fingers
+     - sg13_lv_nmos 32 / 0.13 um, 16 fingers
      - cascode
    * - Rbleed
      - VDD, D1
-     - rppd 1 x 18 um
+     - rppd 1 x 24.3 um
      - bleed into the M1/M2 node
    * - R3
      - VDD, S1
-     - rppd 1 x 15.5 um
+     - rppd 1 x 26.1 um
      - stage-1 load
    * - Rin
      - IN, VSS
-     - rppd 2 x 6.5 um
+     - rppd 2 x 9.3 um
      - input bias sink
    * - M3, R4
      - G4, S1, VSS and VDD, G4
-     - sg13_lv_nmos 4 / 0.13 um, 2 fingers, and rppd 1 x 8.8 um
+     - sg13_lv_nmos 12 / 0.13 um, 6 fingers, and rppd 1 x 6.6 um
      - common-source stage
    * - M4, R5
      - OUT, G4, F, VSS and VDD, OUT
-     - sg13_lv_nmos 30 / 0.13 um, 15 fingers, and rppd 4 x 9 um
+     - sg13_lv_nmos 50 / 0.13 um, 25 fingers, and rppd 4 x 6.8 um
      - follower into F, output load
    * - R1 parallel C1
      - IN, F
-     - rppd 1 x 11 um, cap_cmim 4 x 4 um
+     - rppd 1 x 9.9 um, cap_cmim 5 x 6.5 um
      - feedback
    * - R2 parallel C2
      - F, VSS
-     - rppd 2 x 7.5 um, cap_cmim 5.5 x 12 um
+     - rppd 2 x 8.9 um, cap_cmim 6 x 6 um
      - feedback, zero-pole cancellation
 
-Every MOS finger is 2 um wide. The sizing is a first hand sizing near the plan's budget. It was reached by sweeps of C2, C1, R1, the widths of M1 and M4 and R2 on the schematic with the core benches, and it is not the result of the retention and noise study, which is not built yet.
+Every MOS finger is 2 um wide. The sizes are those of the retention and noise study (doc/sizing.rst), written by ``scout-zero size`` from design/tia.toml.
 
-Benches and the servo stand-in
-------------------------------
+The differential stage ``tia_stage`` (views/tia_stage.spice) is an NMOS pair M5 and M6 of 40 / 0.13 um (20 fingers each) with rppd loads RL1 and RL2 of 6 x 10 um, a cap_cmim CL1 and CL2 of 10 x 9.9 um on each output, and a tail M7 of 48 / 0.5 um mirrored from M8 of 4 / 0.5 um. Its gain is 2.0 to 2.7 and its pole 1.6 to 2.3 GHz over the corners. It has no layout yet.
 
-The benches under benches/ instantiate the core, a photodiode capacitance Cpd from IN to VSS and 50 fF on OUT. VB2 is a fixed 1.05 V source. VB1 comes from a behavioural integrator (benches/servo_standin.inc, read in by every deck) that senses V(IN) - V(F) and stands in for the servo cell of the full block. Its output is clamped softly between VSS and VDD, and a start-up term lifts it while OUT sits within a few tens of mV of VDD (M4 off). Without that term the operating point and a power-up ramp both settled in the dead state with M1 and M4 off and IN = F = 0, as the second review predicted.
+Benches and the stand-ins
+-------------------------
+
+The benches under benches/ instantiate the core, a photodiode capacitance Cpd from IN to VSS and 50 fF on OUT. VB1 comes from a behavioural integrator (benches/servo_standin.inc, read in by every deck) that senses V(IN) - V(F) and stands in for the servo cell of the full block. Its output is clamped softly between VSS and VDD, and a start-up term lifts it while OUT sits within a few tens of mV of VDD (M4 off). Without that term the operating point and a power-up ramp both settled in the dead state with M1 and M4 off and IN = F = 0, as the second review predicted.
+
+VB2 comes from benches/bias_standin.inc, which stands in for the bias cell as the solver models it: a replica of M2 at an eighth of its width carries 14 uA with its source held 0.21 V above IN, its gate is VB2, clamped 0.1 V under VDD and decoupled at 16 kHz. The earlier fixed 1.05 V put M1's drain 0.09 V above IN at ss_cold and 1.32 V and pushed M2 into triode at ff_hot_low and 1.08 V. A first stand-in with an integrator settled in false operating points at two of fifteen supply and corner points, so the replica, which has no loop of its own, replaced it. The deck also sets starting values near the live point.
 
 .. list-table::
    :header-rows: 1
@@ -74,11 +78,13 @@ The benches under benches/ instantiate the core, a photodiode capacitance Cpd fr
      - r5_drop_mv 100 us after a 1 us VDD ramp, integrator from the bottom of its range with 5 mV of offset of either sign
    * - core_tran
      - swing_mv over the second period of PRBS7 at 1.25 Gb/s, 0 to 20 uA, Cpd 1.0 pF
+   * - core_stage_ac
+     - the same ac figures of V(OUTP) - V(OUTN) with the schematic tia_stage behind the extracted core, 50 fF on each output, its other input at OUT through a 100 kHz low-pass and its tail reference an ideal 100 uA
 
 Extracted figures
 -----------------
 
-All figures below come from one ``signoff run signoff/tia.toml`` at commit 7f46122 on the extracted layout with "rc" parasitics (86.79 fF of wiring), on this machine on 2026-12-21.
+All figures below come from one ``signoff run signoff/tia.toml`` at commit 3d838fd on the extracted layout with "rc" parasitics, on this machine on 2026-12-21. The cell is 76.69 x 34.09 um.
 
 .. list-table::
    :header-rows: 1
@@ -91,148 +97,116 @@ All figures below come from one ``signoff run signoff/tia.toml`` at commit 7f461
      - peaking 0.5 / 1.0 pF (dB)
      - noise 0.5 / 1.0 pF (pA/rtHz)
    * - tt
-     - 63.21
-     - 2055
-     - 1547
-     - 0.753
-     - 1.23 / 0.74
-     - 8.13 / 10.26
+     - 62.01
+     - 1573
+     - 1262
+     - 0.802
+     - 0.57 / 1.21
+     - 7.46 / 9.69
    * - ss_slow
-     - 63.15
-     - 1653
-     - 1218
-     - 0.737
-     - 0.87 / 0.34
-     - 9.17 / 12.09
+     - 62.38
+     - 1245
+     - 997
+     - 0.800
+     - 0.32 / 0.84
+     - 8.60 / 11.71
    * - ss_cold
-     - 63.48
-     - 1825
-     - 1376
-     - 0.754
-     - 1.29 / 0.71
-     - 7.74 / 10.05
+     - 62.55
+     - 1411
+     - 1139
+     - 0.807
+     - 0.84 / 1.36
+     - 7.19 / 9.61
    * - ff_fast
-     - 62.85
-     - 2383
-     - 1803
-     - 0.757
-     - 1.29 / 0.88
-     - 7.82 / 9.56
+     - 61.40
+     - 1838
+     - 1482
+     - 0.806
+     - 0.55 / 1.31
+     - 7.02 / 8.80
+   * - ff_hot_low
+     - 60.65
+     - 1325
+     - 1071
+     - 0.809
+     - 0.22 / 0.69
+     - 8.81 / 11.42
 
-The transimpedance is the same at both Cpd within 0.01 dB. The PRBS7 run at tt gave 37.6 mV peak to peak on OUT.
-
-The operating point at zero photocurrent in the same run, with VB1 from the servo stand-in, is given below. V(F) - V(IN) stayed between -0.071 and -0.065 mV at every point.
+With the stage behind the core (core_stage_ac):
 
 .. list-table::
    :header-rows: 1
 
-   * - corner, VDD
-     - IDD (mA)
-     - IN (V)
-     - D1 - IN (V)
-     - S1 (V)
-     - R3 drop (V)
-     - R4 drop (V)
-     - R5 drop (mV)
-     - OUT (V)
-     - VB1 (V)
-   * - tt, 1.08
-     - 0.570
-     - 0.210
-     - 0.260
-     - 0.662
-     - 0.418
-     - 0.355
-     - 128
-     - 0.952
-     - 0.758
-   * - tt, 1.2
-     - 0.691
-     - 0.258
-     - 0.198
-     - 0.678
-     - 0.522
-     - 0.409
-     - 158
-     - 1.04
-     - 0.834
-   * - tt, 1.32
-     - 0.812
-     - 0.307
-     - 0.138
-     - 0.693
-     - 0.627
-     - 0.465
-     - 188
-     - 1.13
-     - 0.910
-   * - ss_slow, 1.08
-     - 0.508
-     - 0.207
-     - 0.252
-     - 0.677
-     - 0.403
-     - 0.342
-     - 126
-     - 0.954
-     - 0.772
-   * - ss_slow, 1.32
-     - 0.726
-     - 0.303
-     - 0.131
-     - 0.710
-     - 0.610
-     - 0.453
-     - 185
-     - 1.13
-     - 0.925
-   * - ss_cold, 1.08
-     - 0.500
-     - 0.212
-     - 0.212
-     - 0.690
-     - 0.390
-     - 0.283
-     - 129
-     - 0.951
-     - 0.829
-   * - ss_cold, 1.32
-     - 0.721
-     - 0.307
-     - 0.093
-     - 0.725
-     - 0.595
-     - 0.397
-     - 188
-     - 1.13
-     - 0.981
-   * - ff_fast, 1.08
-     - 0.647
-     - 0.211
-     - 0.282
-     - 0.641
-     - 0.439
-     - 0.386
-     - 129
-     - 0.951
-     - 0.723
-   * - ff_fast, 1.32
-     - 0.915
-     - 0.309
-     - 0.159
-     - 0.670
-     - 0.650
-     - 0.494
-     - 189
-     - 1.13
-     - 0.874
+   * - corner
+     - Z at 10 MHz, differential (dBOhm)
+     - BW 0.5 pF (MHz)
+     - ratio
+     - peaking 0.5 / 1.0 pF (dB)
+   * - tt
+     - 69.23
+     - 1391
+     - 0.833
+     - 0.00 / 0.46
+   * - ss_slow
+     - 69.62
+     - 1103
+     - 0.831
+     - 0.00 / 0.29
+   * - ss_cold
+     - 70.78
+     - 1250
+     - 0.833
+     - 0.00 / 0.46
+   * - ff_fast
+     - 68.40
+     - 1617
+     - 0.840
+     - 0.00 / 0.53
+   * - ff_hot_low
+     - 66.51
+     - 1201
+     - 0.838
+     - 0.00 / 0.37
 
-Misses
-------
+Every row of the core and the stage is met in that run. The core's noise of 11.71 pA/rtHz at ss_slow with 1.0 pF meets its row of 12 but not the study's target of 10.7, which stands in signoff/pending. The PRBS7 run at tt gave 34.7 mV peak to peak on OUT, and the start-up ramp left 103 and 111 mV on R5 for offsets of -5 and +5 mV.
 
-Four of the core's own rows are missed in that run. Each stands in signoff/pending.
+The operating point at zero photocurrent in the same run, at every corner and at 1.08, 1.2 and 1.32 V, kept inside these ranges:
 
-- Retention is 0.737 at ss_slow against 0.75, and 0.753 to 0.757 at the other corners. In our schematic sweeps at tt a larger C2 (6.5 x 12 um) lifted it to 0.741 and the peaking at 0.5 pF to 1.9 dB, the trade that DR2 describes.
-- Noise is 12.09 pA/rtHz at ss_slow with 1.0 pF against 12. On the schematic at that point (11.36 pA/rtHz) the noise power divides into M1 43 %, Rin 16 %, R3 14 %, Rbleed 8 %, R5 5 % and the rest below 5 % each, from ngspice's per-device noise summary. M1's channel noise reaches IN through the input capacitance, so it grows with Cpd.
-- The supply current is 0.915 mA at ff_fast and 1.32 V against the core's 0.9 mA, because the bleed, R3 and R2 currents grow with VDD.
-- M1's drain sits 0.092 V above IN at ss_cold and 1.32 V against 0.15 V. VB2 is a fixed 1.05 V while IN follows VDD through the bleed and R3, so the headroom shrinks at the high supply. A VB2 that tracks VDD is left to the bias cell.
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - least (where)
+     - greatest (where)
+   * - supply current
+     - 0.486 mA (ss_cold, 1.08 V)
+     - 0.904 mA (ff_hot_low, 1.32 V)
+   * - IN
+     - 0.219 V (ss_cold, 1.08 V)
+     - 0.311 V (ff_hot_low, 1.32 V)
+   * - M1 drain over IN
+     - 0.150 V (ff_hot_low, 1.32 V)
+     - 0.201 V (ss_slow, 1.08 V)
+   * - stage-1 output
+     - 0.533 V (ff_hot_low, 1.08 V)
+     - 0.664 V (ss_cold, 1.32 V)
+   * - R3 drop
+     - 0.451 V (ss_cold, 1.08 V)
+     - 0.756 V (ff_hot_low, 1.32 V)
+   * - R4 drop
+     - 0.314 V (ss_cold, 1.08 V)
+     - 0.602 V (ff_hot_low, 1.32 V)
+   * - R5 drop
+     - 89 mV (ss_cold, 1.08 V)
+     - 128 mV (ff_hot_low, 1.32 V)
+   * - OUT
+     - 0.983 V (ff_hot_low, 1.08 V)
+     - 1.202 V (ss_cold, 1.32 V)
+   * - VB1
+     - 0.626 V (ff_hot_low, 1.08 V)
+     - 0.859 V (ss_cold, 1.32 V)
+   * - V(F) - V(IN)
+     - -0.060 mV (ff_fast, 1.32 V)
+     - 0.064 mV (ss_slow, 1.08 V)
+
+The first hand sizing (M1 of 40 um, signoff run at commit 7f46122) measured a retention of 0.737 at ss_slow, 12.09 pA/rtHz at ss_slow and 12.55 at ff_hot_low with 1.0 pF, and 0.09 V of M1 headroom at ss_cold and 1.32 V with VB2 fixed.
