@@ -102,8 +102,8 @@ The second review of the plan found four faults (DR11 to DR14) after the first c
    * - DR11
      - The differential stage's pole moves with rppd and cmim, down to about 0.82 of its tt value at ss_slow, and the pair's input capacitance loads the core output through R5 as a second pole. Two poles near 1 GHz fail the 900 MHz row at ss_slow.
      - high
-     - The stage's pole is placed by its ss_slow value, and R5 times the pair's input and OUT's wiring is held under 50 ps at tt. The small-signal model takes a pole after the core that does not depend on Cpd. The stage itself and its place in the study are not built yet (the retention and noise study, tia_front).
-     - tests/test_smallsignal.py puts a 1 GHz pole behind the core and checks that it sets the bandwidth. The core_stage_ac bench with a drawn pair behind the extracted core: not built yet.
+     - The study models the pair from the tables with its loads and output capacitors at each corner, and its input capacitance on the core output. The chosen stage's pole sits at 1.64 GHz at ss_slow, where retention still holds 0.83 with the chosen C2, and R5 times the pair's input and OUT's wiring is 32 ps at tt (doc/sizing.rst). The stage's layout waits for tia_front.
+     - core_stage_ac: the schematic pair behind the extracted core at five corners, with stretch rows for bandwidth (1103 MHz at ss_slow), retention (0.831 at least), peaking and transimpedance, all met at commit 3d838fd. tests/test_smallsignal.py holds the pair's model to ngspice.
    * - DR12
      - The noise budget left out the offset loop's injection through the dummy node and the dummy core below its filter corner, together 3 to 4 pA/rtHz at ss_slow.
      - medium
@@ -117,5 +117,5 @@ The second review of the plan found four faults (DR11 to DR14) after the first c
    * - DR14
      - The input stack has no room at ss, 0 C and 1.08 V: M2's gate must sit about 0.5 V above M1's drain and at least 0.1 V under VDD, and 50 uA of photocurrent on Rin would lift IN by about 100 mV.
      - medium
-     - The solver models VB2 as the bias cell will set it, aiming M1's drain at a fixed height over IN under a ceiling 0.1 V below VDD, and refuses a sizing whose M1 headroom or M2 gate rule fails. A slow sink at IN takes the photocurrent. The sink and its two operating points (0 and 50 uA) are not modelled yet (the retention and noise study).
-     - tests/test_sizing.py: a rule just past its limit is refused and one just inside passes, and scout-zero size refuses the design and writes nothing when the M1 headroom limit is raised past its 0.152 V at ss_cold and 1.08 V. The sink's headroom: not built yet.
+     - The solver models VB2 as the bias cell will set it, a replica of M2 that aims M1's drain 0.21 V over IN under a ceiling 0.1 V below VDD, and the benches carry the same replica. It refuses a sizing whose M1 headroom or M2 gate rule fails. A slow sink at IN takes the photocurrent, so the core's DC point is the same at 0 and 50 uA, and the solver checks the sink's own headroom at 50 uA. The sink is not drawn yet.
+     - tests/test_sizing.py: a rule just past its limit is refused and one just inside passes, and scout-zero size refuses the design and writes nothing when the M1 headroom limit is raised past its least value over the locked corners. The sink's margin is 0.015 V at ss_slow and 1.08 V, its least. core_m1_headroom is met at every corner and supply at commit 3d838fd (0.150 V at least).

@@ -77,7 +77,7 @@ Floorplan
 
 The input devices form an island at the left edge, next to the IN pin. M1 sits at its bottom left, C1 beside it upside down so that its top plate faces M1, Rin above M1 and R1 turned on its side above C1 with its IN end on the left and its F end on the right. A closed ring of substrate ties around the island is tied to VSS, and a closed NWell ring of well ties around that is tied to VDD. The guard ring is drawn by its own call, ``guard_ring()`` in ``scout_zero/layout/tia_core.py``, and the NWell ring by ``well_ring()``. The centre line of the NWell ring lies three pitches (1.8 um) outside that of the guard ring, and M4 starts three pitches outside the NWell ring, which meets the nBuLay spacing rules (NBL.e, NBL.f).
 
-M4 and R2 stand right of the rings, where F leaves the island, and C2 sits above the rings with its top plate towards M4. The gain stage M2 and M3 follows with its loads Rbleed, R3, R4 and R5 above it. A row of substrate ties runs under each row of MOS units.
+M4 stands right of the rings, where F leaves the island, with R2 and C2 side by side on its source strap, so that node F stays short. The gain stage M2 and M3 follows with its loads Rbleed, R3, R4 and R5 above it. A row of substrate ties runs under each row of MOS units.
 
 Routing
 -------
@@ -117,7 +117,7 @@ Every port is labelled on its Metal4 trunk in the top cell, with text on 50/25 a
 Results
 -------
 
-The figures below come from ``make netlist layout`` and ``signoff run signoff/tia.toml`` on the sizes of commit "First sizing with a wider M1 and M4" (see the closing section of doc/tia.rst for the run).
+The figures below come from ``make netlist layout`` and ``signoff run signoff/tia.toml`` at commit 3d838fd, on the sizes of the retention and noise study.
 
 .. list-table::
    :header-rows: 1
@@ -125,15 +125,17 @@ The figures below come from ``make netlist layout`` and ``signoff run signoff/ti
    * - check
      - result
    * - drc
-     - pass, no violation in the kit's KLayout decks (density and antenna rules are not run)
+     - pass, no violation in the kit's KLayout decks (density and antenna rules are not run by signoff)
+   * - antenna
+     - pass, no violation of the kit's antenna deck (``make check-antenna``)
    * - lvs
      - pass, 13 devices and 6 ports match
    * - pex
-     - pass, 86.79 fF and 303 resistors of wiring
+     - pass
    * - cell size
-     - 50.89 x 31.84 um (1620.3 um2)
+     - 76.69 x 34.09 um (2614.4 um2)
 
-In the extracted netlist of that run IN carries 11.95 fF and F 13.23 fF of wiring capacitance, with each coupling capacitor counted on both of its nets. IN and D1 are the source and drain of M1, and F and OUT those of M4, whose strips and straps interleave, so much of it is coupling between those pairs. An earlier run on the first sizes (M1 and M4 of 20 um) gave 44.29 x 31.84 um, 7.73 fF on IN and 11.39 fF on F.
+In the extracted netlist of that run IN carries 28.95 fF, D1 37.19 fF and F 20.29 fF of wiring capacitance, with each coupling capacitor counted on both of its nets (``scout-zero wiring``). M1 of 120 um interleaves the strips and straps of IN and D1 over 60 fingers, so most of those grow with its width, by 0.21 and 0.23 fF per um against the layout of the first sizing (M1 of 40 um, 50.89 x 31.84 um, IN 11.95 fF, D1 18.68 fF and F 13.23 fF, signoff run at commit ea37df5). C2 sits beside R2 on M4's source strap, and the layouts were not drawn both ways, so the gain on F from that move is not measured.
 
 ``tests/test_layout.py`` checks that the generator refuses a missing or garbled sizes file and a missing kit with one line, that the GDS has one top cell under 150 x 150 um, that the six ports are labelled on metal, that each device of the sizes file is placed once with its w, l and ng, and that a closed ring of substrate ties encloses M1, Rin, R1 and C1.
 
