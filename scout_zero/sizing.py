@@ -16,7 +16,11 @@ MOS = ("M1", "M2", "M3", "M4")
 RESISTORS = ("Rbleed", "R3", "Rin", "R4", "R5", "R1", "R2")
 DERIVED = ("Rin", "Rbleed", "R3")
 CAPACITORS = ("C1", "C2")
-BIAS = ("m1_current_ua", "in_level_v", "bleed_share", "m1_drain_above_in_v", "vb2_below_vdd_v", "replica_w", "replica_ua")
+BIAS_RANGES = {
+    "m1_current_ua": (1.0, 5000.0), "in_level_v": (0.05, 0.6), "bleed_share": (0.0, 1.0),
+    "m1_drain_above_in_v": (0.05, 0.6), "vb2_below_vdd_v": (0.0, 0.6), "replica_w": (0.1499, 100.0),
+    "replica_ua": (0.0, 1000.0),
+}
 TYPICAL = dict(process="tt", res="typ", cap="typ", temp=27, vdd=1.2)
 
 # core_op table: the node or difference each rule reads
@@ -33,13 +37,15 @@ RULES = {
     "m2_gate_margin_v": "VDD - VB2",
     "sink_margin_v": "IN - sink drop - sink VDSAT",
 }
-SINK = ("w", "l", "degeneration_ohms", "degeneration_w", "photocurrent_ua")
+SINK_RANGES = {
+    "w": (0.1499, 100.0), "l": (0.1299, 10.0), "degeneration_ohms": (0.0, 1e5), "degeneration_w": (0.4999, 50.0),
+    "photocurrent_ua": (0.0, 1000.0),
+}
 STAGE_RANGES = {
     "pair_w": (0.1499, 500.0), "pair_l": (0.1299, 10.0), "tail_w": (0.1499, 500.0), "reference_w": (0.1499, 500.0),
     "mirror_l": (0.1299, 10.0), "reference_ua": (0.0, 5000.0), "load_w": (0.4999, 50.0), "load_ohms": (0.0, 1e5),
     "cap_w": (1.1399, 100.0), "cap_ff": (0.0, 10000.0),
 }
-STAGE = tuple(STAGE_RANGES)
 STAGE_DEVICES = ("M5", "M6", "M7", "M8", "RL1", "RL2", "CL1", "CL2")
 NETS = ("IN", "D1", "S1", "G4", "F", "OUT")
 
@@ -69,6 +75,12 @@ def _table(where, value, required, optional=()):
         if key not in value:
             raise SizingError(f"{where}: missing {key!r}")
     return value
+
+
+def _scalars(where, value, ranges):
+    """A table of numbers, each inside its own range."""
+    table = _table(where, value, tuple(ranges))
+    return {key: _number(f"{where}.{key}", table[key], *ranges[key]) for key in ranges}
 
 
 @dataclass
@@ -120,16 +132,7 @@ def load_choices(path=CHOICES):
         else:
             mos[name]["gm_id"] = _number(f"tia_core.{name}.gm_id", entry["gm_id"], 2.0, 30.0)
 
-    bias = _table("tia_core.bias", core["bias"], BIAS)
-    bias = {
-        "m1_current_ua": _number("tia_core.bias.m1_current_ua", bias["m1_current_ua"], 1.0, 5000.0),
-        "in_level_v": _number("tia_core.bias.in_level_v", bias["in_level_v"], 0.05, 0.6),
-        "bleed_share": _number("tia_core.bias.bleed_share", bias["bleed_share"], 0.0, 1.0),
-        "m1_drain_above_in_v": _number("tia_core.bias.m1_drain_above_in_v", bias["m1_drain_above_in_v"], 0.05, 0.6),
-        "vb2_below_vdd_v": _number("tia_core.bias.vb2_below_vdd_v", bias["vb2_below_vdd_v"], 0.0, 0.6),
-        "replica_w": _number("tia_core.bias.replica_w", bias["replica_w"], 0.1499, 100.0),
-        "replica_ua": _number("tia_core.bias.replica_ua", bias["replica_ua"], 0.0, 1000.0),
-    }
+    bias = _scalars("tia_core.bias", core["bias"], BIAS_RANGES)
 
     resistors = {}
     table = _table("tia_core.resistors", core["resistors"], RESISTORS)
@@ -158,22 +161,14 @@ def load_choices(path=CHOICES):
             raise SizingError(f"tia_core.rules.{name}: needs a min or a max")
         rules[name] = {key: _number(f"tia_core.rules.{name}.{key}", value, -10.0, 2000.0) for key, value in entry.items()}
 
-    table = _table("tia_core.sink", core["sink"], SINK)
-    sink = {
-        "w": _number("tia_core.sink.w", table["w"], 0.1499, 100.0),
-        "l": _number("tia_core.sink.l", table["l"], 0.1299, 10.0),
-        "degeneration_ohms": _number("tia_core.sink.degeneration_ohms", table["degeneration_ohms"], 0.0, 1e5),
-        "degeneration_w": _number("tia_core.sink.degeneration_w", table["degeneration_w"], 0.4999, 50.0),
-        "photocurrent_ua": _number("tia_core.sink.photocurrent_ua", table["photocurrent_ua"], 0.0, 1000.0),
-    }
+    sink = _scalars("tia_core.sink", core["sink"], SINK_RANGES)
 
     wiring = _table("tia_core.wiring", core["wiring"], ("run",) + NETS)
     run = wiring["run"]
     if not isinstance(run, str) or not run.strip():
         raise SizingError("tia_core.wiring.run must name the extraction run that gave the values")
     nets = {net: _number(f"tia_core.wiring.{net}", wiring[net], -1e-9, 1000.0) * 1e-15 for net in NETS}
-    table = _table("tia_stage", top["tia_stage"], STAGE)
-    stage = {key: _number(f"tia_stage.{key}", table[key], *STAGE_RANGES[key]) for key in STAGE}
+    stage = _scalars("tia_stage", top["tia_stage"], STAGE_RANGES)
     for key in ("pair_w", "tail_w", "reference_w"):
         fingers = stage[key] / finger
         if abs(fingers - round(fingers)) > 1e-9:

@@ -259,12 +259,13 @@ class BlockFigures:
     time_constant_ps: float
 
 
-def block_figures(point, devices, cpd, pair, wiring=None, extra_pa=0.0):
+def block_figures(point, devices, cpd, pair, wiring=None, extra_pa=0.0, **topology):
     """The core with the pair's input on OUT, the pair's gain and pole behind it, and the pair's noise at IN.
 
-    extra_pa adds, in power, averaged terms of cells not drawn yet.
+    extra_pa adds, in power, averaged terms of cells not drawn yet. Variants of the core pass their
+    terminals, resistor ends and nodes as for build.
     """
-    network = build(point, devices, cpd, wiring, load=pair.input_cap)
+    network = build(point, devices, cpd, wiring, load=pair.input_cap, **topology)
     core = transimpedance(network)
     z = core * pair.gain / (1 + 1j * AC / pair.pole_hz)
     reference = float(np.interp(7.0, np.log10(AC), 20 * np.log10(np.abs(z))))

@@ -1,6 +1,5 @@
 """Input-stage variants of tia_core for the retention and noise study."""
 
-import math
 from dataclasses import dataclass
 
 from scipy.optimize import brentq
@@ -102,31 +101,14 @@ def evaluate_cascodeless(choices, tables, in_level_v, r4_ohms=None, corners=None
     for corner in corners or sizing.locked_corners():
         point = solve_cascodeless(devices, corner, corner.vdd, tables)
         pair = smallsignal.stage_point(stage, corner, corner.vdd, point.nodes["OUT"], tables)
-        figures = []
-        for cpd in sizing.CAPACITANCES:
-            network = smallsignal.build(point, devices, cpd, choices.wiring, load=pair.input_cap,
-                                        terminals=CASCODELESS_TERMINALS, ends=CASCODELESS_ENDS, nodes=CASCODELESS_NODES)
-            figures.append(block(network, pair))
-        (half, full) = figures
+        half, full = (smallsignal.block_figures(point, devices, cpd, pair, choices.wiring, sizing.BUDGET_EXTRA_PA,
+                                                terminals=CASCODELESS_TERMINALS, ends=CASCODELESS_ENDS,
+                                                nodes=CASCODELESS_NODES)
+                      for cpd in sizing.CAPACITANCES)
         found.append(VariantFigures(corner.name, point.nodes["IN"], point.nodes["S1"] - point.nodes["IN"],
-                                    corner.vdd - point.nodes["S1"], full[1], full[2], full[0] / half[0], half[0]))
+                                    corner.vdd - point.nodes["S1"], full.core_pa, full.in_avg_pa,
+                                    full.bw_mhz / half.bw_mhz, half.bw_mhz))
     return devices, found
-
-
-def block(network, pair):
-    """Bandwidth in MHz, core noise and block noise in pA/rtHz of a network with the pair behind it."""
-    import numpy as np
-
-    core = smallsignal.transimpedance(network)
-    z = core * pair.gain / (1 + 1j * smallsignal.AC / pair.pole_hz)
-    bandwidth = smallsignal.first_crossing(smallsignal.AC, z)
-    density, _ = smallsignal.input_noise(network)
-    at_in = np.abs(np.interp(smallsignal.NOISE, smallsignal.AC, np.abs(core))) ** 2
-    stage = (pair.noise_v2 + pair.flicker_v2 / smallsignal.NOISE) / at_in
-    core_pa = smallsignal.average(smallsignal.NOISE, density) * 1e12
-    stage_pa = smallsignal.average(smallsignal.NOISE, stage) * 1e12
-    return (bandwidth / 1e6 if bandwidth else math.nan, core_pa,
-            math.sqrt(core_pa ** 2 + stage_pa ** 2 + sizing.BUDGET_EXTRA_PA ** 2))
 
 
 def cascodeless_netlist(devices):
