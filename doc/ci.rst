@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine of 2 cores. We hold it to two cores h
 Whole run
 ---------
 
-Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 420b10e on 2026-12-21. The times are the marks that .ci/run prints.
+Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 126678d on 2026-12-21. The times are the marks that .ci/run prints.
 
 .. list-table::
    :header-rows: 1
@@ -15,24 +15,30 @@ Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 420b10e on 2026-12-
      - ends at (s)
      - takes (s)
    * - system packages (apt-get update, make)
-     - 4
-     - 4
-   * - venv with the project's packages, and ``make test`` (51 tests)
-     - 56
-     - 52
-   * - ``make netlist layout``
+     - 2
+     - 2
+   * - venv with the project's packages, and ``make tables``
      - 64
-     - 8
-   * - ``signoff run signoff/tia.toml`` (drc 13 s, lvs 1 s, pex 5 s, spec 51 s)
-     - 116
-     - 52
+     - 62
+   * - ``make size netlist layout``
+     - 73
+     - 9
+   * - ``make check-antenna``
+     - 75
+     - 2
+   * - ``make test`` (272 tests)
+     - 107
+     - 32
+   * - ``signoff run signoff/tia.toml`` (drc 9 s, lvs 1 s, pex 4 s, spec 44 s, faults 15 s)
+     - 168
+     - 61
 
-The whole run took 116 s, against the 60 minutes allowed. The same run at commit 7f46122, before these marks existed, took 106 s.
+The whole run took 168 s, against the 60 minutes allowed. Earlier runs: 116 s at commit 420b10e and 155 s at commit 07cdc4e, both on two cores.
 
 gm/ID tables
 ------------
 
-``taskset -c 0,1 scout-zero tables`` at commit 98e9c4a built all 18 tables (two devices, three corners, three temperatures, 126 ngspice runs) in 15.6 s on 2 workers. The tables take 67 MB in build/tables.
+``taskset -c 0,1 scout-zero tables`` at commit 98e9c4a built all 18 tables (two devices, three corners, three temperatures, 126 ngspice runs) in 15.6 s on 2 workers, on the first grid of two VSB and twelve VDS values. The grid has since grown to six VSB and thirteen VDS values, and the step that builds the venv and the tables in the whole run above took 62 s.
 
 Model against ngspice
 ---------------------

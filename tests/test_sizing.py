@@ -258,3 +258,42 @@ def test_every_locked_corner_and_crossing_is_solved(tables):
     assert len(points) == 5 * 3 + 1 + 4 * 3
     assert {corner.name for corner, _ in points} >= {"tt", "ss_slow", "ss_cold", "ff_fast", "ff_hot_low", "fast_hot_low"}
     assert all(math.isclose(vdd, 1.08) for corner, vdd in points if corner.name == "fast_hot_low")
+
+
+def test_sink_margin_against_ngspice(tmp_path, tables, corners):
+    # the sink drawn by hand at ss_slow and 1.08 V: its drain at IN's level, its gate set so the drain carries 50 uA
+    choices = sizing.load_choices()
+    sink = choices.sink
+    corner = corners["ss_slow"]
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    point = sizing.bias_cell(devices, corner, 1.08, tables, choices.bias, sink)
+    length = passives.rppd_length(sink["degeneration_ohms"], sink["degeneration_w"])
+    current = sink["photocurrent_ua"] * 1e-6
+
+    def run(gate):
+        deck = f"""* photocurrent sink alone at IN's level
+.lib cornerMOSlv.lib mos_{corner.process}
+.lib cornerRES.lib res_{corner.res}
+.temp {corner.temp}
+vin in 0 {point.nodes["IN"]}
+vgate gate 0 {gate}
+xsink in gate source 0 sg13_lv_nmos w={sink["w"]}u l={sink["l"]}u ng={round(sink["w"] / 2)}
+xdegeneration source 0 0 rppd w={sink["degeneration_w"]}u l={length}u b=0
+.control
+op
+let drain_a = abs(i(vin))
+let margin_v = v(in) - v(source) - @n.xsink.nsg13_lv_nmos[vdss]
+print drain_a margin_v
+.endc
+.end
+"""
+        return spice.run(deck, tmp_path, "sink")
+
+    low, high = 0.2, 1.2
+    for _ in range(40):
+        middle = 0.5 * (low + high)
+        if run(middle).figure("drain_a") < current:
+            low = middle
+        else:
+            high = middle
+    assert point.sink_margin == pytest.approx(run(0.5 * (low + high)).figure("margin_v"), abs=0.005)
