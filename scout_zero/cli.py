@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from . import benchmark, gmid, macromodel, netlist, paper, passives, sizes, sizing, smallsignal, spice, wiring
+from . import benchmark, gmid, macromodel, netlist, paper, passives, sizes, sizing, smallsignal, spice, study, wiring
 
 
 class Parser(argparse.ArgumentParser):
@@ -82,6 +82,11 @@ def build_parser():
     model.add_argument("--vb2", type=float, help="hold VB2 fixed as the benches do, in V")
     model.add_argument("--beside", help="signoff's spec/values.csv, whose tt figures are printed beside the model's")
 
+    search = commands.add_parser("study", help="score random designs around the chosen one on the model")
+    search.add_argument("--designs", type=int, default=2000)
+    search.add_argument("--seed", type=int, default=1)
+    search.add_argument("--best", type=int, default=5)
+
     timing = commands.add_parser("bench-model", help="time the model against ngspice for the same figures")
     timing.add_argument("--points", type=int, default=1000)
     timing.add_argument("--spice-points", type=int, default=10)
@@ -115,6 +120,26 @@ def print_model(arguments):
     if arguments.beside:
         lines += ["", "beside the extracted figures at tt (gates nothing)"]
         lines += sizing.beside(rows["tt"], arguments.beside)
+    print("\n".join(lines))
+    return 0
+
+
+def print_study(arguments):
+    if arguments.designs < 1 or arguments.best < 1:
+        raise sizing.SizingError("--designs and --best must be at least 1")
+    results = study.search(sizing.load_choices(), arguments.designs, arguments.seed)
+    scored = [(changes, figures) for changes, figures, reason in results if figures is not None]
+    passing = [(changes, figures) for changes, figures in scored if figures["refused"] == 0]
+    meeting = sorted(((changes, figures) for changes, figures in passing if study.meets(figures)),
+                     key=lambda item: item[1]["core_pa"])
+    lines = [f"{len(results)} designs, seed {arguments.seed}: {len(scored)} with a DC point at every corner, "
+             f"{len(passing)} passing every rule, {len(meeting)} also meeting retention, bandwidth, peaking and current"]
+    if scored:
+        least = min(scored, key=lambda item: item[1]["core_pa"])
+        lines.append(f"least worst-corner core noise at 1.0 pF over all designs with a DC point: {least[1]['core_pa']:.3f} pA/rtHz")
+    for changes, figures in meeting[:arguments.best]:
+        lines.append(" ".join(f"{key}={value:.4g}" for key, value in changes.items()))
+        lines.append("    " + " ".join(f"{key}={float(value):.4g}" for key, value in figures.items()))
     print("\n".join(lines))
     return 0
 
@@ -289,6 +314,8 @@ def main(argv=None):
             return print_model(arguments)
         elif arguments.command == "wiring":
             return print_wiring(arguments)
+        elif arguments.command == "study":
+            return print_study(arguments)
         elif arguments.command == "bench-model":
             if arguments.points < 1 or arguments.spice_points < 1:
                 raise sizing.SizingError("--points and --spice-points must be at least 1")

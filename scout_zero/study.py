@@ -4,7 +4,7 @@ import copy
 import math
 from dataclasses import dataclass, field
 
-from . import sizing, smallsignal
+from . import gmid, sizing, smallsignal
 
 
 
@@ -90,3 +90,73 @@ def summary(result):
     bw_slow = result.corners["ss_slow"][0].bw_mhz if "ss_slow" in result.corners else math.nan
     return dict(retention=retention, core_pa=core, block_pa=block, peak_db=peak, bw_05_ss_slow=bw_slow,
                 idd_ma=result.idd_ma, refused=len(result.refused))
+
+
+# RANDOM SEARCH
+RANGES = {
+    "bias.m1_current_ua": (180.0, 400.0),
+    "bias.in_level_v": (0.21, 0.30),
+    "M1.w": (40.0, 140.0),
+    "bias.bleed_share": (0.3, 0.75),
+    "M2.w": (16.0, 80.0),
+    "M3.w": (4.0, 16.0),
+    "M4.w": (20.0, 60.0),
+    "resistors.R4.ohms": (1200.0, 5000.0),
+    "resistors.R2.ohms": (800.0, 2000.0),
+    "r1_over_r2": (2.0, 4.0),
+    "capacitors.C2.ff": (40.0, 120.0),
+    "capacitors.C1.ff": (20.0, 60.0),
+    "stage.cap_ff": (60.0, 400.0),
+}
+TARGETS = {"retention": 0.80, "bw_05_ss_slow": 1000.0, "peak_db": 1.5, "idd_ma": 1.3}
+
+
+def draw(count, seed, transimpedance_ohm=1400.0):
+    """Designs drawn evenly from RANGES with a fixed seed; widths on whole 2 um fingers, R5 kept for the flat gain."""
+    import random
+
+    generator = random.Random(seed)
+    designs = []
+    for _ in range(count):
+        changes = {}
+        for key, (low, high) in RANGES.items():
+            value = generator.uniform(low, high)
+            changes[key] = float(2 * round(value / 2)) if key.endswith(".w") else value
+        ratio = changes.pop("r1_over_r2")
+        changes["resistors.R1.ohms"] = changes["resistors.R2.ohms"] * ratio
+        changes["resistors.R5.ohms"] = transimpedance_ohm / (0.95 * (1 + ratio))
+        designs.append(changes)
+    return designs
+
+
+_TABLES = None
+
+
+def _start(folder):
+    global _TABLES
+    _TABLES = gmid.Tables(folder)
+
+
+def _score(arguments):
+    choices, changes, extracted_m1_w = arguments
+    try:
+        result = evaluate(vary(choices, changes), _TABLES, extracted_m1_w=extracted_m1_w)
+    except (sizing.SizingError, gmid.TableError) as error:
+        return changes, None, str(error)
+    return changes, summary(result), str(result.refused[0]) if result.refused else ""
+
+
+def search(choices, count, seed, tables_folder="build/tables", jobs=None, extracted_m1_w=120.0):
+    """Every drawn design scored on the model: (changes, summary or None, first refusal or error)."""
+    import os
+    from concurrent.futures import ProcessPoolExecutor
+
+    jobs = jobs or len(os.sched_getaffinity(0))
+    tasks = [(choices, changes, extracted_m1_w) for changes in draw(count, seed)]
+    with ProcessPoolExecutor(max_workers=jobs, initializer=_start, initargs=(tables_folder,)) as pool:
+        return list(pool.map(_score, tasks, chunksize=16))
+
+
+def meets(figures):
+    return all((figures[key] >= bound) if key in ("retention", "bw_05_ss_slow") else (figures[key] <= bound)
+               for key, bound in TARGETS.items())

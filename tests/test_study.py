@@ -85,3 +85,38 @@ def test_cascodeless_netlist_ties_d1_to_s1(tables):
     assert "XM2" not in text and "XRbleed" not in text
     assert "vtie D1 S1 0" in text and "XM1 S1 VB1 IN VSS" in text
     assert math.isfinite(devices["Rin"]["l"]) and devices["Rin"]["l"] > 0
+
+
+# RANDOM SEARCH
+def test_draw_is_fixed_by_its_seed_and_stays_in_range():
+    first, again, other = study.draw(20, 5), study.draw(20, 5), study.draw(20, 6)
+    assert first == again and first != other
+    for changes in first:
+        for key, (low, high) in study.RANGES.items():
+            if key in changes:
+                assert low - 1 <= changes[key] <= high + 1
+        assert changes["M1.w"] % 2 == 0
+        assert 2.0 <= changes["resistors.R1.ohms"] / changes["resistors.R2.ohms"] <= 4.0
+
+
+BASE = {"retention": 0.85, "bw_05_ss_slow": 1100.0, "peak_db": 1.0, "idd_ma": 1.0}
+
+
+@pytest.mark.parametrize("key, value, meets", [
+    ("retention", 0.7999, False), ("retention", 0.8001, True),
+    ("bw_05_ss_slow", 999.9, False), ("bw_05_ss_slow", 1000.1, True),
+    ("peak_db", 1.5001, False), ("peak_db", 1.4999, True),
+    ("idd_ma", 1.3001, False), ("idd_ma", 1.2999, True),
+])
+def test_targets_just_either_side(key, value, meets):
+    assert study.meets({**BASE, key: value}) == meets
+
+
+def test_search_scores_and_refuses(tables):
+    results = study.search(sizing.load_choices(), 4, 3, jobs=2)
+    assert len(results) == 4
+    for changes, figures, reason in results:
+        if figures is None:
+            assert reason
+        else:
+            assert bool(reason) == (figures["refused"] > 0)
