@@ -204,7 +204,7 @@ Sweeps
 
 The point was found by random searches on the model around the first core, first by scripts run by hand and then by the same search as a command, ``scout-zero study``, which draws designs evenly from the ranges of scout_zero.study with a fixed seed and scores each at every locked corner and supply. It varies M1's current (180 to 400 uA), its width (40 to 140 um), the IN level (0.21 to 0.30 V), the bleed's share, M2, M3, M4, R4, R2 and R1 at the same flat gain, C1, C2 and the stage's output capacitor. The wiring of IN and D1 moves with M1's width as the two extracted layouts show.
 
-``scout-zero study --designs 10000 --seed 11`` at commit 3bde3c5, on the wiring of the extraction at commit 3d838fd:
+``scout-zero study --designs 10000 --seed 11`` with the code of commit b7f4363, on the wiring of the extraction at commit 3d838fd:
 
 - 3636 designs had a DC point at every corner and supply, 585 passed every rule, and 150 also met retention of 0.80, 1.0 GHz at 0.5 pF at ss_slow, 1.5 dB of peaking and 1.3 mA.
 - The least core noise at 1.0 pF at the worst corner over all 3636 was 10.42 pA/rtHz, whatever the rules. The best of the 150 read 10.65, against 10.87 for the chosen core on the same model. It turned up after the chosen core had been laid out and signed off, and 0.2 pA/rtHz does not reach the target.

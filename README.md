@@ -13,7 +13,7 @@ make test    # unit and bench tests
 
 Each command creates `.venv` and installs the Python packages it needs on first use (numpy, scipy, spicelib, jinja2, laygo2, pyyaml, pytest, and matplotlib for `make plots` alone). laygo2 imports PyYAML without declaring it, so pyyaml is named too. Other targets are `make tables`, `make size`, `make check-macromodel`, `make check-antenna`, `make bench-model`, `make plots`, `make netlist`, `make layout`, `make signoff` and `make pending`. `make test` builds the gm/ID tables first.
 
-`scout-zero size` turns the choices in design/tia.toml into the sizes file, with the DC point at every corner and supply and the small-signal figures (doc/sizing.rst), and `scout-zero model` prints the model's figures, with `--pole-mhz` for a pole after the core and `--beside` for signoff's extracted figures at tt. `scout-zero wiring` sums the extracted capacitance of each net. `scout-zero tables` sweeps the tables into build/tables, and `scout-zero gmid` looks a device up, for example `scout-zero gmid sg13_lv_nmos --l 0.13 --vds 0.6 --gm-id 10 --w 8`. `scout-zero paper q` prints Q for a bit-error rate from both forms of the paper's equation (20), and `scout-zero paper c2` and `scout-zero paper sensitivity` evaluate equations (9), (10) and (21) (doc/paper.rst).
+`scout-zero size` turns the choices in design/tia.toml into the sizes file, with the DC point at every corner and supply and the small-signal figures (doc/sizing.rst), and `scout-zero model` prints the model's figures, with `--pole-mhz` for a pole after the core and `--beside` for signoff's extracted figures at tt. `scout-zero wiring` sums the extracted capacitance of each net, and `scout-zero study` scores random designs around the chosen one on the model. `scout-zero tables` sweeps the tables into build/tables, and `scout-zero gmid` looks a device up, for example `scout-zero gmid sg13_lv_nmos --l 0.13 --vds 0.6 --gm-id 10 --w 8`. `scout-zero paper q` prints Q for a bit-error rate from both forms of the paper's equation (20), and `scout-zero paper c2` and `scout-zero paper sensitivity` evaluate equations (9), (10) and (21) (doc/paper.rst).
 
 ## Tools
 
