@@ -344,14 +344,8 @@ class NoPoint(SizingError):
     pass
 
 
-def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
-    """The core's DC point with the servo's condition of no DC current in R1.
-
-    VB2 is either set by the bias cell so that M1's drain sits drain_above_in
-    over IN, or given as a voltage or as a function of IN's level.
-    """
-    if (drain_above_in is None) == (vb2 is None):
-        raise SizingError("give either the bias cell's M1 drain level or a fixed VB2")
+def solve(devices, corner, vdd, tables, vb2):
+    """The core's DC point with the servo's condition of no DC current in R1, VB2 a voltage or a function of IN."""
     ohms = {name: passives.rppd_ohms(devices[name]["w"], devices[name]["l"], corner.res, corner.temp) for name in RESISTORS}
     farads = {name: passives.cmim_farads(devices[name]["w"], devices[name]["l"], corner.cap, corner.temp) for name in CAPACITORS}
 
@@ -373,22 +367,18 @@ def solve(devices, corner, vdd, tables, drain_above_in=None, vb2=None):
             raise gmid.TableError("R4 carries no current")
         vs1 = gate("M3", i3, vg4, 0.0)
         i2 = (vdd - vs1) / ohms["R3"]
-        if vb2 is None:
-            vd1 = vin + drain_above_in
-            gate2 = vd1 + gate("M2", i2, vs1 - vd1, vd1)
-        else:
-            gate2 = vb2(vin) if callable(vb2) else vb2
+        gate2 = vb2(vin) if callable(vb2) else vb2
 
-            # M2's source settles where its VGS at the branch current meets VB2
-            def source(vd1):
-                return gate2 - gate("M2", i2, vs1 - vd1, vd1) - vd1
+        # M2's source settles where its VGS at the branch current meets VB2
+        def source(vd1):
+            return gate2 - gate("M2", i2, vs1 - vd1, vd1) - vd1
 
-            top = min(vs1 - 0.05, 0.6)
-            if top <= 0 or source(top) > 0:
-                raise gmid.TableError("M2 would need a drain-source voltage under the tables' 0.05 V")
-            if source(0.0) < 0:
-                raise gmid.TableError("M2's source would sit below VSS")
-            vd1 = brentq(source, 0.0, top, xtol=1e-10)
+        top = min(vs1 - 0.05, 0.75)
+        if top <= 0 or source(top) > 0:
+            raise gmid.TableError("M2 would need a drain-source voltage under the tables' 0.05 V")
+        if source(0.0) < 0:
+            raise gmid.TableError("M2's source would sit below VSS")
+        vd1 = brentq(source, 0.0, top, xtol=1e-10)
         bleed = (vdd - vd1) / ohms["Rbleed"]
         state = dict(vin=vin, vd1=vd1, vs1=vs1, vg4=vg4, vout=vout, vb2=gate2, i1=i1, i2=i2, i3=i3, i4=i4, bleed=bleed)
         return i1 - bleed - i2, state

@@ -249,8 +249,6 @@ def test_no_point_outside_the_tables_is_an_error(tables, corners):
     devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
     with pytest.raises(sizing.NoPoint, match="no DC point at tt, 1.2 V"):
         sizing.solve(devices, corners["tt"], 1.2, tables, vb2=0.2)
-    with pytest.raises(sizing.SizingError, match="either"):
-        sizing.solve(devices, corners["tt"], 1.2, tables)
 
 
 def test_every_locked_corner_and_crossing_is_solved(tables):
