@@ -33,7 +33,7 @@ Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 126678d on 2026-12-
      - 168
      - 61
 
-The whole run took 168 s, against the 60 minutes allowed. Earlier runs: 116 s at commit 420b10e and 155 s at commit 07cdc4e, both on two cores.
+The whole run took 168 s, against the 60 minutes allowed. Earlier runs: 116 s at commit 420b10e and 155 s at commit 7eff229, both on two cores.
 
 gm/ID tables
 ------------
