@@ -532,18 +532,23 @@ class Tables:
         return extreme(points, quantity, pick)
 
 
-def extreme(points, quantity, pick):
-    """The (label, point) whose quantity is least or greatest; the first such on a tie."""
+def choose(items, value_of, pick, error=TableError, finite=True):
+    """The item whose value is least or greatest; the first such on a tie."""
     if pick not in ("least", "greatest"):
-        raise TableError(f"pick must be least or greatest, not {pick!r}")
-    if not points:
-        raise TableError("no points to pick from")
+        raise error(f"pick must be least or greatest, not {pick!r}")
+    if not items:
+        raise error("no points to pick from")
     sign = 1 if pick == "least" else -1
     best = None
-    for label, point in points:
-        value = getattr(point, quantity)
-        if not math.isfinite(value):
-            raise TableError(f"{quantity} at {label} is not finite")
-        if best is None or sign * value < sign * best[2]:
-            best = (label, point, value)
-    return best[0], best[1]
+    for item in items:
+        value = value_of(item)
+        if finite and not math.isfinite(value):
+            raise error(f"a value to pick from is not finite ({value})")
+        if best is None or sign * value < sign * best[1]:
+            best = (item, value)
+    return best[0]
+
+
+def extreme(points, quantity, pick):
+    """The (label, point) whose quantity is least or greatest; the first such on a tie."""
+    return choose(points, lambda entry: getattr(entry[1], quantity), pick)

@@ -451,17 +451,7 @@ def breaches(point, rules):
 
 def worst(points, rule, pick):
     """The point whose rule value is least or greatest; the first such on a tie."""
-    if pick not in ("least", "greatest"):
-        raise SizingError(f"pick must be least or greatest, not {pick!r}")
-    if not points:
-        raise SizingError("no points to pick from")
-    sign = 1 if pick == "least" else -1
-    best = None
-    for point in points:
-        value = point.values()[rule]
-        if best is None or sign * value < sign * best[1]:
-            best = (point, value)
-    return best[0]
+    return gmid.choose(points, lambda point: point.values()[rule], pick, SizingError, finite=False)
 
 
 def bias_cell(devices, corner, vdd, tables, bias, sink=None):
