@@ -7,9 +7,10 @@ endif
 export PDK := ihp-sg13g2
 
 CELLS := tia_core
+GUARDED := tia_core
 TABLES := build/tables/.built
 
-.PHONY: all venv run test tables size netlist layout signoff check-macromodel check-antenna bench-model pending clean plots
+.PHONY: all venv run test tables size netlist layout signoff check-macromodel check-antenna check-guard bench-model pending clean plots
 
 all: netlist layout
 
@@ -37,6 +38,10 @@ check-macromodel: $(VENV)/.installed
 
 check-antenna: $(VENV)/.installed
 	$(PY) -m scout_zero.checks.antenna
+
+check-guard:
+	@test -n "$(PYTHON_EXE)" || { echo "check-guard: PYTHON_EXE is not set; it must name a python that has the klayout module" >&2; exit 1; }
+	$(PYTHON_EXE) -m scout_zero.checks.guard_ring $(GUARDED)
 
 signoff: size netlist layout
 	signoff run signoff/tia.toml
