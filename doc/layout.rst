@@ -8,7 +8,7 @@ Flow
 
 ``make layout`` runs ``.venv/bin/python -m scout_zero.layout tia_core``. The generator takes three steps, and the files passed between them are kept in ``build/layout/``.
 
-#. KLayout (``klayout -zz -r scout_zero/layout/kit.py`` with ``KLAYOUT_PATH`` set to ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout``) draws one unit cell for each device of the sizes file, the tie cells and the routing vias into ``units.gds``. The device geometry comes from the PCells ``nmos``, ``rppd``, ``cmim``, ``ptap1`` and ``ntap1`` of the library ``SG13_dev``, with parameters given as strings such as ``'2u'``. The unit size and the pin shapes of each cell go to ``units.json``.
+#. KLayout (``klayout -zz -r scout_zero/layout/kit.py`` with ``KLAYOUT_PATH`` set to ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout``) draws one unit cell for each device of the sizes file, the tie cells and the routing vias into ``units.gds``. The device geometry comes from the PCells ``nmos``, ``pmos``, ``rppd``, ``cmim``, ``ptap1`` and ``ntap1`` of the library ``SG13_dev``, with parameters given as strings such as ``'2u'``. The unit size and the pin shapes of each cell go to ``units.json``.
 #. laygo2 reads ``units.json`` as ``NativeInstanceTemplate`` objects, places them on the placement grid, routes them on Metal3 and Metal4 with vias down to their Metal2 pins and writes the design to ``tia_core.json``.
 #. KLayout merges the unit cells and the routed shapes into ``build/gds/tia_core.gds``. The file is first written under a temporary name and renamed when complete, so a failed run leaves no partial GDS.
 
@@ -53,6 +53,10 @@ Every pin of a unit cell lies on grid lines, so a via placed by laygo2 on a grid
      - ``nmos``
      - S, D, G on Metal2
      - Via1 on every source and drain strip to a Metal2 strap per terminal, a poly bar joining the gates above the active area with a contact over each finger
+   * - PMOS (none in ``tia_core``)
+     - ``pmos``
+     - S, D, G, W (well) on Metal2
+     - as the MOS unit, with an ``ntap1`` row 0.6 um high under the device and an NWell around both, kept 0.9 um inside the unit's edges
    * - resistor (R1 to R5, Rin, Rbleed)
      - ``rppd`` with ``b = 0``
      - A (bottom), B (top) on Metal2
@@ -71,6 +75,8 @@ Every pin of a unit cell lies on grid lines, so a via placed by laygo2 on a grid
      - as the substrate tie, on a step of 1.8 um
 
 In M1 and M4 the source takes the inner strips (5 of 11 for ten fingers), which keeps the junction and strap capacitance of IN and F low. The well tie is 1 um across because ``ntap1`` draws nBuLay, which must be 1 um wide (NBL.a).
+
+The PMOS unit ties its well to whatever net the floorplan gives W, such as VDD or the device's own source, and the router joins W like any other pin. Its NWell margin is half of NW.b1 (1.8 um), and the nBuLay of its tie lies a further 0.7 um inside the well, so that two PMOS units on different well nets can abut without breaking NBL.c (3.2 um). A 4 um / 0.5 um device of two fingers takes 4.8 x 6.6 um.
 
 Floorplan
 ---------
@@ -137,7 +143,7 @@ The figures below come from ``make netlist layout`` and ``signoff run signoff/ti
 
 In the extracted netlist of that run IN carries 28.95 fF, D1 37.19 fF and F 20.29 fF of wiring capacitance, with each coupling capacitor counted on both of its nets (``scout-zero wiring``). M1 of 120 um interleaves the strips and straps of IN and D1 over 60 fingers, so most of those grow with its width, by 0.21 and 0.23 fF per um against the layout of the first sizing (M1 of 40 um, 50.89 x 31.84 um, IN 11.95 fF, D1 18.68 fF and F 13.23 fF, signoff run at commit ea37df5). C2 sits beside R2 on M4's source strap, and the layouts were not drawn both ways, so the gain on F from that move is not measured.
 
-``tests/test_layout.py`` checks that the generator refuses a missing or garbled sizes file and a missing kit with one line, that the GDS has one top cell under 150 x 150 um, that the six ports are labelled on metal, that each device of the sizes file is placed once with its w, l and ng, and that a closed ring of substrate ties encloses M1, Rin, R1 and C1.
+``tests/test_layout.py`` checks that the generator refuses a missing or garbled sizes file and a missing kit with one line, that the GDS has one top cell under 150 x 150 um, that the six ports are labelled on metal, that each device of the sizes file is placed once with its w, l and ng, that a closed ring of substrate ties encloses M1, Rin, R1 and C1, and that a PMOS unit lies in one NWell that meets NW.c and NW.e and stays 0.9 um inside the unit's edges.
 
 Limits
 ------

@@ -7,6 +7,8 @@ from pathlib import Path
 import pytest
 
 from scout_zero import sizes
+from scout_zero.layout.technology import PITCH
+from scout_zero.layout.tia_core import klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "tia.sizes.toml"
@@ -140,3 +142,57 @@ def test_guard_ring_around_input(drawn):
         return min(xs) <= box[0] and min(ys) <= box[1] and max(xs) >= box[2] and max(ys) >= box[3]
 
     assert any(all(encloses(hole, box) for box in inside.values()) for hole in rings)
+
+
+# PMOS UNIT
+
+UNIT_DUMP = r'''
+import json
+import pya
+
+layout = pya.Layout()
+layout.read(gds)
+cell = layout.cell(name)
+
+
+def region(number):
+    return pya.Region(cell.begin_shapes_rec(layout.layer(number, 0))).merged()
+
+
+def boxes(found):
+    return [[box.left, box.bottom, box.right, box.top] for box in (polygon.bbox() for polygon in found.each())]
+
+
+active, implant = region(1), region(14)
+open(out, "w").write(json.dumps({"nwell": boxes(region(31)), "p_active": boxes(active & implant), "n_active": boxes(active - implant)}))
+'''
+
+
+@pytest.mark.parametrize("spec", [{"w": 4.0, "l": 0.5, "ng": 2}, {"w": 1.2, "l": 0.13, "ng": 1, "inner_source": True}])
+def test_pmos_unit_in_its_own_well(tmp_path, spec):
+    request = tmp_path / "request.json"
+    request.write_text(json.dumps({"pitch": PITCH, "units": [{"name": "MP", "kind": "pmos", "model": "sg13_lv_pmos", **spec}]}))
+    klayout("units", request=request, gds=tmp_path / "units.gds", table=tmp_path / "units.json")
+    unit = json.loads((tmp_path / "units.json").read_text())["units"]["MP"]
+    width, height = unit["size"]
+    assert width % PITCH == 0 and height % PITCH == 0
+    assert set(unit["pins"]) == {"S", "D", "G", "W"}
+    for pin in unit["pins"].values():
+        (_, y0), (_, y1) = pin["box"]
+        assert pin["layer"] == "Metal2" and (y0 + y1) // 2 % PITCH == 0
+
+    script = tmp_path / "dump.py"
+    script.write_text(UNIT_DUMP)
+    dumped = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={tmp_path / 'units.gds'}", "-rd", "name=MP",
+                             "-rd", f"out={tmp_path / 'dump.json'}"], capture_output=True, text=True)
+    assert dumped.returncode == 0, dumped.stderr
+    found = json.loads((tmp_path / "dump.json").read_text())
+    assert len(found["nwell"]) == 1 and found["p_active"] and found["n_active"]
+    well = found["nwell"][0]
+
+    def enclosed(box, margin):
+        return box[0] - well[0] >= margin and box[1] - well[1] >= margin and well[2] - box[2] >= margin and well[3] - box[3] >= margin
+
+    assert all(enclosed(box, 310) for box in found["p_active"])  # NW.c
+    assert all(enclosed(box, 240) for box in found["n_active"])  # NW.e
+    assert min(well[0], well[1], width - well[2], height - well[3]) >= 900  # half of NW.b1

@@ -6,6 +6,7 @@ import pya
 LIBRARY = "SG13_dev"
 MAP = json.loads(open(globals()["layers"]).read())
 LAYERS = {name: (number, MAP["purposes"]["drawing"]) for name, number in MAP["layers"].items()}
+LAYERS["NWell"] = (31, MAP["purposes"]["drawing"])  # drawn by the kit step only, so laygo2 need not know it
 PIN, LABEL = MAP["purposes"]["pin"], MAP["purposes"]["label"]
 
 CUT = 190  # Via1 to Via4
@@ -14,6 +15,12 @@ ENDCAP = 145  # cut half plus the 50 nm endcap enclosure
 TOP_VIA = 420
 TOP_WIDTH = 1640  # TM1.a
 TAP_CLEARANCE = 600  # NMOS active above the centre line of a ptap row
+NW_DEVICE = 310  # NWell around P+ Activ (NW.c)
+TIE_OVERHANG = 240  # NWell and nBuLay of ntap1 beyond its Activ
+TIE_SIZE = 600  # least ntap1 side, for 1.08 um of nBuLay (NBL.a)
+WELL_MARGIN = 900  # NWell inside the unit's edge, half of NW.b1
+NBL_INSET = 700  # drawn nBuLay inside the NWell, half of NBL.c less WELL_MARGIN
+PSD_CLEARANCE = 330  # tie Activ below the device's pSD (pSD.d1)
 
 
 def text_um(value):
@@ -80,26 +87,25 @@ def via(unit, cut, lower, upper, x, y):
 
 # UNITS
 
-def nmos(layout, spec, pitch):
-    unit = Unit(layout, spec["name"], pitch)
-    cell = device(layout, "nmos", {"model": spec["model"], "w": text_um(spec["w"]), "l": text_um(spec["l"]), "ng": str(spec["ng"])})
+def mos(layout, spec, kind):
+    cell = device(layout, kind, {"model": spec["model"], "w": text_um(spec["w"]), "l": text_um(spec["l"]), "ng": str(spec["ng"])})
     active, strips, gates = boxes(cell, "Activ")[0], boxes(cell, "Metal1"), boxes(cell, "GatPoly")
-    finger = active.height()
     overhang = gates[0].top - active.top + 150  # gate end cap and half the poly bar
+    return cell, active, strips, gates, overhang
 
-    # The gate contact row sits on a grid line, and the active area clears a tap row on the unit's bottom line.
-    gate_line = unit.up(TAP_CLEARANCE + finger + overhang)
-    bottom = gate_line - finger - overhang
+
+def strap_lines(unit, spec, bottom, finger):
+    """Source and drain lines over the fingers of an active area from bottom to bottom + finger."""
     source_line = unit.up(bottom + 150)
-    drain_line = source_line + pitch
+    drain_line = source_line + unit.pitch
     if drain_line > bottom + finger - 150:
         raise ValueError(f"{spec['name']}: a finger of {finger / 1000:g} um is too short for two strap lines")
-    left = pitch // 2
-    width = unit.up(active.width() + 2 * left)
-    shift = pya.Vector(left - active.left, bottom - active.bottom)
-    unit.place(cell, shift.x, shift.y)
-    strips = [box.moved(shift) for box in strips]
-    gates = [box.moved(shift) for box in gates]
+    return source_line, drain_line
+
+
+def terminals(unit, spec, strips, gates, lines, width):
+    """The S and D straps on alternate strips and the gate bar with its G strap."""
+    source_line, drain_line, gate_line = lines
 
     # SOURCE AND DRAIN STRAPS
     inner = spec.get("inner_source", False)
@@ -118,7 +124,7 @@ def nmos(layout, spec, pitch):
     for x in centres:
         unit.square("Cont", x, gate_line, 80)
     low, high = centres[0] - 130, centres[-1] + 130
-    columns = unit.lines(low + ENDCAP, high - ENDCAP) or [unit.up((low + high) // 2 - pitch // 2)]
+    columns = unit.lines(low + ENDCAP, high - ENDCAP) or [unit.up((low + high) // 2 - unit.pitch // 2)]
     unit.box("Metal1", min(low, columns[0] - ENDCAP), gate_line - 130, max(high, columns[-1] + ENDCAP), gate_line + 130)
     for x in columns:
         unit.square("Via1", x, gate_line, CUT // 2)
@@ -126,7 +132,69 @@ def nmos(layout, spec, pitch):
     unit.box("Metal2", low, gate_line - 150, high, gate_line + 150)
     unit.pin("G", "Metal2", low, gate_line - 150, high, gate_line + 150)
 
+
+def nmos(layout, spec, pitch):
+    unit = Unit(layout, spec["name"], pitch)
+    cell, active, strips, gates, overhang = mos(layout, spec, "nmos")
+    finger = active.height()
+
+    # The gate contact row sits on a grid line, and the active area clears a tap row on the unit's bottom line.
+    gate_line = unit.up(TAP_CLEARANCE + finger + overhang)
+    bottom = gate_line - finger - overhang
+    source_line, drain_line = strap_lines(unit, spec, bottom, finger)
+    left = pitch // 2
+    width = unit.up(active.width() + 2 * left)
+    shift = pya.Vector(left - active.left, bottom - active.bottom)
+    unit.place(cell, shift.x, shift.y)
+    strips = [box.moved(shift) for box in strips]
+    gates = [box.moved(shift) for box in gates]
+    terminals(unit, spec, strips, gates, (source_line, drain_line, gate_line), width)
+
     unit.size = [width, gate_line + pitch]
+    return unit
+
+
+def pmos(layout, spec, pitch):
+    unit = Unit(layout, spec["name"], pitch)
+    cell, active, strips, gates, overhang = mos(layout, spec, "pmos")
+    finger = active.height()
+
+    # The tie row sits below the device. Its nBuLay is kept NBL_INSET inside the well, so the tie is narrower than the device.
+    tie_inset = NBL_INSET + TIE_OVERHANG
+    tie_line = unit.up(WELL_MARGIN + tie_inset + TIE_SIZE // 2)
+    tie_width = max(snap(active.width() + 2 * NW_DEVICE - 2 * tie_inset, 10), TIE_SIZE)
+    tie_bottom, tie_top = tie_line - TIE_SIZE // 2, tie_line + TIE_SIZE // 2
+
+    # DEVICE
+    gate_line = unit.up(tie_top + PSD_CLEARANCE + finger + overhang)
+    bottom = gate_line - finger - overhang
+    source_line, drain_line = strap_lines(unit, spec, bottom, finger)
+    left = WELL_MARGIN + max(NW_DEVICE, tie_inset - (active.width() - tie_width) // 2)
+    shift = pya.Vector(left - active.left, bottom - active.bottom)
+    unit.place(cell, shift.x, shift.y)
+    active = active.moved(shift)
+    strips = [box.moved(shift) for box in strips]
+    gates = [box.moved(shift) for box in gates]
+    tie_left = snap(active.center().x - tie_width / 2)
+    well = pya.Box(min(active.left - NW_DEVICE, tie_left - tie_inset), tie_bottom - tie_inset,
+                   max(active.right + NW_DEVICE, tie_left + tie_width + tie_inset), active.top + NW_DEVICE)
+    width = unit.up(well.right + WELL_MARGIN)
+    terminals(unit, spec, strips, gates, (source_line, drain_line, gate_line), width)
+
+    # WELL AND TIE
+    unit.box("NWell", well.left, well.bottom, well.right, well.top)
+    tie = device(layout, "ntap1", {"w": text_um(tie_width / 1000), "l": text_um(TIE_SIZE / 1000)})
+    unit.place(tie, tie_left, tie_bottom)
+    metal = boxes(tie, "Metal1")[0].moved(pya.Vector(tie_left, tie_bottom))
+    columns = unit.lines(metal.left + ENDCAP, metal.right - ENDCAP) or [unit.up(metal.center().x - pitch // 2)]
+    unit.box("Metal1", min(metal.left, columns[0] - ENDCAP), tie_line - 130, max(metal.right, columns[-1] + ENDCAP), tie_line + 130)
+    for x in columns:
+        unit.square("Via1", x, tie_line, CUT // 2)
+    low, high = unit.span(columns[0] - 150, columns[-1] + 150, width)
+    unit.box("Metal2", low, tie_line - 150, high, tie_line + 150)
+    unit.pin("W", "Metal2", low, tie_line - 150, high, tie_line + 150)
+
+    unit.size = [width, unit.up(max(gate_line + pitch, well.top + WELL_MARGIN))]
     return unit
 
 
@@ -242,7 +310,7 @@ def vias(layout, pitch):
     return made
 
 
-DRAW = {"nmos": nmos, "rppd": rppd, "cmim": cmim, "ptap": ptap, "ntap": ntap}
+DRAW = {"nmos": nmos, "pmos": pmos, "rppd": rppd, "cmim": cmim, "ptap": ptap, "ntap": ntap}
 
 
 def draw_units(request_path, gds_path, table_path):

@@ -18,7 +18,7 @@ from .technology import PITCH
 CELL = "tia_core"
 KIT_SCRIPT = Path(__file__).with_name("kit.py")
 
-# Device terminals as in scout_zero/templates/tia_core.spice.j2: MOS (S, D, G), rppd (A bottom, B top), MIM (T top plate, B bottom plate)
+# Device terminals as in scout_zero/templates/tia_core.spice.j2: MOS (S, D, G, and W for the well of a PMOS), rppd (A bottom, B top), MIM (T top plate, B bottom plate)
 TERMINALS = {
     "M1": {"S": "IN", "D": "D1", "G": "VB1"},
     "M2": {"S": "D1", "D": "S1", "G": "VB2"},
@@ -44,7 +44,7 @@ DEVICE_OPTIONS = {
     "C1": {"side": "left"},  # top plate towards M1
     "C2": {"side": "right"},  # top plate towards M4
 }
-KINDS = {"sg13_lv_nmos": "nmos", "rppd": "rppd", "cap_cmim": "cmim"}
+KINDS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos", "rppd": "rppd", "cap_cmim": "cmim"}
 TIES = {f"{kind}_{arms}": (kind, arms) for kind in ("ptap", "ntap") for arms in "hvx"}
 
 
@@ -90,10 +90,11 @@ def draw_units(devices, work):
 # PLACEMENT
 
 class Floorplan:
-    def __init__(self, design, made, grids):
+    def __init__(self, design, made, grids, terminals=TERMINALS, nets=ORDER):
         self.design, self.made, self.grids = design, made, grids
+        self.terminals = terminals
         self.placed = {}
-        self.pins = {net: [] for net in ORDER}
+        self.pins = {net: [] for net in nets}
         self.plates = []
 
     def extent(self, name):
@@ -108,9 +109,9 @@ class Floorplan:
         instance = self.made[name].generate(name=name, transform=transform)
         self.design.place(inst=instance, grid=self.grids["placement"], mn=origin)
         self.placed[name] = (column, line, height, width) if transform == "R270" else (column, line, width, height)
-        for pin, net in TERMINALS[name].items():
+        for pin, net in self.terminals[name].items():
             self.pins[net].append((instance.pins[pin].layer[0], np.sort(instance.pins[pin].xy, axis=0).tolist()))
-        if "T" in TERMINALS[name]:
+        if "T" in self.terminals[name]:
             self.plates.append(np.sort(instance.bbox, axis=0).tolist())
         return instance
 
