@@ -6,7 +6,7 @@ $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-CELLS := tia_core
+CELLS := tia_core bias
 GUARDED := tia_core
 TABLES := build/tables/.built
 
@@ -23,7 +23,7 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 netlist: $(VENV)/.installed
-	$(VENV)/bin/scout-zero netlist $(CELLS) tia_stage
+	$(VENV)/bin/scout-zero netlist $(CELLS) tia_stage core_support
 
 layout: $(VENV)/.installed
 	$(PY) -m scout_zero.layout $(CELLS)

@@ -1,22 +1,20 @@
 core_ac: tia_core transimpedance and bandwidth at Cpd of 0.5 and 1.0 pF
 
-* VB1 comes from the servo stand-in in servo_standin.inc, a behavioural
-* integrator that nulls the DC current in R1. VB2 comes from the bias
-* stand-in in bias_standin.inc.
-.param cpd=0.5p cload=50f
+* The servo, the sink and the bias are the drawn cells of core_cells.inc.
+.param cpd=0.5p cload=50f iavg=0
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xdut vdd vss in out vb1 vb2 tia_core
+xdut vdd vss in out vb1 vb2 f g4 tia_core
+vstg istg vss 0.6
 
 * PHOTODIODE AND LOAD
-iin vss in dc 0 ac 1
+iin vss in dc {iavg} ac 1
 cpd in vss {cpd}
 cload out vss {cload}
 
-* SERVO AND BIAS STAND-INS
-.include servo_standin.inc
-.include bias_standin.inc
+* SUPPORT CELLS
+.include core_cells.inc
 
 .control
 * BANDWIDTH DEFINITION

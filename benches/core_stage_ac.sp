@@ -1,17 +1,16 @@
 core_stage_ac: extracted tia_core with the differential stage behind it, Cpd of 0.5 and 1.0 pF
 
 * The stage is the schematic netlist of tia_stage (views/tia_stage.spice) until
-* tia_front is laid out. Its tail reference is an ideal 100 uA source. Its other
+* tia_front is laid out. Its tail reference comes from the bias cell. Its other
 * input is OUT through a 100 kHz low-pass, which stands in for the dummy core's
 * filtered output; the corner sits well under 10 MHz so the 10 MHz reference of
-* the measures is not lifted by the filter. VB1 comes from the servo stand-in in
-* servo_standin.inc, and VB2 from the bias stand-in in
-* bias_standin.inc.
+* the measures is not lifted by the filter. The servo, the sink and the bias are
+* the drawn cells of core_cells.inc.
 .param cpd=0.5p cload=50f
 
 vdd vdd 0 {vdd}
 vss vss 0 0
-xdut vdd vss in out vb1 vb2 tia_core
+xdut vdd vss in out vb1 vb2 f g4 tia_core
 
 * PHOTODIODE
 iin vss in dc 0 ac 1
@@ -19,16 +18,14 @@ cpd in vss {cpd}
 
 * DIFFERENTIAL STAGE AND ITS LOADS
 .include ../views/tia_stage.spice
-xstage vdd vss out outf outp outn iref tia_stage
+xstage vdd vss out outf outp outn istg tia_stage
 rfilter out outf 16k
 cfilter outf vss 100p
-iref vdd iref dc 100u
 cloadp outp vss {cload}
 cloadn outn vss {cload}
 
-* SERVO AND BIAS STAND-INS
-.include servo_standin.inc
-.include bias_standin.inc
+* SUPPORT CELLS
+.include core_cells.inc
 
 .control
 * BANDWIDTH DEFINITION

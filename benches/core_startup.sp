@@ -1,30 +1,45 @@
-core_startup: tia_core power-up with the servo stand-in starting from VB1 = 0
+core_startup: tia_core with its support cells from power-up, VDD ramps of 1 us and 1 ns
 
-* VDD ramps in 1 us with no light, and VB2 comes from the bias stand-in.
-* The servo's integrator starts at the bottom of its range and carries an
-* input offset vos of either sign.
-* Without the start-up term the core stays in its dead state (M1 off,
-* M4 off, OUT at VDD, IN = F = 0), which the servo alone takes as settled.
-.param cpd=1.0p vos=5m
+* The stage reference of the bias cell (into a 0.6 V termination) and R5's drop,
+* which carries M4's current, are read 100 us after each ramp and 10 us before
+* that, and compared with their operating-point values by settle.py. A bench
+* current ioff into VB1 stands for the servo's input offset of either sign
+* (1 nA is about 1 mV at tt), and the sink's integrator starts at the rail that
+* sg0 names (0 for VSS, 1 for VDD). VB1 starts at 0 V.
+.param cpd=1.0p ioff=0 sg0=0 tramp=1u
 
-vdd vdd 0 pwl(0 0 1u {vdd})
+vdd vdd 0 dc {vdd} pwl(0 0 {tramp} {vdd})
 vss vss 0 0
-xdut vdd vss in out vb1 vb2 tia_core
+xdut vdd vss in out vb1 vb2 f g4 tia_core
+vstg istg vss 0.6
 iin vss in dc 0
 cpd in vss {cpd}
+ioff vss vb1 dc {ioff}
 
-* SERVO AND BIAS STAND-INS
-.include servo_standin.inc
-.include bias_standin.inc
-vos fos xdut.f {vos}
-goffset vss vbi fos xdut.f 1m
-.ic v(vbi)=-1
+* SUPPORT CELLS
+.include core_cells.inc
+.ic v(vb1)=0 v(xsup.sg)={sg0*vdd}
 
 .control
-tran 10n 100u uic
-meas tran out_end find v(out) at=100u
-meas tran vdd_end find v(vdd) at=100u
-let r5_drop_mv = (vdd_end - out_end)*1e3
-print r5_drop_mv
+op
+let iref_dc = i(vstg)
+let m4_dc = v(vdd) - v(out)
+print iref_dc m4_dc
+
+tran 20n 100u uic
+let drop = v(vdd) - v(out)
+meas tran iref_1u find i(vstg) at=100u
+meas tran iref_1u_late find i(vstg) at=90u
+meas tran m4_1u find drop at=100u
+meas tran m4_1u_late find drop at=90u
+
+alterparam tramp=1n
+reset
+tran 20n 100u uic
+let drop = v(vdd) - v(out)
+meas tran iref_1n find i(vstg) at=100u
+meas tran iref_1n_late find i(vstg) at=90u
+meas tran m4_1n find drop at=100u
+meas tran m4_1n_late find drop at=90u
 .endc
 .end

@@ -41,13 +41,13 @@ core_tran: tia_core PRBS{order} at {rate:g} Gb/s, {periods} periods, 0 to {high_
 
 * The operating point is taken at the pattern's average current, as the
 * servo would have settled to it, and the pattern starts after one UI.
-* VB1 comes from the servo stand-in in servo_standin.inc, VB2 from the bias
-* stand-in in bias_standin.inc.
+* The servo, the sink and the bias are the drawn cells of core_cells.inc.
 .param cpd={cpd} cload=50f
 
 vdd vdd 0 {{vdd}}
 vss vss 0 0
-xdut vdd vss in out vb1 vb2 tia_core
+xdut vdd vss in out vb1 vb2 f g4 tia_core
+vstg istg vss 0.6
 cpd in vss {{cpd}}
 cload out vss {{cload}}
 
@@ -56,9 +56,8 @@ iin vss in pwl(
 {points}
 + )
 
-* SERVO AND BIAS STAND-INS
-.include servo_standin.inc
-.include bias_standin.inc
+* SUPPORT CELLS
+.include core_cells.inc
 
 .control
 tran {step} {stop} 0 {step}

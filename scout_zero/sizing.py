@@ -7,7 +7,8 @@ from pathlib import Path
 
 from scipy.optimize import brentq
 
-from . import gmid, passives
+from . import bias as bias_cell_module
+from . import gmid, passives, support
 
 CHOICES = "design/tia.toml"
 LIMITS = "signoff/tia.limits.toml"
@@ -97,6 +98,8 @@ class Choices:
     source: str = ""
     sink: dict = field(default_factory=dict)
     stage: dict = field(default_factory=dict)
+    bias_cell: dict = field(default_factory=dict)
+    support: dict = field(default_factory=dict)
 
 
 def load_choices(path=CHOICES):
@@ -108,9 +111,9 @@ def load_choices(path=CHOICES):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
-    top = _table(str(path), data, ("tia_core", "tia_stage"))
+    top = _table(str(path), data, ("tia_core", "tia_stage", "bias", "core_support"))
     core = _table(f"{path}: tia_core", top["tia_core"],
-                  MOS + ("bias", "resistors", "capacitors", "rules", "wiring", "layout", "sink"))
+                  MOS + ("bias", "resistors", "capacitors", "rules", "wiring", "layout"))
     layout = _table("tia_core.layout", core["layout"], ("finger_width_um", "length_step_um"))
     finger = _number("tia_core.layout.finger_width_um", layout["finger_width_um"], 0.15, 10.0)
     step = _number("tia_core.layout.length_step_um", layout["length_step_um"], 0.0, 1.0)
@@ -161,7 +164,14 @@ def load_choices(path=CHOICES):
             raise SizingError(f"tia_core.rules.{name}: needs a min or a max")
         rules[name] = {key: _number(f"tia_core.rules.{name}.{key}", value, -10.0, 2000.0) for key, value in entry.items()}
 
-    sink = _scalars("tia_core.sink", core["sink"], SINK_RANGES)
+    drawn = _scalars("core_support", top["core_support"], support.RANGES)
+    # the solver's sink headroom model reads the drawn sink
+    sink = {"w": drawn["sink_w"], "l": drawn["sink_l"], "degeneration_ohms": drawn["degeneration_ohms"],
+            "degeneration_w": drawn["degeneration_w"], "photocurrent_ua": drawn["photocurrent_ua"]}
+    try:
+        reference = bias_cell_module.check(_scalars("bias", top["bias"], bias_cell_module.RANGES))
+    except bias_cell_module.BiasError as error:
+        raise SizingError(str(error)) from None
 
     wiring = _table("tia_core.wiring", core["wiring"], ("run",) + NETS)
     run = wiring["run"]
@@ -173,7 +183,7 @@ def load_choices(path=CHOICES):
         fingers = stage[key] / finger
         if abs(fingers - round(fingers)) > 1e-9:
             raise SizingError(f"tia_stage.{key} = {stage[key]:g} um is not a whole number of {finger:g} um fingers")
-    return Choices(mos, bias, resistors, capacitors, rules, nets, finger, step, run, str(path), sink, stage)
+    return Choices(mos, bias, resistors, capacitors, rules, nets, finger, step, run, str(path), sink, stage, reference, drawn)
 
 
 # CORNERS
@@ -454,13 +464,14 @@ def worst(points, rule, pick):
     return gmid.choose(points, lambda point: point.values()[rule], pick, SizingError, finite=False)
 
 
-def bias_cell(devices, corner, vdd, tables, bias, sink=None):
+def bias_cell(devices, corner, vdd, tables, bias, sink=None, drawn=None):
     """The DC point with VB2 as the bias cell will set it.
 
     The cell is a replica of M2, replica_w wide at M2's length, carrying
     replica_ua with its source m1_drain_above_in_v over IN; its gate is VB2.
     Its output cannot rise above VDD less vb2_below_vdd_v, so at low supply the
-    ceiling holds VB2 and M1's drain headroom shrinks instead.
+    ceiling holds VB2 and M1's drain headroom shrinks instead. With the drawn bias
+    cell's devices, its reference current is solved too.
     """
     ceiling = vdd - bias["vb2_below_vdd_v"]
     length = devices["M2"]["l"]
@@ -477,7 +488,11 @@ def bias_cell(devices, corner, vdd, tables, bias, sink=None):
             gate = moved
         return min(source + gate, ceiling)
 
+    # The drawn cell's own VB2 chain is not solved here: its level shift grows with the reference current at hot
+    # and bcs corners, where it leaves M2 under the 0.05 V of VDS that the tables cover. Only its current is.
     point = solve(devices, corner, vdd, tables, vb2=replica)
+    if drawn is not None:
+        point.currents["reference"] = bias_cell_module.reference(drawn, corner, tables)
     if sink:
         point.sink_margin = sink_margin(point, sink, tables)
     return point
@@ -520,9 +535,13 @@ def _format(value):
     return f"{value:.4g}" if isinstance(value, float) else str(value)
 
 
-def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None):
+def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None, drawn=None, supporting=None):
     """The DC point at every corner and supply, refused points, crossing misses, and at each corner's own supply
-    the core's figures with 50 fF on OUT and the block's with the differential stage behind the core."""
+    the core's figures with 50 fF on OUT and the block's with the differential stage behind the core.
+
+    drawn holds the bias cell's devices, whose VB2 chain then sets VB2; supporting holds core_support's, whose
+    VB1 decoupling is then held to k_max at every point.
+    """
     from . import smallsignal
 
     corners = list(corners or locked_corners())
@@ -530,14 +549,20 @@ def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None):
     dc, refused, misses, ac = [], [], [], []
     for corner, vdd in every_point(corners):
         try:
-            point = bias_cell(devices, corner, vdd, tables, choices.bias, choices.sink)
-        except NoPoint as error:
+            point = bias_cell(devices, corner, vdd, tables, choices.bias, choices.sink, drawn)
+        except (NoPoint, bias_cell_module.BiasError) as error:
             # a crossing without a point inside the tables is a miss; a locked corner without one stops the sizing
             if corner.name in locked:
                 raise
             misses.append(Breach("dc_point", "every node", corner.name, vdd, math.nan, str(error).split(": ", 1)[1]))
             continue
         found = breaches(point, choices.rules)
+        if supporting is not None:
+            m1 = point.devices["M1"]
+            share = support.divider(m1.cgs, m1.cgd, support.decoupling(supporting, corner))
+            point.currents["k"] = share
+            if share > choices.support["k_max"] + 1e-12:
+                found.append(Breach("k_max", "VB1 share of IN", corner.name, vdd, share, f"at most {choices.support['k_max']:g}"))
         (refused if corner.name in locked else misses).extend(found)
         dc.append(point)
     nets = choices.wiring if wiring else None
@@ -559,10 +584,10 @@ def _device_lines(cell, name, device):
     return lines + [""]
 
 
-def render(devices, stage, dc, misses, ac, choices):
+def render(devices, stage, dc, misses, ac, choices, drawn, supporting):
     """The sizes file: drawn sizes first, then the predicted figures, every number to four digits."""
     lines = [
-        f"# tia_core and tia_stage sizes, generated by scout-zero size from {choices.source}; do not edit.",
+        f"# tia_core, tia_stage, bias and core_support sizes, generated by scout-zero size from {choices.source}; do not edit.",
         "# Lengths and widths in um. MOS w is the total width over ng fingers.",
     ]
     for title, names in GROUPS:
@@ -575,9 +600,15 @@ def render(devices, stage, dc, misses, ac, choices):
     for name in STAGE_DEVICES:
         lines += _device_lines("tia_stage", name, stage[name])
     lines.pop()
+    for cell, title, found in (("bias", "BIAS CELL", drawn), ("core_support", "CORE SUPPORT", supporting)):
+        lines += ["", f"# {title}"]
+        for name, device in found.items():
+            lines += _device_lines(cell, name, device)
+        lines.pop()
     lines += ["", "# PREDICTED DC POINT",
-              "# From the gm/ID tables and the kit's rppd model, with no DC current in R1 and VB2 as the",
-              "# bias cell will set it. Crossings beyond the locked corners carry their misses."]
+              "# From the gm/ID tables and the kit's rppd model, with no DC current in R1 and VB2 from the",
+              "# bias cell's replica model, and the drawn bias cell's reference current. Crossings beyond",
+              "# the locked corners carry their misses."]
     for miss in misses:
         if miss.rule == "dc_point":
             lines += ["", "[[predicted.dc]]", f'corner = "{miss.corner}"', f"vdd = {miss.vdd!r}", f'misses = ["{miss}"]']
@@ -586,6 +617,10 @@ def render(devices, stage, dc, misses, ac, choices):
         lines += [f"{key} = {_format(float(value))}" for key, value in point.values().items()]
         lines.append(f"vb2_v = {_format(float(point.nodes['VB2']))}")
         lines.append(f"idd_ma = {_format(point.idd * 1e3)}")
+        if "reference" in point.currents:
+            lines.append(f"reference_ua = {_format(point.currents['reference'] * 1e6)}")
+        if "k" in point.currents:
+            lines.append(f"vb1_share = {_format(point.currents['k'])}")
         found = [str(miss) for miss in misses if miss.corner == point.corner.name and abs(miss.vdd - point.vdd) < 1e-9]
         if found:
             lines.append("misses = [" + ", ".join(f'"{text}"' for text in found) + "]")
@@ -624,14 +659,18 @@ def write(choices_path=CHOICES, out="build/design/tia.sizes.toml", tables_folder
     """Sizes tia_core and writes its sizes file whole; a refused point writes nothing."""
     choices = load_choices(choices_path)
     tables = gmid.Tables(tables_folder)
-    devices, _ = geometry(choices, tables)
-    dc, refused, misses, ac = predict(devices, choices, tables, locked_corners(limits))
+    devices, typical = geometry(choices, tables)
+    drawn = bias_cell_module.geometry(choices.bias_cell, tables, choices.length_step)
+    m1 = tables.lookup("sg13_lv_nmos", "tt", 27, devices["M1"]["l"], typical["D1"] - typical["IN"], typical["IN"],
+                       w=devices["M1"]["w"], id=typical["I1"])
+    supporting = support.geometry(choices.support, devices, m1, choices.length_step)
+    dc, refused, misses, ac = predict(devices, choices, tables, locked_corners(limits), drawn=drawn, supporting=supporting)
     if refused:
         return None, dc, refused, misses, ac
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_suffix(".part")
-    partial.write_text(render(devices, stage_geometry(choices), dc, misses, ac, choices))
+    partial.write_text(render(devices, stage_geometry(choices), dc, misses, ac, choices, drawn, supporting))
     partial.replace(out)
     return out, dc, refused, misses, ac
 

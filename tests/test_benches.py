@@ -1,10 +1,16 @@
 import math
+import sys
 
 import numpy as np
 import pytest
 
 from conftest import CASES, ROOT
 from scout_zero import netlist, spice
+
+sys.path.insert(0, str(ROOT / "benches"))
+import settle  # noqa: E402
+
+STUBS = (CASES / "support_stubs.spice").read_text()
 
 BOLTZMANN = 1.380649e-23
 
@@ -28,7 +34,7 @@ def test_dip_case_crosses_three_times():
 
 
 def test_ac_bench_takes_the_first_crossing(tmp_path):
-    cells = (CASES / "dip_response.spice").read_text()
+    cells = (CASES / "dip_response.spice").read_text() + STUBS
     result = spice.bench(ROOT / "benches/core_ac.sp", cells, tmp_path)
     assert result.figure("zt_05_dbohm") == pytest.approx(60.0, abs=0.05)
     assert result.figure("bw_05_mhz") == pytest.approx(198.6, rel=0.02)
@@ -45,7 +51,7 @@ def dip_cells(zero_hz):
     text = (CASES / "dip_response.spice").read_text()
     start, end = text.index("num_coeff="), text.index("\n+ int_ic")
     coefficients = f"num_coeff=[{1 / wz:.6e} 1] den_coeff=[{' '.join(f'{value:.6e}' for value in denominator)}]"
-    return text[:start] + coefficients + text[end:]
+    return text[:start] + coefficients + text[end:] + STUBS
 
 
 @pytest.mark.parametrize("zero_hz, dip_db, first_mhz", [(273.42e6, -2.9, 1224.1), (283.90e6, -3.1, 294.7)])
@@ -63,7 +69,7 @@ def test_ac_bench_at_a_dip_just_either_side_of_3_db(tmp_path, zero_hz, dip_db, f
     assert result.figure("bw_05_mhz") == pytest.approx(first_mhz, rel=0.02)
 
 
-FLAT = """.subckt tia_core VDD VSS IN OUT VB1 VB2
+FLAT = """.subckt tia_core VDD VSS IN OUT VB1 VB2 F G4
 vsense IN F 0
 rtie F VSS 1m
 hflat OUT VSS vsense 1k
@@ -75,12 +81,12 @@ rs1 S1 VSS 1k
 
 def test_ac_bench_fails_without_a_crossing(tmp_path):
     with pytest.raises(spice.SpiceError, match="bw_05"):
-        spice.bench(ROOT / "benches/core_ac.sp", FLAT, tmp_path)
+        spice.bench(ROOT / "benches/core_ac.sp", FLAT + STUBS, tmp_path)
 
 
 def two_peaks(first_ohms, second_ohms):
     text = (CASES / "two_peaks.spice").read_text()
-    return text.replace("rpa=60 fb=900meg rpb=150", f"rpa={first_ohms} fb=900meg rpb={second_ohms}")
+    return text.replace("rpa=60 fb=900meg rpb=150", f"rpa={first_ohms} fb=900meg rpb={second_ohms}") + STUBS
 
 
 def two_peaks_model(frequency, first_ohms, second_ohms):
@@ -110,7 +116,7 @@ def test_ac_bench_peak_is_the_greatest(tmp_path, first_ohms, second_ohms):
 
 @pytest.mark.parametrize("ohms", [1e3, 4e3])
 def test_noise_bench_prints_4kt_over_r(tmp_path, ohms):
-    cells = (CASES / "lone_resistor.spice").read_text().replace("rlone IN VSS 1k", f"rlone IN VSS {ohms:g}")
+    cells = (CASES / "lone_resistor.spice").read_text().replace("rlone IN VSS 1k", f"rlone IN VSS {ohms:g}") + STUBS
     result = spice.bench(ROOT / "benches/core_noise.sp", cells, tmp_path, temp=27)
     expected = math.sqrt(4 * BOLTZMANN * (27 + 273.15) / ohms) * 1e12
     assert result.figure("in_avg_pa") == pytest.approx(expected, rel=0.02)
@@ -121,12 +127,17 @@ def test_noise_bench_fails_without_the_cell(tmp_path):
         spice.bench(ROOT / "benches/core_noise.sp", "* no cell\n", tmp_path)
 
 
+def drawn_cells():
+    return "\n".join(netlist.render(cell) for cell in ("tia_core", "core_support", "bias"))
+
+
 def test_op_bench_finds_the_live_point(tmp_path):
-    result = spice.bench(ROOT / "benches/core_op.sp", netlist.render(), tmp_path)
+    result = spice.bench(ROOT / "benches/core_op.sp", drawn_cells(), tmp_path)
     assert result.figure("r5_drop_mv") > 50
-    assert abs(result.figure("f_in_mv")) < 1
+    assert abs(result.figure("f_in_mv")) < 30
 
 
-def test_startup_bench_leaves_the_dead_state(tmp_path):
-    result = spice.bench(ROOT / "benches/core_startup.sp", netlist.render(), tmp_path, params={"vos": "-5m"})
-    assert result.figure("r5_drop_mv") > 50
+@pytest.mark.parametrize("offset, rail", [("-3n", 1), ("3n", 0)])
+def test_startup_bench_settles_from_the_dead_state(tmp_path, offset, rail):
+    result = spice.bench(ROOT / "benches/core_startup.sp", drawn_cells(), tmp_path, params={"ioff": offset, "sg0": rail})
+    assert settle.settle_pct(settle.read(result.log)) < 2

@@ -12,7 +12,7 @@ from scout_zero.layout.tia_core import klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "tia.sizes.toml"
-PORTS = {"VDD", "VSS", "IN", "OUT", "VB1", "VB2"}
+PORTS = {"VDD", "VSS", "IN", "OUT", "VB1", "VB2", "F", "G4"}
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4"}
 
 # KLayout's own Python reads the GDS, since the project's environment has no klayout module.

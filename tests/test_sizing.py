@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, standin_bench
 from scout_zero import cli, gmid, netlist, passives, sizes, sizing, spice
 
 CHOICES = (ROOT / "design/tia.toml").read_text()
@@ -212,12 +212,10 @@ def sensed(cells):
 
 
 def operating_point(tmp_path, corner, vdd):
-    for name in ("servo_standin.inc", "bias_standin.inc"):
-        shutil.copy(ROOT / "benches" / name, tmp_path)
-    bench = (ROOT / "benches/core_op.sp").read_text()
+    bench = standin_bench("core_op.sp", tmp_path).read_text()
     names = " ".join(f"i_{name.lower()}" for name in SENSED)
     control = "\n".join([".control", "op", "let in_v = v(in)", "let d1_v = v(xdut.d1)", "let s1_v = v(xdut.s1)",
-                         "let g4_v = v(xdut.g4)", "let out_v = v(out)", "let vb1_v = v(vb1)", "let vb2_v = v(vb2)"]
+                         "let g4_v = v(g4)", "let out_v = v(out)", "let vb1_v = v(vb1)", "let vb2_v = v(vb2)"]
                         + [f"let i_{name.lower()} = i(v.xdut.vsense_{name.lower()})" for name in SENSED]
                         + [f"print in_v d1_v s1_v g4_v out_v vb1_v vb2_v {names}", ".endc", ".end"])
     (tmp_path / "op.sp").write_text(bench[:bench.index(".control")] + control + "\n")

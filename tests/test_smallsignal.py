@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from conftest import CASES, ROOT
+from conftest import CASES, ROOT, standin_bench
 from scout_zero import cli, gmid, netlist, sizes, sizing, smallsignal, spice, wiring
 
 CAPACITANCES = {"0.5p": 0.5e-12, "1.0p": 1.0e-12}
@@ -24,10 +24,10 @@ def test_model_against_the_core_benches(tmp_path, tables, name):
     point = sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias)
     setting = dict(process=corner.process, res=corner.res, cap=corner.cap, temp=corner.temp)
     cells = netlist.render()
-    ac = spice.bench(ROOT / "benches/core_ac.sp", cells, tmp_path / "ac", params={"vdd": corner.vdd}, **setting)
+    ac = spice.bench(standin_bench("core_ac.sp", tmp_path / "decks"), cells, tmp_path / "ac", params={"vdd": corner.vdd}, **setting)
     for tag, (cpd, farads) in zip(("05", "10"), CAPACITANCES.items()):
         model = smallsignal.figures(point, devices, farads)
-        noise = spice.bench(ROOT / "benches/core_noise.sp", cells, tmp_path / f"noise_{tag}",
+        noise = spice.bench(standin_bench("core_noise.sp", tmp_path / "decks"), cells, tmp_path / f"noise_{tag}",
                             params={"vdd": corner.vdd, "cpd": cpd}, **setting)
         assert model.zt_dbohm == pytest.approx(ac.figure(f"zt_{tag}_dbohm"), abs=0.3)
         assert model.bw_mhz == pytest.approx(ac.figure(f"bw_{tag}_mhz"), rel=0.08)

@@ -4,7 +4,7 @@ import shutil
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, standin_bench
 from scout_zero import gmid, sizing, smallsignal, spice, study, variants
 
 
@@ -52,17 +52,6 @@ def test_summary_takes_the_worst_corner_in_either_order(first, second):
     assert summary["bw_05_ss_slow"] == pytest.approx(1100.0)
 
 
-# THE BIAS STAND-IN FOLLOWS THE CHOICES
-def test_bias_standin_holds_the_choices():
-    text = (ROOT / "benches/bias_standin.inc").read_text()
-    values = dict(re.findall(r"(\w+)=([0-9.]+)u?", re.search(r"^\.param (.*)$", text, re.M)[1]))
-    bias = sizing.load_choices().bias
-    assert float(values["drain_h"]) == bias["m1_drain_above_in_v"]
-    assert float(values["room"]) == bias["vb2_below_vdd_v"]
-    assert float(values["replica_w"]) == bias["replica_w"]
-    assert float(values["replica_ua"]) == bias["replica_ua"]
-
-
 # THE CASCODELESS VARIANT
 def test_cascodeless_core_against_ngspice(tmp_path, tables):
     choices = sizing.load_choices()
@@ -70,9 +59,7 @@ def test_cascodeless_core_against_ngspice(tmp_path, tables):
     assert "M2" not in devices and "Rbleed" not in devices
     corner = sizing.locked_corners()[0]
     point = variants.solve_cascodeless(devices, corner, 1.2, tables)
-    for name in ("servo_standin.inc", "bias_standin.inc", "core_op.sp"):
-        shutil.copy(ROOT / "benches" / name, tmp_path)
-    simulated = spice.bench(tmp_path / "core_op.sp", variants.cascodeless_netlist(devices), tmp_path / "run")
+    simulated = spice.bench(standin_bench("core_op.sp", tmp_path), variants.cascodeless_netlist(devices), tmp_path / "run")
     assert point.nodes["IN"] == pytest.approx(simulated.figure("in_v"), abs=0.015)
     assert point.nodes["S1"] == pytest.approx(simulated.figure("s1_v"), abs=0.015)
     assert point.nodes["OUT"] == pytest.approx(simulated.figure("out_v"), abs=0.015)

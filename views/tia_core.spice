@@ -1,5 +1,5 @@
 * tia_core, rendered by scout_zero.netlist from design/tia.sizes.toml
-.subckt tia_core VDD VSS IN OUT VB1 VB2
+.subckt tia_core VDD VSS IN OUT VB1 VB2 F G4
 * stage 1
 XM1 D1 VB1 IN VSS sg13_lv_nmos w=120u l=0.13u ng=60
 XM2 S1 VB2 D1 VSS sg13_lv_nmos w=32u l=0.13u ng=16

@@ -21,6 +21,7 @@ TIE_SIZE = 600  # least ntap1 side, for 1.08 um of nBuLay (NBL.a)
 WELL_MARGIN = 900  # NWell inside the unit's edge, half of NW.b1
 NBL_INSET = 700  # drawn nBuLay inside the NWell, half of NBL.c less WELL_MARGIN
 PSD_CLEARANCE = 330  # tie Activ below the device's pSD (pSD.d1)
+GATE_BAR = 350  # Metal1 gate bar 0.26 um high, long enough for 0.09 um2 (M1.d)
 
 
 def text_um(value):
@@ -125,7 +126,9 @@ def terminals(unit, spec, strips, gates, lines, width):
         unit.square("Cont", x, gate_line, 80)
     low, high = centres[0] - 130, centres[-1] + 130
     columns = unit.lines(low + ENDCAP, high - ENDCAP) or [unit.up((low + high) // 2 - unit.pitch // 2)]
-    unit.box("Metal1", min(low, columns[0] - ENDCAP), gate_line - 130, max(high, columns[-1] + ENDCAP), gate_line + 130)
+    bar_left, bar_right = min(low, columns[0] - ENDCAP), max(high, columns[-1] + ENDCAP)
+    widen = 5 * math.ceil(max(0, GATE_BAR - (bar_right - bar_left)) / 10)  # a single short gate falls below M1.d
+    unit.box("Metal1", bar_left - widen, gate_line - 130, bar_right + widen, gate_line + 130)
     for x in columns:
         unit.square("Via1", x, gate_line, CUT // 2)
     low, high = unit.span(columns[0] - 150, columns[-1] + 150, width)

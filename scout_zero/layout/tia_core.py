@@ -4,6 +4,7 @@ import os
 import re
 import shutil
 import subprocess
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import laygo2
@@ -36,7 +37,7 @@ TERMINALS = {
 }
 # IN and F first, since their wiring capacitance matters most
 ORDER = ("IN", "F", "D1", "S1", "G4", "OUT", "VB1", "VB2", "VDD", "VSS")
-PORTS = ("VDD", "VSS", "IN", "OUT", "VB1", "VB2")
+PORTS = ("VDD", "VSS", "IN", "OUT", "VB1", "VB2", "F", "G4")
 EDGES = {"IN": "left", "VB1": "left", "OUT": "right", "VB2": "right"}
 DEVICE_OPTIONS = {
     "M1": {"inner_source": True},  # IN on the fewer, inner strips
@@ -74,12 +75,13 @@ def klayout(mode, **values):
     return done.stdout.strip().splitlines()[-1] if done.stdout.strip() else ""
 
 
-def draw_units(devices, work):
+def draw_units(devices, work, options=None):
+    options = DEVICE_OPTIONS if options is None else options
     units = []
     for name, device in devices.items():
         if device["model"] not in KINDS:
             raise LayoutError(f"{name}: no unit cell for model {device['model']}")
-        units.append({"name": name, "kind": KINDS[device["model"]], **device, **DEVICE_OPTIONS.get(name, {})})
+        units.append({"name": name, "kind": KINDS[device["model"]], **device, **options.get(name, {})})
     units += [{"name": name, "kind": kind, "arms": arms} for name, (kind, arms) in TIES.items()]
     request, gds, table = work / "units.request.json", work / "units.gds", work / "units.json"
     request.write_text(json.dumps({"pitch": PITCH, "units": units}, indent=1))
@@ -219,15 +221,29 @@ def export(design, path, wires):
     path.write_text(json.dumps({"name": design.name, "instances": instances, "rects": rects, "labels": labels, "wires": wires}, indent=1))
 
 
-def build(sizes_path, gds_path, work):
-    devices, _ = sizes.load(sizes_path, CELL)
+@dataclass(frozen=True)
+class Cell:
+    """What the shared build needs of one cell's generator."""
+
+    name: str
+    terminals: dict
+    order: tuple
+    ports: tuple
+    edges: dict
+    floorplan: object  # plan -> (left, right) grid lines that edge trunks reach
+    options: dict = field(default_factory=dict)
+
+
+def build(sizes_path, gds_path, work, cell=None):
+    cell = cell or SPEC
+    devices, _ = sizes.load(sizes_path, cell.name)
     work.mkdir(parents=True, exist_ok=True)
-    table, units_gds = draw_units(devices, work)
+    table, units_gds = draw_units(devices, work, cell.options)
     made = technology.templates(table)
     grids = technology.grids(made)
-    design = laygo2.object.database.Design(name=CELL, libname=technology.LIBRARY)
-    plan = Floorplan(design, made, grids)
-    left, right = floorplan(plan)
+    design = laygo2.object.database.Design(name=cell.name, libname=technology.LIBRARY)
+    plan = Floorplan(design, made, grids, cell.terminals, cell.order)
+    left, right = cell.floorplan(plan)
 
     router = Router(design, grids)
     for net, pins in plan.pins.items():
@@ -238,15 +254,15 @@ def build(sizes_path, gds_path, work):
         router.cover(box)
     router.expect(plan.pins)
     try:
-        for net in ORDER:
-            edge = {"left": left, "right": right}.get(EDGES.get(net))
+        for net in cell.order:
+            edge = {"left": left, "right": right}.get(cell.edges.get(net))
             router.connect(net, plan.pins[net], edge=edge)
-            if net in PORTS:
-                router.label(net, "high" if EDGES.get(net) == "right" else "low")
+            if net in cell.ports:
+                router.label(net, "high" if cell.edges.get(net) == "right" else "low")
     except RoutingError as error:
         raise LayoutError(str(error)) from None
 
-    layout_json = work / f"{CELL}.json"
+    layout_json = work / f"{cell.name}.json"
     export(design, layout_json, {net: length * PITCH for net, length in router.lengths.items()})
     gds_path.parent.mkdir(parents=True, exist_ok=True)
     partial = gds_path.with_name(gds_path.name + ".part")
@@ -256,3 +272,6 @@ def build(sizes_path, gds_path, work):
     finally:
         partial.unlink(missing_ok=True)
     return size
+
+
+SPEC = Cell(CELL, TERMINALS, ORDER, PORTS, EDGES, floorplan, DEVICE_OPTIONS)

@@ -1,5 +1,5 @@
 * tia_core, rendered by scout_zero.netlist from design/tia.sizes.toml
-.subckt tia_core VDD VSS IN OUT VB1 VB2
+.subckt tia_core VDD VSS IN OUT VB1 VB2 F G4
 {%- macro mos(name, d, g, s, b) %}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev[name].model }} w={{ um(dev[name].w) }} l={{ um(dev[name].l) }} ng={{ dev[name].ng }}
 {%- endmacro %}

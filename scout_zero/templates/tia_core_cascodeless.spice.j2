@@ -1,7 +1,7 @@
 * tia_core without its cascode, an input-stage variant of the study, rendered by scout_zero.variants
 * M1's drain is the stage-1 output and R3 carries all of M1's current. D1 is tied
 * to S1 so that the benches' stand-ins find the nodes they read. VB2 is unused.
-.subckt tia_core VDD VSS IN OUT VB1 VB2
+.subckt tia_core VDD VSS IN OUT VB1 VB2 F G4
 {%- macro mos(name, d, g, s, b) %}
 X{{ name }} {{ d }} {{ g }} {{ s }} {{ b }} {{ dev[name].model }} w={{ um(dev[name].w) }} l={{ um(dev[name].l) }} ng={{ dev[name].ng }}
 {%- endmacro %}

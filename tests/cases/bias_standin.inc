@@ -1,3 +1,4 @@
+* Test fixture since the benches dropped it: the model tests compare the solver, whose VB2 is this replica model, with ngspice.
 * Bias stand-in for VB2 of the tia_core benches, read in by each deck. A
 * replica of M2 at an eighth of its width, at the current density M2 reaches
 * at 1.32 V, has its source held drain_h above IN, so its gate, clamped room
@@ -17,4 +18,4 @@ cvb2 vb2 vss 1n
 
 * Starting values near the live point: without them the operating point can
 * settle in a state where the servo has run to its lower end with VB1 at zero.
-.nodeset v(vbi)=0.67 v(in)=0.25 v(xdut.f)=0.25 v(xdut.d1)=0.45 v(xdut.s1)=0.6 v(out)=1.1
+.nodeset v(vbi)=0.67 v(in)=0.25 v(f)=0.25 v(xdut.d1)=0.45 v(xdut.s1)=0.6 v(out)=1.1

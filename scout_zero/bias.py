@@ -1,0 +1,152 @@
+"""The bias cell: a constant-gm reference with its start-up, the cores' VBP, the stage's reference and the VB2 replica."""
+
+from scipy.optimize import brentq
+
+from . import gmid, passives
+
+RANGES = {
+    "reference_ua": (0.0, 200.0), "multiplier": (1.0, 64.0), "nmos_w": (1.1999, 100.0), "nmos_l": (0.1299, 10.0),
+    "pmos_w": (1.1999, 100.0), "pmos_l": (0.1299, 10.0), "rs_w": (0.4999, 20.0), "stage_ua": (0.0, 2000.0),
+    "stage_instances": (0.0, 50.0), "follower_w": (1.1999, 100.0), "replica_w": (1.1999, 100.0), "shift_v": (0.0, 0.6),
+    "shift_w": (0.4999, 20.0), "startup_pull_l": (0.1299, 100.0), "filter_w": (1.1999, 20.0), "filter_l": (0.1299, 100.0),
+    "filter_count": (0.0, 20.0),
+}
+LENGTH = 0.13  # the replicas of M1 and M2 are drawn at the core's length
+FINGER = 2.0  # um, the mirror devices' finger width
+VDS_MIRROR = 0.5  # V, MN2's drain and MRB1's source are not solved; the tables at this VDS stand for them
+
+
+class BiasError(ValueError):
+    pass
+
+
+def _fingers(width, finger=FINGER):
+    return max(1, round(width / finger))
+
+
+def _mos(model, w, l, ng=None):
+    return {"model": model, "w": float(w), "l": float(l), "ng": ng or _fingers(w)}
+
+
+def _rppd(ohms, w, step):
+    return {"model": "rppd", "w": float(w), "l": round(round(passives.rppd_length(ohms, w) / step) * step, 3)}
+
+
+def _diode(tables, model, corner, temp, l, w, current, vsb=0.0):
+    """VGS of a diode-connected device, whose VDS is its VGS."""
+    gate = 0.5
+    for _ in range(40):
+        moved = tables.lookup(model, corner, temp, l, gate, vsb, w=w, id=current, full=False)
+        if abs(moved - gate) < 1e-7:
+            return moved
+        gate = moved
+    raise BiasError(f"{model} diode of {w:g} um at {current * 1e6:.3g} uA does not settle")
+
+
+def _rs_ohms(choices, tables, current, process="tt", temp=27):
+    """The resistance that holds the beta multiplier at a current: VGS(MN1) less VGS(MN2) over the current."""
+    l, w = choices["nmos_l"], choices["nmos_w"]
+    first = _diode(tables, "sg13_lv_nmos", process, temp, l, w, current)
+    ohms = 0.05 / current
+    for _ in range(60):
+        second = tables.lookup("sg13_lv_nmos", process, temp, l, VDS_MIRROR, current * ohms, w=w * choices["multiplier"],
+                               id=current, full=False)
+        moved = (first - second) / current
+        if abs(moved - ohms) < 1e-6 * ohms:
+            return moved
+        ohms = moved
+    raise BiasError("the beta multiplier's resistor does not settle at the typical point")
+
+
+def geometry(choices, tables, step):
+    """The cell's drawn devices from its choices; RS and RH are solved at the typical point."""
+    current = choices["reference_ua"] * 1e-6
+    nw, nl, pw, pl = choices["nmos_w"], choices["nmos_l"], choices["pmos_w"], choices["pmos_l"]
+    instances = round(choices["stage_instances"])
+    stage_w = pw * choices["stage_ua"] / choices["reference_ua"] / instances
+    devices = {
+        "MN1": _mos("sg13_lv_nmos", nw, nl),
+        "MN2": _mos("sg13_lv_nmos", nw * choices["multiplier"], nl),
+        "RS": _rppd(_rs_ohms(choices, tables, current), choices["rs_w"], step),
+        "MP1": _mos("sg13_lv_pmos", pw, pl),
+        "MP2": _mos("sg13_lv_pmos", pw, pl),
+        "MSA": _mos("sg13_lv_pmos", 1.2, choices["startup_pull_l"], 1),
+        "MSB": _mos("sg13_lv_nmos", 2.0, 0.5, 1),
+        "MSC": _mos("sg13_lv_nmos", 1.2, 1.2, 1),
+        "MP3": _mos("sg13_lv_pmos", pw, pl),
+        "MN3": _mos("sg13_lv_nmos", nw, nl),
+    }
+    for index in range(instances):
+        devices[f"MP4{'abcdefghij'[index]}"] = _mos("sg13_lv_pmos", stage_w, pl)
+    devices |= {
+        "MRB1": _mos("sg13_lv_nmos", choices["follower_w"], LENGTH),
+        "MN4": _mos("sg13_lv_nmos", 2 * nw, nl),
+        "MP5": _mos("sg13_lv_pmos", pw, pl),
+        "MRB2": _mos("sg13_lv_nmos", choices["replica_w"], LENGTH),
+        "RH": _rppd(choices["shift_v"] / current, choices["shift_w"], step),
+    }
+    for index in range(round(choices["filter_count"])):
+        devices[f"MPR{'abcdefghij'[index]}"] = _mos("sg13_lv_pmos", choices["filter_w"], choices["filter_l"], 1)
+    return devices
+
+
+def reference(devices, corner, tables):
+    """The reference current at a corner, A: MN1's VGS less MN2's equals the current times RS."""
+    mn1, mn2, rs = devices["MN1"], devices["MN2"], devices["RS"]
+    ohms = passives.rppd_ohms(rs["w"], rs["l"], corner.res, corner.temp)
+
+    def balance(current):
+        first = _diode(tables, "sg13_lv_nmos", corner.process, corner.temp, mn1["l"], mn1["w"], current)
+        second = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mn2["l"], VDS_MIRROR, current * ohms,
+                               w=mn2["w"], id=current, full=False)
+        return first - second - current * ohms
+
+    try:
+        return brentq(balance, 0.5e-6, 60e-6, xtol=1e-12)
+    except (ValueError, gmid.TableError) as error:
+        raise BiasError(f"no reference current at {corner.name}: {error}") from None
+
+
+def vb2(devices, corner, vdd, vb1, tables, current=None):
+    """VB2 for a VB1: MRB1 follows VB1 with MN4 less MP5 in it, RH shifts up, MRB2 adds M2's VGS.
+
+    MP5 stops sourcing its current once its drain comes within its VDSAT of VDD, which is the cell's ceiling.
+    No DC current flows through the filter devices, so VB2 is VB2R.
+    """
+    current = current or reference(devices, corner, tables)
+    ratio = devices["MN4"]["w"] / devices["MN1"]["w"]
+    follower = (ratio - devices["MP5"]["w"] / devices["MP1"]["w"]) * current
+    shift = current * devices["MP5"]["w"] / devices["MP1"]["w"]
+    rh = devices["RH"]
+    ohms = passives.rppd_ohms(rh["w"], rh["l"], corner.res, corner.temp)
+    mrb1, mrb2 = devices["MRB1"], devices["MRB2"]
+    source = vb1 - 0.5
+    for _ in range(60):
+        gate = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mrb1["l"], min(vdd - source, 1.2), source,
+                             w=mrb1["w"], id=follower, full=False)
+        moved = vb1 - gate
+        if abs(moved - source) < 1e-7:
+            break
+        source = 0.5 * (source + moved)
+    top = source + shift * ohms
+    gate = 0.5
+    for _ in range(60):
+        moved = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mrb2["l"], gate, top, w=mrb2["w"], id=shift,
+                              full=False)
+        if abs(moved - gate) < 1e-7:
+            break
+        gate = moved
+    mp5 = devices["MP5"]
+    headroom = tables.lookup("sg13_lv_pmos", corner.process, corner.temp, mp5["l"], 0.3, 0.0, w=mp5["w"], id=shift).vdss
+    return min(top + gate, vdd - headroom)
+
+
+def check(choices):
+    if abs(choices["stage_instances"] - round(choices["stage_instances"])) > 1e-9 or choices["stage_instances"] < 1:
+        raise BiasError("bias.stage_instances must be a whole number of at least 1")
+    if abs(choices["filter_count"] - round(choices["filter_count"])) > 1e-9 or choices["filter_count"] < 1:
+        raise BiasError("bias.filter_count must be a whole number of at least 1")
+    if choices["multiplier"] <= 1:
+        raise BiasError("bias.multiplier must be above 1")
+    return choices
+
