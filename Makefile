@@ -6,7 +6,7 @@ $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-CELLS := tia_core bias
+CELLS := tia_core bias core_support
 GUARDED := tia_core
 TABLES := build/tables/.built
 
@@ -23,7 +23,7 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 netlist: $(VENV)/.installed
-	$(VENV)/bin/scout-zero netlist $(CELLS) tia_stage core_support
+	$(VENV)/bin/scout-zero netlist $(CELLS) tia_stage
 
 layout: $(VENV)/.installed
 	$(PY) -m scout_zero.layout $(CELLS)

@@ -3,10 +3,10 @@ import sys
 from pathlib import Path
 
 from ..sizes import SizesError
-from . import bias, tia_core
+from . import bias, core_support, tia_core
 from .tia_core import LayoutError, build
 
-GENERATORS = {"tia_core": tia_core.SPEC, "bias": bias.SPEC}
+GENERATORS = {"tia_core": tia_core.SPEC, "bias": bias.SPEC, "core_support": core_support.SPEC}
 
 
 def main(argv=None):

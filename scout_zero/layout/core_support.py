@@ -1,0 +1,124 @@
+import numpy as np
+
+from .technology import PITCH, WIRE
+from .tia_core import Cell
+
+CELL = "core_support"
+
+# Device terminals as in scout_zero/templates/core_support.spice.j2
+TERMINALS = {
+    # SERVO
+    "MV1": {"S": "VDD", "D": "VT", "G": "VBP", "W": "VDD"},
+    "MV2": {"S": "VT", "D": "VA", "G": "F", "W": "VDD"},
+    "MV3": {"S": "VT", "D": "VB", "G": "IN", "W": "VDD"},
+    "MV4": {"S": "VSS", "D": "VA", "G": "VA"},
+    "MV5": {"S": "VSS", "D": "VB", "G": "VB"},
+    "MV6": {"S": "VSS", "D": "VC", "G": "VA"},
+    "MV7": {"S": "VSS", "D": "VB1", "G": "VB"},
+    "MV8": {"S": "VDD", "D": "VC", "G": "VC", "W": "VDD"},
+    "MV9": {"S": "VDD", "D": "VB1", "G": "VC", "W": "VDD"},
+    # START-UP
+    "MT1": {"S": "VSS", "D": "X", "G": "G4"},
+    "MT2": {"S": "VDD", "D": "X", "G": "VSS", "W": "VDD"},
+    "MT3": {"S": "VSS", "D": "Y", "G": "X"},
+    "MT4": {"S": "VDD", "D": "Y", "G": "VSS", "W": "VDD"},
+    "MT5": {"S": "VDD", "D": "VB1", "G": "Y", "W": "VDD"},
+    # DECOUPLING
+    "MD1": {"S": "VSS", "D": "VSS", "G": "VB1"},
+    "CD1a": {"T": "VB1", "B": "VDD"},
+    "CD1b": {"T": "VB1", "B": "VDD"},
+    "CD1c": {"T": "VB1", "B": "VDD"},
+    "MD2": {"S": "VSS", "D": "VSS", "G": "VB2"},
+    "CD2": {"T": "VB2", "B": "VDD"},
+    # SINK, REPLICA AND INTEGRATOR
+    "MR1": {"S": "INR", "D": "VDD", "G": "VB1"},
+    "RR1": {"A": "INR", "B": "VSS"},
+    "MK": {"S": "IN", "D": "DEG", "G": "SG"},  # drain and source swapped, so that IN takes the inner strips
+    "RK": {"A": "DEG", "B": "VSS"},
+    "MS1": {"S": "VDD", "D": "ST", "G": "VBP", "W": "VDD"},
+    "MS2": {"S": "ST", "D": "SA", "G": "INR", "W": "VDD"},
+    "MS3": {"S": "ST", "D": "SB", "G": "IN", "W": "VDD"},
+    "MS4": {"S": "VSS", "D": "SA", "G": "SA"},
+    "MS5": {"S": "VSS", "D": "SB", "G": "SB"},
+    "MS6": {"S": "VSS", "D": "SC", "G": "SA"},
+    "MS7": {"S": "VSS", "D": "SG", "G": "SB"},
+    "MS8": {"S": "VDD", "D": "SC", "G": "SC", "W": "VDD"},
+    "MS9": {"S": "VDD", "D": "SG", "G": "SC", "W": "VDD"},
+    "CS": {"T": "SG", "B": "VSS"},
+    "MH": {"S": "VSS", "D": "SG", "G": "X"},
+}
+# IN, F and G4 first, since they load tia_core
+ORDER = ("IN", "F", "G4", "VB1", "VB2", "VBP", "SG", "INR", "DEG", "VT", "ST", "VA", "VB", "VC", "SA", "SB", "SC", "X", "Y",
+         "VDD", "VSS")
+PORTS = ("VDD", "VSS", "IN", "F", "G4", "VB1", "VB2", "VBP")
+EDGES = {"IN": "left", "F": "left", "G4": "left", "VB1": "left", "VB2": "left", "VBP": "right"}
+DEVICE_OPTIONS = {"MK": {"inner_source": True}}
+
+
+def row(plan, names, column, line, transforms=None):
+    """Units side by side from a column on one line; the column after the last."""
+    for name in names:
+        plan.place(name, column, line, (transforms or {}).get(name, "R0"))
+        column = plan.right(name)
+    return column
+
+
+def split_pin(plan, net, name, pin, parts):
+    """Hand the router a long Metal2 strap as several pins, so that each part gets a column of its own."""
+    (x0, y0), (x1, y1) = np.sort(plan.design.elements[name].pins[pin].xy, axis=0).tolist()
+    plan.pins[net] = [entry for entry in plan.pins[net] if entry[1] != [[x0, y0], [x1, y1]]]
+    step = (x1 - x0) / parts
+    for part in range(parts):
+        plan.pins[net].append(("Metal2", [[round(x0 + part * step), y0], [round(x0 + (part + 1) * step), y1]]))
+
+
+def strap(plan, net, lines, low, high):
+    """Metal4 wires on neighbouring lines from column low to high, each handed to the router as a pin of the net.
+
+    The wires are also joined by a Metal3 column at low, which the router does not know of, so low must be a column
+    that no pin can reach, such as the cell's left edge.
+    """
+    for line in lines:
+        plan.design.route(grid=plan.grids["routing_34"], mn=[[low, line], [high, line]])
+        plan.design.via(grid=plan.grids["routing_34"], mn=[low, line])
+        plan.pins[net].append(("Metal4", [[low * PITCH - WIRE // 2, line * PITCH - WIRE // 2],
+                                          [high * PITCH + WIRE // 2, line * PITCH + WIRE // 2]]))
+    plan.design.route(grid=plan.grids["routing_34"], mn=[[low, min(lines)], [low, max(lines)]])
+
+
+def floorplan(plan):
+    """The capacitors in one row with the decoupling devices and the long PMOS under them, and both OTAs above, next to IN."""
+    start = 1
+
+    # CAPACITORS WITH THE DECOUPLING DEVICES UNDER THEM
+    base = 2
+    end = row(plan, ("CD1a", "CD1b", "CD1c"), start, base)
+    plan.plates.clear()  # a VB1 trunk under the plates of its own capacitors only adds to their decoupling
+    row(plan, ("CD2", "CS"), end, base)
+    end = row(plan, ("MD1", "MD2"), start, base)
+    plan.tap_row(start, end, base)
+    split_pin(plan, "VB1", "MD1", "G", 6)
+    # The strap meets the top plate pins of CD1a to CD1c on their fourth line and must end before that of CD2.
+    stop = np.min(plan.design.elements["CD2"].pins["T"].xy[:, 0]) // PITCH - 1
+    strap(plan, "VB1", range(base + 2, base + 9), 0, max(plan.right("CD1c"), min(plan.right("MD1"), stop)))
+
+    # LONG PMOS, ALSO UNDER THE CAPACITORS
+    row(plan, ("MT2", "MT4", "MS1"), start, plan.top("MD1"))
+
+    # NMOS OF BOTH OTAS, THE SINK AND THE REPLICA
+    line = plan.top("CD1a", "CS")
+    resistors = {"RK": "R270", "RR1": "R270"}
+    end = start
+    for group in (("MT1", "MK"), ("RK",), ("MR1",), ("RR1",), ("MS5", "MS4", "MV5", "MV4", "MV6", "MV7", "MS6", "MS7", "MT3", "MH")):
+        after = row(plan, group, end, line, resistors)
+        if group[0] not in resistors:
+            plan.tap_row(end, after, line)
+        end = after
+
+    # PMOS OF BOTH OTAS
+    line = plan.top("MK", "MR1", "MS6")
+    row(plan, ("MV2", "MV3", "MS3", "MS2", "MV8", "MV9", "MS8", "MS9", "MT5", "MV1"), start, line)
+    return 0, plan.right("CS", "MS1") + 1
+
+
+SPEC = Cell(CELL, TERMINALS, ORDER, PORTS, EDGES, floorplan, DEVICE_OPTIONS)
