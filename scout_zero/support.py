@@ -16,16 +16,17 @@ MOS_CAP_DENSITY = 12.4e-15  # F/um2
 FINGER = 2.0
 
 # OTAs and start-up: PMOS pair, NMOS diodes, a 1:B NMOS mirror and a PMOS mirror to the output. The servo's
-# mirror length sets its transconductance and so its corner; the sink integrator's is five times longer still.
+# mirror length sets its transconductance and so its corner; the sink integrator's mirror divides ten times more, so its
+# loop at 50 uA stays a hundredth of the servo's.
 FIXED = {
     "MV1": ("sg13_lv_pmos", 1.2, 4.8, 1), "MV2": ("sg13_lv_pmos", 2.4, 0.5, 2), "MV3": ("sg13_lv_pmos", 2.4, 0.5, 2),
-    "MV4": ("sg13_lv_nmos", 4.0, 0.5, 2), "MV5": ("sg13_lv_nmos", 4.0, 0.5, 2), "MV6": ("sg13_lv_nmos", 1.2, 4.0, 1),
-    "MV7": ("sg13_lv_nmos", 1.2, 4.0, 1), "MV8": ("sg13_lv_pmos", 1.2, 2.4, 1), "MV9": ("sg13_lv_pmos", 1.2, 2.4, 1),
+    "MV4": ("sg13_lv_nmos", 4.0, 0.5, 2), "MV5": ("sg13_lv_nmos", 4.0, 0.5, 2), "MV6": ("sg13_lv_nmos", 1.2, 8.0, 1),
+    "MV7": ("sg13_lv_nmos", 1.2, 8.0, 1), "MV8": ("sg13_lv_pmos", 1.2, 2.4, 1), "MV9": ("sg13_lv_pmos", 1.2, 2.4, 1),
     "MT1": ("sg13_lv_nmos", 1.2, 0.5, 1), "MT2": ("sg13_lv_pmos", 1.2, 38.0, 1), "MT3": ("sg13_lv_nmos", 1.2, 0.5, 1),
     "MT4": ("sg13_lv_pmos", 1.2, 38.0, 1), "MT5": ("sg13_lv_pmos", 1.2, 0.5, 1),
     "MS1": ("sg13_lv_pmos", 1.2, 31.0, 1), "MS2": ("sg13_lv_pmos", 2.4, 0.5, 2), "MS3": ("sg13_lv_pmos", 2.4, 0.5, 2),
-    "MS4": ("sg13_lv_nmos", 4.0, 0.5, 2), "MS5": ("sg13_lv_nmos", 4.0, 0.5, 2), "MS6": ("sg13_lv_nmos", 1.2, 19.0, 1),
-    "MS7": ("sg13_lv_nmos", 1.2, 19.0, 1), "MS8": ("sg13_lv_pmos", 1.2, 2.4, 1), "MS9": ("sg13_lv_pmos", 1.2, 2.4, 1),
+    "MS4": ("sg13_lv_nmos", 8.0, 0.5, 4), "MS5": ("sg13_lv_nmos", 8.0, 0.5, 4), "MS6": ("sg13_lv_nmos", 1.2, 38.0, 1),
+    "MS7": ("sg13_lv_nmos", 1.2, 38.0, 1), "MS8": ("sg13_lv_pmos", 1.2, 2.4, 1), "MS9": ("sg13_lv_pmos", 1.2, 2.4, 1),
     "MH": ("sg13_lv_nmos", 1.2, 1.2, 1),
 }
 ORDER = ("MV1", "MV2", "MV3", "MV4", "MV5", "MV6", "MV7", "MV8", "MV9", "MT1", "MT2", "MT3", "MT4", "MT5", "MD1", "CD1a",
