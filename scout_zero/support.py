@@ -20,8 +20,8 @@ FINGER = 2.0
 # loop at 50 uA stays a hundredth of the servo's.
 FIXED = {
     "MV1": ("sg13_lv_pmos", 1.2, 4.8, 1), "MV2": ("sg13_lv_pmos", 2.4, 0.5, 2), "MV3": ("sg13_lv_pmos", 2.4, 0.5, 2),
-    "MV4": ("sg13_lv_nmos", 4.0, 0.5, 2), "MV5": ("sg13_lv_nmos", 4.0, 0.5, 2), "MV6": ("sg13_lv_nmos", 1.2, 8.0, 1),
-    "MV7": ("sg13_lv_nmos", 1.2, 8.0, 1), "MV8": ("sg13_lv_pmos", 1.2, 2.4, 1), "MV9": ("sg13_lv_pmos", 1.2, 2.4, 1),
+    "MV4": ("sg13_lv_nmos", 4.0, 0.5, 2), "MV5": ("sg13_lv_nmos", 4.0, 0.5, 2), "MV6": ("sg13_lv_nmos", 1.2, 4.0, 1),
+    "MV7": ("sg13_lv_nmos", 1.2, 4.0, 1), "MV8": ("sg13_lv_pmos", 1.2, 2.4, 1), "MV9": ("sg13_lv_pmos", 1.2, 2.4, 1),
     "MT1": ("sg13_lv_nmos", 1.2, 0.5, 1), "MT2": ("sg13_lv_pmos", 1.2, 38.0, 1), "MT3": ("sg13_lv_nmos", 1.2, 0.5, 1),
     "MT4": ("sg13_lv_pmos", 1.2, 38.0, 1), "MT5": ("sg13_lv_pmos", 1.2, 0.5, 1),
     "MS1": ("sg13_lv_pmos", 1.2, 31.0, 1), "MS2": ("sg13_lv_pmos", 2.4, 0.5, 2), "MS3": ("sg13_lv_pmos", 2.4, 0.5, 2),

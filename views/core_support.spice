@@ -6,8 +6,8 @@ XMV2 VA F VT VDD sg13_lv_pmos w=2.4u l=0.5u ng=2
 XMV3 VB IN VT VDD sg13_lv_pmos w=2.4u l=0.5u ng=2
 XMV4 VA VA VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
 XMV5 VB VB VSS VSS sg13_lv_nmos w=4u l=0.5u ng=2
-XMV6 VC VA VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1
-XMV7 VB1 VB VSS VSS sg13_lv_nmos w=1.2u l=8u ng=1
+XMV6 VC VA VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1
+XMV7 VB1 VB VSS VSS sg13_lv_nmos w=1.2u l=4u ng=1
 XMV8 VC VC VDD VDD sg13_lv_pmos w=1.2u l=2.4u ng=1
 XMV9 VB1 VC VDD VDD sg13_lv_pmos w=1.2u l=2.4u ng=1
 * start-up, lifts VB1 while G4 is low

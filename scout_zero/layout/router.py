@@ -1,9 +1,13 @@
 import math
 from collections import defaultdict
 
+from laygo2.object.physical import Rect
+
 from .technology import PITCH, WIRE
 
 BLOCKING = 40  # pitches of detour worth sparing a pin's only landing place
+SPARE = 8  # a strap column may cross only the landings of pins with at least this many places
+OVERLAP = 0.5  # pitches of wire worth one landing place of another net under a strap trunk
 
 
 class RoutingError(RuntimeError):
@@ -100,8 +104,13 @@ class Router:
         cost = sum(abs(line - trunk) for _, line, _ in chosen) + (high - low) + 2 * self._under_plate(trunk, low, high) + crossings
         return cost, chosen, (low, high)
 
-    def connect(self, net, pins, edge=None, reach=16):
-        """Join the pins [(layer, box in nm)] of one net; edge is an x line that the trunk must reach."""
+    def connect(self, net, pins, edge=None, reach=16, width=1, step=None):
+        """Join the pins [(layer, box in nm)] of one net; edge is an x line that the trunk must reach.
+
+        With a step, the net is strapped instead: see strap.
+        """
+        if step is not None:
+            return self.strap(net, pins, edge, reach, width, step)
         pins = [self.access(pin) for pin in pins]
         lines = [line for _, points in pins for line, _ in points]
         best = None
@@ -123,6 +132,96 @@ class Router:
         self.rows[trunk].append((low, high, net))
         self.trunks[net] = (trunk, low, high)
         self.lengths[net] = sum(abs(line - trunk) for _, line, _ in chosen) + high - low
+        return trunk, low, high
+
+    # STRAPS
+
+    def _span(self, line, trunk, width):
+        return min(line, trunk), max(line, trunk + width - 1)
+
+    def _strap_columns(self, net, points, trunk, width, step):
+        """Columns every step lines along a pin, each from the pin's line nearest the trunk across every trunk line."""
+        top = trunk + width - 1
+        line = min({line for line, _ in points}, key=lambda line: 0 if trunk <= line <= top else min(abs(line - trunk), abs(line - top)))
+        taken = []
+        for column in sorted(column for row, column in points if row == line):
+            if taken and column - taken[-1] < step:
+                continue
+            low, high = self._span(line, trunk, width)
+            if not self.free(self.columns, column, low, high, net):
+                continue
+            crossed = [weight for row in range(low, high + 1) for other, weight in self.landings.get((row, column), {}).items() if other != net]
+            if any(weight > BLOCKING / SPARE for weight in crossed):
+                continue
+            taken.append(column)
+        return [(line, column) for column in taken]
+
+    def _attempt_strap(self, net, pins, trunk, edge, width, step):
+        top = trunk + width - 1
+        chosen = []
+        for layer, points in pins:
+            found = self._strap_columns(net, points, trunk, width, step)
+            if not found:
+                centres = sorted(column for _, column in points)
+                for line, column in sorted(points, key=lambda point: self._rank(net, trunk, centres[len(centres) // 2], point)):
+                    if self.free(self.columns, column, *self._span(line, trunk, width), net):
+                        found = [(line, column)]
+                        break
+                else:
+                    return None
+            chosen += [(layer, line, column) for line, column in found]
+        xs = [column for _, _, column in chosen] + ([edge] if edge is not None else [])
+        low, high = min(xs), max(xs)
+        if high == low:
+            high += 1
+        if not all(self.free(self.rows, line, low, high, net) for line in range(trunk, top + 1)):
+            return None
+        rise = sum(0 if trunk <= line <= top else min(abs(line - trunk), abs(line - top)) for _, line, _ in chosen)
+        crossings = sum(self._crossings(net, column, *self._span(line, trunk, width)) for _, line, column in chosen)
+        plate = sum(self._under_plate(line, low, high) for line in range(trunk, top + 1))
+        overlap = sum(1 for line in range(trunk, top + 1) for column in range(low, high + 1)
+                      if any(other != net for other in self.landings.get((line, column), {})))
+        cost = rise + width * (high - low) + 2 * plate + crossings + OVERLAP * overlap
+        return cost, chosen, (low, high)
+
+    def strap(self, net, pins, edge=None, reach=16, width=1, step=2):
+        """Join a net of low resistance: one Metal4 trunk width lines wide and a column every step lines along each pin.
+
+        Each column crosses every line of the trunk with a via, and a pin on a trunk line gets a stacked Via2 and Via3, so
+        the current spreads over many vias in parallel. The trunk is drawn solid across its lines.
+        """
+        pins = [self.access(pin) for pin in pins]
+        lines = [line for _, points in pins for line, _ in points]
+        best = None
+        for trunk in range(min(lines) - reach - width + 1, max(lines) + reach + 1):
+            found = self._attempt_strap(net, pins, trunk, edge, width, step)
+            if found and (best is None or found[0] < best[0][0]):
+                best = (found, trunk)
+        if best is None:
+            raise RoutingError(f"no strap for net {net} within {reach} lines of its pins")
+        (_, chosen, (low, high)), trunk = best
+        top = trunk + width - 1
+
+        # WIRES AND VIAS
+        for layer, line, column in chosen:
+            on_trunk = trunk <= line <= top
+            if layer == "Metal4" and on_trunk:
+                continue
+            self.design.via(grid=self.grids["routing_23" if layer == "Metal2" else "routing_34"], mn=[column, line])
+            low_line, high_line = self._span(line, trunk, width)
+            if high_line > low_line:
+                self.design.route(grid=self.grids["routing_34"], mn=[[column, low_line], [column, high_line]])
+            for row in range(trunk, top + 1):
+                if layer == "Metal2" or row != line:
+                    self.design.via(grid=self.grids["routing_34"], mn=[column, row])
+            self.columns[column].append((low_line, high_line, net))
+        half = WIRE // 2
+        self.design.append(Rect(xy=[[low * PITCH - half, trunk * PITCH - half], [high * PITCH + half, top * PITCH + half]],
+                                layer=["Metal4", "drawing"], netname=net))
+        for row in range(trunk, top + 1):
+            self.rows[row].append((low, high, net))
+        self.trunks[net] = (trunk, low, high)
+        self.lengths[net] = sum(abs(line - trunk) for _, line, _ in chosen) + width * (high - low)
         return trunk, low, high
 
     def label(self, net, end="low"):

@@ -35,8 +35,10 @@ TERMINALS = {
     "R2": {"A": "F", "B": "VSS"},
     "C2": {"T": "F", "B": "VSS"},
 }
-# IN and F first, since their wiring capacitance matters most
-ORDER = ("IN", "F", "D1", "S1", "G4", "OUT", "VB1", "VB2", "VDD", "VSS")
+# IN and F first, since their wiring capacitance matters most, and VB1 before the nets that could take the lines over M1
+ORDER = ("IN", "VB1", "F", "D1", "S1", "G4", "OUT", "VB2", "VDD", "VSS")
+# Nets strapped for low resistance: (trunk width, column step) in grid lines
+STRAPS = {"IN": (2, 3), "VB1": (2, 3), "D1": (2, 3), "VB2": (2, 2)}
 PORTS = ("VDD", "VSS", "IN", "OUT", "VB1", "VB2", "F", "G4")
 EDGES = {"IN": "left", "VB1": "left", "OUT": "right", "VB2": "right"}
 DEVICE_OPTIONS = {
@@ -232,6 +234,7 @@ class Cell:
     edges: dict
     floorplan: object  # plan -> (left, right) grid lines that edge trunks reach
     options: dict = field(default_factory=dict)
+    straps: dict = field(default_factory=dict)  # net -> (trunk width, column step)
 
 
 def build(sizes_path, gds_path, work, cell=None):
@@ -256,7 +259,8 @@ def build(sizes_path, gds_path, work, cell=None):
     try:
         for net in cell.order:
             edge = {"left": left, "right": right}.get(cell.edges.get(net))
-            router.connect(net, plan.pins[net], edge=edge)
+            width, step = cell.straps.get(net, (1, None))
+            router.connect(net, plan.pins[net], edge=edge, width=width, step=step)
             if net in cell.ports:
                 router.label(net, "high" if cell.edges.get(net) == "right" else "low")
     except RoutingError as error:
@@ -274,4 +278,4 @@ def build(sizes_path, gds_path, work, cell=None):
     return size
 
 
-SPEC = Cell(CELL, TERMINALS, ORDER, PORTS, EDGES, floorplan, DEVICE_OPTIONS)
+SPEC = Cell(CELL, TERMINALS, ORDER, PORTS, EDGES, floorplan, DEVICE_OPTIONS, STRAPS)
