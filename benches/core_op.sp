@@ -27,6 +27,8 @@ let out_v = v(out)
 let vb1_v = v(vb1)
 let vb1_top_v = v(vdd) - v(vb1)
 let sink_vds_v = v(in) - v(xsup.deg)
-print idd_ma f_in_mv in_v d1_in_v s1_v r3_drop_v r4_drop_v r5_drop_mv out_v vb1_v vb1_top_v sink_vds_v
+let vb2_v = v(vb2)
+let istage_ua = i(vstg)*1e6
+print idd_ma f_in_mv in_v d1_in_v s1_v r3_drop_v r4_drop_v r5_drop_mv out_v vb1_v vb1_top_v sink_vds_v vb2_v istage_ua
 .endc
 .end

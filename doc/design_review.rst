@@ -15,7 +15,7 @@ The plan's review found ten faults (DR1 to DR10). The table gives each in our wo
    * - DR1
      - With VB1 fixed and resistor bleed and sink, the core's DC point follows VDD. A 0.12 V supply step puts tens of uA into R1, and the core collapses (M4 off) at some supply.
      - high
-     - A servo per core sets VB1 so that no DC current flows in R1. In tia_core's benches a behavioural integrator stands in for it. The tool's DC solver holds the same condition and solves every corner and supply before it writes sizes (doc/sizing.rst). The servo cell is not built yet (tia_front).
+     - A servo per core sets VB1 so that no DC current flows in R1. It is drawn in core_support, an OTA whose output current charges VB1's decoupling. The tool's DC solver holds the same condition and solves every corner and supply before it writes sizes (doc/sizing.rst).
      - core_op rows core_r1_balance, core_input_level, core_m1_headroom, core_stage1_output, core_r3_drop, core_r4_drop, core_vb1_floor and core_vb1_ceiling at every corner and at 1.08, 1.2 and 1.32 V. tests/test_sizing.py: the solver against ngspice .op at tt and 1.2 V and at ss_cold and 1.32 V.
    * - DR2
      - With C2 set for 1.0 pF and a small Ceff1, the 0.5 pF case is over-compensated and retention lands at 0.53 to 0.68.
@@ -79,7 +79,7 @@ Two further cases were found by reading the plan. We ran the shortest simulation
    * - 1
      - At power-up with no light and VB1 at 0 V, M1 and M4 are off and IN = F = 0, which the servo takes as settled. Every row that uses a solved operating point can still pass.
      - A 1 us VDD ramp on the tia_core schematic at tt with the integrator starting at the bottom of its range and 5 mV of offset of either sign. Without a start-up term OUT stayed at VDD and VB1 near 0 V after 100 us for both signs. The plain operating point of core_op landed on the dead state too.
-     - Held. The servo stand-in of every core bench now carries a start-up term that lifts VB1 while M4 carries no current, and the core_starts row repeats the ramp on the extracted core. The servo cell is not built yet, so the rule for it (a start-up branch, and settle_pct as the worst error of the reference current and both M4 currents with offset of either sign) stands in signoff/pending.
+     - Held. The drawn servo in core_support carries a start-up branch that senses G4 and pulls VB1 up while M4 is off. The row core_settle measures settle_pct after ramps of 1 us and 1 ns at every locked corner, with offset of either sign and the sink's integrator from either rail, on the extracted cells (0.17 % at most). The row of the full block, with both cores, waits for tia.
    * - 2
      - Taking the last downward -3 dB crossing hides a dip below -3 dB and overstates bandwidth and retention.
      - core_ac on a stand-in with a pole at 150 MHz, a zero at 375 MHz and a pole pair at 1 GHz with Q = 2 (tests/cases/dip_response.spice). The gain crosses the level at 199 MHz, 687 MHz and 1104 MHz.
@@ -119,3 +119,33 @@ The second review of the plan found four faults (DR11 to DR14) after the first c
      - medium
      - The solver models VB2 as the bias cell will set it, a replica of M2 that aims M1's drain 0.21 V over IN under a ceiling 0.1 V below VDD, and the benches carry the same replica. It refuses a sizing whose M1 headroom or M2 gate rule fails. A slow sink at IN takes the photocurrent, so the core's DC point is the same at 0 and 50 uA, and the solver checks the sink's own headroom at 50 uA. The sink is not drawn yet.
      - tests/test_sizing.py: a rule just past its limit is refused and one just inside passes, and scout-zero size refuses the design and writes nothing when the M1 headroom limit is raised past its least value over the locked corners. The sink's margin is 0.015 V at ss_slow and 1.08 V, its least. core_m1_headroom is met at every corner and supply at commit 3d838fd (0.150 V at least).
+
+Review before the block is built
+--------------------------------
+
+The third review of the plan found five faults (DR15 to DR19) before the support cells and tia_front were drawn. The rows below cover the part that lives in the core and its support cells. DR18 and DR19 belong to tia_front and are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - DR15
+     - A decoupling capacitor of ten times Cgs1 lets M1's gate follow IN by about 9 %, and the core's noise power grows 10 to 13 %.
+     - high
+     - scout_zero.support sizes VB1's decoupling from the divider at tt for k of 1 % and the solver holds it to 2 % at every corner and supply (1.3 to 2.0 % in the sizes file). MD1 is thin-oxide NMOS capacitance and three MIM units return to VDD. The servo's output resistance sets VB1's corner, its loop crosses unity at 46 to 92 kHz. The resistance from the capacitors to M1's gate fingers is not yet under 5 ohm (signoff/pending, wiring levers).
+     - core_noise at every locked corner on the extracted cells (12.30 pA/rtHz at ss_slow with 1.0 pF, missed, in signoff/pending), the split of the core's noise in doc/sizing.rst, and the k of every point in design/tia.sizes.toml. front_noise waits for tia_front.
+   * - DR16
+     - The sink and the servo both act on IN. A sink faster than a hundredth of the servo leaves the servo without margin, and a sink that starts conducting holds the core dead after a ramp.
+     - high
+     - The sink's integrator divides its OTA's current about 500 times and integrates on a 20 x 44 um MIM, its output powers up at VSS, and the start-up branch holds it there with MH until M4 conducts.
+     - Runs by hand on the schematic (doc/tia.rst): the sink's loop at 50 uA is 157 to 405 times slower than the servo's, and the servo keeps 85 to 95 degrees at 0, 10 and 50 uA at ss_slow and ff_hot_low. A step of light from 0 to 50 uA settles without overshoot of the sink's current. core_settle starts the integrator from either rail. At ff_hot_low the sink does not take the light (signoff/pending).
+   * - DR17
+     - With every gate capacitor returned to VSS the core's output follows VDD by about 1.4 at 10 MHz, which the dummy filter's split capacitor cannot match.
+     - medium
+     - Three MIM units of VB1's decoupling and one of VB2's are returned to VDD.
+     - core_supply_gain: 0.59 to 0.72 at the five corners on the extracted cells, against 0 to 1. The model does not compute the supply gain yet. front_psr waits for tia_front.

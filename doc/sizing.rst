@@ -339,6 +339,65 @@ Predictions of design/tia.sizes.toml (wiring of the extraction at commit 3d838fd
 
 The model reads the bandwidth 7 to 12 % high and the noise 6 to 7 % low against the extraction, steadily over the corners, while retention agrees within 3.5 %. Its transimpedance reads 0.4 to 0.7 dB low. The lumped wiring misses the series resistance of the nets and their couplings, and the model leaves out M1's gate and wiring resistance, whose noise sits at a common-gate input's gate.
 
+Support cells
+-------------
+
+The bias cell and core_support are sized by their own modules, scout_zero/bias.py and scout_zero/support.py, from the tables [bias] and [core_support] of design/tia.toml. ``scout-zero size`` writes their devices into the sizes file beside the core's.
+
+- The bias cell's RS is solved from the tables at tt and 27 C so that MN1's VGS less MN2's (four times wider, its source on RS) equals the reference current of 10 uA times RS. At the other corners the same balance gives the reference current, which the sizes file lists with every DC point (7.8 uA at ss_cold to 14.4 uA at ff_hot_low). RH is the level shift over that current.
+- core_support's MD1 is sized at tt from M1's cgs and cgd in the tables so that VB1's share of IN, Cgs1 / (Cgs1 + Cgd1 + Cd), is k_typical (1 %) with the three MIM units counted at typ. The solver then computes k at every corner and supply with the MIM at its corner, refuses a sizing above k_max (2 %) and writes k into the sizes file. A first choice of 1.6 % at tt was refused at ff_fast with 2.02 %.
+- The sink's replica resistor RR1 is replica_ratio times Rin scaled by M1's width over MR1's. The ratio puts the replica's source a few mV above IN at zero light, because MR1's drain sits at VDD and its VGS is lower than M1's.
+- The OTAs' devices are fixed sizes in scout_zero.support. Their mirror lengths set the loop speeds in doc/tia.rst.
+
+The solver still takes VB2 from its replica model (m1_drain_above_in_v over IN, under vb2_below_vdd_v), not from the drawn chain of the bias cell. The drawn chain's level shift is the reference current times RH, and both grow at hot and bcs corners. At ff_hot_low and 1.32 V it leaves M2 with about 0.05 V of VDS in ngspice, where the tables end, so the solver cannot follow it there. Against ngspice .op of the three drawn cells (schematics of commit dd47773, run by hand) the solver's point differs by at most 15 mV on every node at tt and 1.2 V (G4 14.8 mV), but by 22 mV on D1 and 27 mV on VB2 at ss_cold and 1.08 V. Its reference current is 4.0 % and 4.2 % off, because the model leaves out the PMOS mirror's drain voltages. tests/test_sizing.py holds this comparison as a listed miss, and signoff/pending names it.
+
+Noise split of the core
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Share of the input noise power at ss_slow with 1.0 pF, from ngspice's per-device noise summary (``noise ... 1``) of signoff's core_noise deck. Before: the extracted core with the ideal servo and the replica stand-in, 11.71 pA/rtHz (commit 53d48cd, the plan's table). After: the extracted tia_core, core_support and bias, 12.30 pA/rtHz (signoff run at commit d178cc3, deck run again by hand with the summary on, the extracted devices grouped by reading the extracted netlist's nets).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - before
+     - after
+   * - M1 channel noise
+     - 37.5 %
+     - 36.8 %
+   * - Rin
+     - 10.7 %
+     - 8.9 %
+   * - R3
+     - 10.1 %
+     - 9.6 %
+   * - M2
+     - 10.0 %
+     - 10.8 %
+   * - wiring in tia_core: IN, VB1, D1
+     - 9.8 % (5.7, 3.2, 0.8)
+     - 9.6 % (5.6, 3.1, 0.9)
+   * - wiring in core_support: VDD and VSS of the decoupling, VB1, VB2
+     - none
+     - 3.8 % (1.4, 0.8, 1.1, 0.5)
+   * - bleed
+     - 6.4 %
+     - 5.7 %
+   * - R5, R1, R2, R4
+     - 10.4 %
+     - 9.3 %
+   * - M3, M4
+     - 3.1 %
+     - 3.8 %
+   * - other wiring of tia_core
+     - not split
+     - 1.7 %
+   * - devices of core_support and bias (MD1, MK, the OTAs' inputs, the bias)
+     - none
+     - 0.2 %
+
+The devices of the support cells add almost nothing. The power grew by 10 %, and the growth sits in M1 and M2 and in the new wiring of the decoupling. With VB1 held by its decoupling and not by a source, M1's gate follows IN by k and its channel noise grows, and the resistance in series with the decoupling (about 9 ohm to MD1 and 22 to 26 ohm to the MIM plates inside core_support, plus the core's own VB1 wiring) lets the gate follow IN further at high frequency. The wiring levers are the next step.
+
 Speed
 -----
 

@@ -1,7 +1,7 @@
 Design notes: tia_core
 ======================
 
-``tia_core`` is the single-ended core of the zero-pole cancellation TIA, the cascode, common-source and shunt-series stage of the paper's Fig. 2 ("1-Gb/s zero-pole cancellation CMOS transimpedance amplifier for Gigabit Ethernet applications", section 3) redrawn for SG13G2 at 1.2 V. The full block ``tia`` will hold two of them (main and dummy), a differential stage, an offset loop and a bias reference. Until then VB1 and VB2 are ports of the core, and the differential stage ``tia_stage`` exists as a schematic behind it.
+``tia_core`` is the single-ended core of the zero-pole cancellation TIA, the cascode, common-source and shunt-series stage of the paper's Fig. 2 ("1-Gb/s zero-pole cancellation CMOS transimpedance amplifier for Gigabit Ethernet applications", section 3) redrawn for SG13G2 at 1.2 V. The full block ``tia`` will hold two of them (main and dummy), a differential stage, an offset loop and a bias reference. Today each core is drawn with its support cell ``core_support`` (servo, start-up, decoupling, photocurrent sink) and the bias cell ``bias``, and the differential stage ``tia_stage`` exists as a schematic behind it. VB1, VB2, F and G4 are ports of the core so that the support cells can reach them.
 
 Circuit
 -------
@@ -56,12 +56,60 @@ Every MOS finger is 2 um wide. The sizes are those of the retention and noise st
 
 The differential stage ``tia_stage`` (views/tia_stage.spice) is an NMOS pair M5 and M6 of 40 / 0.13 um (20 fingers each) with rppd loads RL1 and RL2 of 6 x 10 um, a cap_cmim CL1 and CL2 of 10 x 9.9 um on each output, and a tail M7 of 48 / 0.5 um mirrored from M8 of 4 / 0.5 um. Its gain is 2.0 to 2.7 and its pole 1.6 to 2.3 GHz over the corners. It has no layout yet.
 
-Benches and the stand-ins
--------------------------
+Support cells
+-------------
 
-The benches under benches/ instantiate the core, a photodiode capacitance Cpd from IN to VSS and 50 fF on OUT. VB1 comes from a behavioural integrator (benches/servo_standin.inc, read in by every deck) that senses V(IN) - V(F) and stands in for the servo cell of the full block. Its output is clamped softly between VSS and VDD, and a start-up term lifts it while OUT sits within a few tens of mV of VDD (M4 off). Without that term the operating point and a power-up ramp both settled in the dead state with M1 and M4 off and IN = F = 0, as the second review predicted.
+``core_support`` and ``bias`` take the place of the behavioural stand-ins that the first benches used. Both are sized by their own modules (scout_zero/support.py and scout_zero/bias.py) from design/tia.toml, written into design/tia.sizes.toml and laid out by their own generators (doc/layout_core_support.rst, doc/layout_bias.rst).
 
-VB2 comes from benches/bias_standin.inc, which stands in for the bias cell as the solver models it: a replica of M2 at an eighth of its width carries 14 uA with its source held 0.21 V above IN, its gate is VB2, clamped 0.1 V under VDD and decoupled at 16 kHz. The earlier fixed 1.05 V put M1's drain 0.09 V above IN at ss_cold and 1.32 V and pushed M2 into triode at ff_hot_low and 1.08 V. A first stand-in with an integrator settled in false operating points at two of fifteen supply and corner points, so the replica, which has no loop of its own, replaced it. The deck also sets starting values near the live point.
+.. list-table::
+   :header-rows: 1
+
+   * - part
+     - devices
+     - job
+   * - servo
+     - MV1 to MV9
+     - symmetric OTA with a PMOS pair (its inputs sit near 0.25 V), NMOS diodes, an NMOS mirror of about 1:0.04 and a PMOS mirror; its output current charges VB1's decoupling, so VB1 integrates V(IN) - V(F) and no DC current flows in R1
+   * - start-up
+     - MT1 to MT5
+     - MT1 senses G4, which sits near 0 V only while M4 is off; through two inverters MT5 then pulls VB1 up from VDD until M4 conducts, and MH holds the sink's integrator at VSS
+   * - VB1 decoupling
+     - MD1, CD1a to CD1c
+     - 52 fingers of 5 x 1 um thin-oxide NMOS to VSS and three 20 x 40 um MIM to VDD, about 6.9 pF, which holds VB1's share of IN, Cgs1 / (Cgs1 + Cgd1 + Cd), to 1.3 to 2.0 % over the corners and supplies (the sizes file lists it)
+   * - VB2 decoupling
+     - MD2, CD2
+     - 20 um of NMOS and a 20 x 40 um MIM to VDD behind the bias cell's triode filter
+   * - sink
+     - MK, RK
+     - 20 / 0.5 um NMOS over 918 ohm, drain on IN
+   * - sink reference and integrator
+     - MR1, RR1, MS1 to MS9, CS, MH
+     - MR1 follows VB1 over RR1 as a fifth of M1 over five times Rin, slightly above it, so INR sits a few mV over IN at zero light and the sink stays off; the OTA integrates V(IN) - V(INR) on CS
+   * - bias reference
+     - MN1, MN2, RS, MP1, MP2, MSA to MSC
+     - beta multiplier of 10 uA at tt with its start-up branch
+   * - bias outputs
+     - MP3, MN3, MP4a to MP4e
+     - VBP for the OTAs' tails, and the stage's 100 uA reference
+   * - VB2 replica
+     - MRB1, MN4, MP5, MRB2, RH, MPRa to MPRd
+     - MRB1 follows VB1, RH shifts the level up by about 0.2 V, MRB2 adds M2's VGS, and four long PMOS in triode filter VB2 against CD2
+
+The MIM part of the decoupling is returned to VDD because a core whose gate capacitors all return to VSS follows VDD by about 1.35 at 10 MHz, which the dummy filter's split capacitor cannot match. With three MIM units on VB1 and one on VB2 the core's own supply gain is 0.59 to 0.72 (core_psr).
+
+We found these behaviours in runs of our own on the rendered schematics (ngspice by hand, decks not committed), with the sizes of commit dd47773:
+
+- The servo's loop, probed in its output current, crosses unity at 46 to 92 kHz with 85 to 95 degrees of margin at 0, 10 and 50 uA of average light at ss_slow, ff_hot_low, tt, ff_fast and ss_cold.
+- The sink's loop at 50 uA with the servo held by a large capacitor crosses at 170 Hz (ss_slow), 254 Hz (tt), 207 Hz (ff_fast) and 482 Hz (ss_cold), 157 to 405 times slower than the servo. At ff_hot_low the sink takes less than 0.2 uA at 50 uA of light, so it has no loop there.
+- A step of average light from 0 to 50 uA: the sink's current rises to its final value without overshoot, and IN settles within 20 ms. IN first rises by 50 to 70 mV while the servo moves, and settles 31 to 63 mV above its zero-light level (tt 35, ss_slow 63, ss_cold 31, ff_fast 41 mV), because the sink takes only 5 to 29 uA.
+- The gate leakage of MD1 is the servo's main offset. It is 5 to 15 mV in V(F) - V(IN), up to 30 mV with the servo's mirror at 8 um.
+
+The sink is the weak part. Its reference MR1 follows VB1, which with light rises as IN does, so the difference it integrates grows only by about 0.14 of the rise of IN. A few mV of offset in its OTA or in the replica therefore become tens of mV at IN before the sink takes the light. This costs M1's headroom at ss_cold and ss_slow with 50 uA (core_m1_headroom_light, in signoff/pending). The plan's other pairing, where the R1-current integrator drives the sink once VB1 has settled, is the next attempt.
+
+Benches
+-------
+
+The benches under benches/ instantiate the core, core_support and bias (benches/core_cells.inc), a photodiode capacitance Cpd from IN to VSS and 50 fF on OUT. The bias cell's stage reference ends in a 0.6 V source wherever no stage sits behind the core, and the core's supply current is counted without it. The starting values in core_cells.inc keep the operating point off the dead state, which only the start-up branch leaves in a transient.
 
 .. list-table::
    :header-rows: 1
@@ -73,13 +121,15 @@ VB2 comes from benches/bias_standin.inc, which stands in for the bias cell as th
    * - core_noise
      - in_avg_pa = inoise_total / sqrt(f2 - f1) from 1 MHz to 1 GHz, at 200 points a decade
    * - core_op
-     - idd_ma, f_in_mv, in_v, d1_in_v, s1_v, r3_drop_v, r4_drop_v, r5_drop_mv, out_v, vb1_v, vb1_top_v
+     - idd_ma, f_in_mv, in_v, d1_in_v, s1_v, r3_drop_v, r4_drop_v, r5_drop_mv, out_v, vb1_v, vb1_top_v, sink_vds_v, at an average light iavg
    * - core_startup
-     - r5_drop_mv 100 us after a 1 us VDD ramp, integrator from the bottom of its range with 5 mV of offset of either sign
+     - settle_pct from benches/settle.py: the worst error of the stage reference and of R5's drop 100 us after VDD ramps of 1 us and 1 ns against their operating-point values, with VB1 from 0 V, a bench current ioff of either sign into VB1 for the servo's offset and the sink's integrator from either rail; a value still moving by more than 1 % in the last 10 us fails the run
+   * - core_psr
+     - supply_gain, the real part of V(OUT) over a 1 V AC on VDD at 10 MHz
    * - core_tran
      - swing_mv over the second period of PRBS7 at 1.25 Gb/s, 0 to 20 uA, Cpd 1.0 pF
    * - core_stage_ac
-     - the same ac figures of V(OUTP) - V(OUTN) with the schematic tia_stage behind the extracted core, 50 fF on each output, its other input at OUT through a 100 kHz low-pass and its tail reference an ideal 100 uA
+     - the same ac figures of V(OUTP) - V(OUTN) with the schematic tia_stage behind the extracted core, 50 fF on each output, its other input at OUT through a 100 kHz low-pass and its tail reference from the bias cell
 
 Extracted figures
 -----------------

@@ -237,6 +237,32 @@ def test_dc_point_against_ngspice(tmp_path, tables, corners, name, vdd):
     assert abs(simulated.figure("i_r1")) < 1e-6
 
 
+# A listed miss: the solver keeps its replica model of VB2 and leaves out the PMOS mirror's drain voltages in the
+# bias reference (doc/sizing.rst, signoff/pending).
+@pytest.mark.xfail(reason="solver's VB2 model and reference current against the drawn cells: 27 mV and 4.2 % at ss_cold",
+                   strict=False)
+@pytest.mark.parametrize("name, vdd", [("tt", 1.2), ("ss_cold", 1.08)])
+def test_dc_point_of_the_drawn_cells(tmp_path, tables, corners, name, vdd):
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    drawn, _ = sizes.load(ROOT / "design/tia.sizes.toml", "bias")
+    choices = sizing.load_choices()
+    point = sizing.bias_cell(devices, corners[name], vdd, tables, choices.bias, choices.sink, drawn)
+    cells = "\n".join(netlist.render(cell) for cell in ("tia_core", "core_support", "bias"))
+    corner = corners[name]
+    simulated = spice.bench(ROOT / "benches/core_op.sp", cells, tmp_path, params={"vdd": vdd}, process=corner.process,
+                            res=corner.res, cap=corner.cap, temp=corner.temp)
+    found = {"IN": simulated.figure("in_v"), "S1": simulated.figure("s1_v"), "OUT": simulated.figure("out_v"),
+             "VB1": simulated.figure("vb1_v"), "VB2": simulated.figure("vb2_v"),
+             "D1": simulated.figure("in_v") + simulated.figure("d1_in_v"), "G4": vdd - simulated.figure("r4_drop_v")}
+    misses = [f"{node} {point.nodes[node]:.4f} against {value:.4f}" for node, value in found.items()
+              if abs(point.nodes[node] - value) > 0.015]
+    ratio = choices.bias_cell["stage_ua"] / choices.bias_cell["reference_ua"]
+    reference = simulated.figure("istage_ua") / ratio * 1e-6
+    if abs(point.currents["reference"] / reference - 1) > 0.03:
+        misses.append(f"reference {point.currents['reference'] * 1e6:.3f} against {reference * 1e6:.3f} uA")
+    assert not misses, "; ".join(misses)
+
+
 def test_the_sensed_netlist_keeps_every_device():
     cells = sensed(netlist.render())
     assert cells.count("rppd") == 7 and cells.count("Vsense_") == 7
