@@ -148,4 +148,4 @@ The third review of the plan found five faults (DR15 to DR19) before the support
      - With every gate capacitor returned to VSS the core's output follows VDD by about 1.4 at 10 MHz, which the dummy filter's split capacitor cannot match.
      - medium
      - Three MIM units of VB1's decoupling and one of VB2's are returned to VDD.
-     - core_supply_gain: 0.59 to 0.72 at the five corners on the extracted cells, against 0 to 1. The model does not compute the supply gain yet. front_psr waits for tia_front.
+     - core_supply_gain: 0.59 to 0.72 at the five corners on the extracted cells, against 0 to 1. The small-signal model carries VDD, VB1 and VB2 as nodes and computes it for the sizes file (0.61 to 0.71). tests/test_smallsignal.py holds it to ngspice on the schematic at tt (0.642 against 0.643) and checks that it falls below 1 only when decoupling returns to VDD. front_psr waits for tia_front.

@@ -572,6 +572,9 @@ def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None, d
         figures = [smallsignal.figures(point, devices, cpd, nets, pole_hz) for cpd in CAPACITANCES]
         pair = smallsignal.stage_point(stage, corner, corner.vdd, point.nodes["OUT"], tables)
         block = [smallsignal.block_figures(point, devices, cpd, pair, nets, BUDGET_EXTRA_PA) for cpd in CAPACITANCES]
+        if supporting is not None:
+            point.currents["supply_gain"] = smallsignal.supply_gain(point, devices, support.returns(supporting, corner),
+                                                                    CAPACITANCES[1], nets).real
         ac.append((point, figures, pair, block))
     return dc, refused, misses, ac
 
@@ -627,7 +630,8 @@ def render(devices, stage, dc, misses, ac, choices, drawn, supporting):
     lines += ["", "# PREDICTED SMALL-SIGNAL FIGURES",
               f"# Nodal model at each corner's own supply, with the wiring of {choices.wiring_run}.",
               "# core: 50 fF on OUT, as the core benches; block: the differential stage behind the core,",
-              "# its noise and the budget's 1.12 pA/rtHz for cells not drawn yet added in power."]
+              "# its noise and the budget's 1.12 pA/rtHz for cells not drawn yet added in power. supply_gain is",
+              "# OUT over VDD at 10 MHz with 1.0 pF and core_support's decoupling, in phase counted positive."]
     for point, (half, full), pair, (block_half, block_full) in ac:
         lines += ["", "[[predicted.ac]]", f'corner = "{point.corner.name}"', f"vdd = {point.vdd!r}"]
         lines += [
@@ -652,6 +656,8 @@ def render(devices, stage, dc, misses, ac, choices, drawn, supporting):
             f"block_in_10_pa = {_format(block_full.in_avg_pa)}",
             f"r5_tau_ps = {_format(block_half.time_constant_ps)}",
         ]
+        if "supply_gain" in point.currents:
+            lines.append(f"supply_gain = {_format(point.currents['supply_gain'])}")
     return "\n".join(lines) + "\n"
 
 

@@ -170,6 +170,27 @@ def figures(point, devices, cpd, wiring=None, pole_hz=None, noise=True):
     return Figures(reference, bandwidth / 1e6 if bandwidth else math.nan, max(0.0, float(relative.max())), average_noise)
 
 
+# SUPPLY GAIN
+# The same core with VDD, VB1 and VB2 as nodes: the resistors and MIM units that return to VDD are stamped to it,
+# and VB1 and VB2 are held only by their decoupling, since the servo and the bias cell's filter are far slower.
+SUPPLY_NODES = NODES + ("VB1", "VB2", "VDD")
+SUPPLY_ENDS = {"Rbleed": ("VDD", "D1"), "R3": ("VDD", "S1"), "Rin": ("IN", None), "R4": ("VDD", "G4"),
+               "R5": ("VDD", "OUT"), "R1": ("IN", "F"), "R2": ("F", None)}
+
+
+def supply_gain(point, devices, decoupling, cpd, wiring=None, frequency=10e6, load=LOAD):
+    """V(OUT) over V(VDD) at one frequency, complex; decoupling maps VB1 and VB2 to (F to VSS, F to VDD)."""
+    network = build(point, devices, cpd, wiring, load, ends=SUPPLY_ENDS, nodes=SUPPLY_NODES)
+    for node, (to_ground, to_supply) in decoupling.items():
+        network.capacitor(node, None, to_ground)
+        network.capacitor(node, "VDD", to_supply)
+    matrix = network.matrices([frequency])[0]
+    supply = network.index["VDD"]
+    rest = [index for index in range(len(network.nodes)) if index != supply]
+    voltages = np.linalg.solve(matrix[np.ix_(rest, rest)], -matrix[rest, supply])
+    return complex(voltages[rest.index(network.index["OUT"])])
+
+
 # DIFFERENTIAL STAGE
 @dataclass(frozen=True)
 class Stage:

@@ -83,10 +83,18 @@ def geometry(choices, core_devices, typical_m1, step):
 
 def decoupling(devices, corner):
     """VB1's decoupling at a corner, F: MD1 at its typical density and the MIM units at the corner."""
-    mos = devices["MD1"]["w"] * devices["MD1"]["l"] * MOS_CAP_DENSITY
-    mim = sum(passives.cmim_farads(devices[name]["w"], devices[name]["l"], corner.cap, corner.temp)
-              for name in ("CD1a", "CD1b", "CD1c"))
-    return mos + mim
+    return sum(returns(devices, corner)["VB1"])
+
+
+def returns(devices, corner):
+    """VB1's and VB2's decoupling split by where it returns: {node: (F to VSS, F to VDD)}."""
+    def mim(names):
+        return sum(passives.cmim_farads(devices[name]["w"], devices[name]["l"], corner.cap, corner.temp) for name in names)
+
+    def mos(name):
+        return devices[name]["w"] * devices[name]["l"] * MOS_CAP_DENSITY
+
+    return {"VB1": (mos("MD1"), mim(("CD1a", "CD1b", "CD1c"))), "VB2": (mos("MD2"), mim(("CD2",)))}
 
 
 def sink_margin(point, devices, photocurrent, tables):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, standin_bench
-from scout_zero import cli, gmid, netlist, sizes, sizing, smallsignal, spice, wiring
+from scout_zero import cli, gmid, netlist, sizes, sizing, smallsignal, spice, wiring, support
 
 CAPACITANCES = {"0.5p": 0.5e-12, "1.0p": 1.0e-12}
 
@@ -182,3 +182,25 @@ meas ac pole_hz when gain_db=gain_db_10-3 fall=1
     assert pair.output_v == pytest.approx(result.figure("outp_v"), abs=0.005)
     assert pair.gain == pytest.approx(result.figure("gain_10"), rel=0.03)
     assert pair.pole_hz == pytest.approx(result.figure("pole_hz"), rel=0.05)
+
+
+# SUPPLY GAIN
+def test_supply_gain_against_the_psr_bench(tmp_path, tables):
+    corner = sizing.locked_corners()[0]
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    supporting, _ = sizes.load(ROOT / "design/tia.sizes.toml", "core_support")
+    point = sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias)
+    model = smallsignal.supply_gain(point, devices, support.returns(supporting, corner), 1.0e-12)
+    cells = "\n".join(netlist.render(cell) for cell in ("tia_core", "core_support", "bias"))
+    bench = spice.bench(ROOT / "benches/core_psr.sp", cells, tmp_path)
+    assert 0 < model.real < 1
+    assert model.real == pytest.approx(bench.figure("supply_gain"), rel=0.1)
+
+
+def test_supply_gain_falls_as_more_decoupling_returns_to_vdd(tables):
+    corner = sizing.locked_corners()[0]
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    point = sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias)
+    to_ground = smallsignal.supply_gain(point, devices, {"VB1": (7e-12, 0.0), "VB2": (2e-12, 0.0)}, 1.0e-12)
+    to_supply = smallsignal.supply_gain(point, devices, {"VB1": (4e-12, 3e-12), "VB2": (0.5e-12, 1.5e-12)}, 1.0e-12)
+    assert to_ground.real > 1 > to_supply.real
