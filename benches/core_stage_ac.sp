@@ -1,7 +1,7 @@
 core_stage_ac: extracted tia_core with the differential stage behind it, Cpd of 0.5 and 1.0 pF
 
-* The stage is the schematic netlist of tia_stage (views/tia_stage.spice) until
-* tia_front is laid out. Its tail reference comes from the bias cell. Its other
+* The stage is the cell tia_stage, simulated as its schematic until tia_front is
+* laid out. Its tail reference comes from the bias cell. Its other
 * input is OUT through a 100 kHz low-pass, which stands in for the dummy core's
 * filtered output; the corner sits well under 10 MHz so the 10 MHz reference of
 * the measures is not lifted by the filter. The servo, the sink and the bias are
@@ -17,7 +17,6 @@ iin vss in dc 0 ac 1
 cpd in vss {cpd}
 
 * DIFFERENTIAL STAGE AND ITS LOADS
-.include ../views/tia_stage.spice
 xstage vdd vss out outf outp outn istg tia_stage
 rfilter out outf 16k
 cfilter outf vss 100p
