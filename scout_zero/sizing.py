@@ -569,7 +569,8 @@ def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None, d
     stage = stage_model(choices)
     for corner in corners:
         point = next(p for p in dc if p.corner == corner and abs(p.vdd - corner.vdd) < 1e-9)
-        figures = [smallsignal.figures(point, devices, cpd, nets, pole_hz) for cpd in CAPACITANCES]
+        held = support.returns(supporting, corner) if supporting is not None else None
+        figures = [smallsignal.figures(point, devices, cpd, nets, pole_hz, decoupling=held) for cpd in CAPACITANCES]
         pair = smallsignal.stage_point(stage, corner, corner.vdd, point.nodes["OUT"], tables)
         block = [smallsignal.block_figures(point, devices, cpd, pair, nets, BUDGET_EXTRA_PA) for cpd in CAPACITANCES]
         if supporting is not None:
@@ -629,7 +630,8 @@ def render(devices, stage, dc, misses, ac, choices, drawn, supporting):
             lines.append("misses = [" + ", ".join(f'"{text}"' for text in found) + "]")
     lines += ["", "# PREDICTED SMALL-SIGNAL FIGURES",
               f"# Nodal model at each corner's own supply, with the wiring of {choices.wiring_run}.",
-              "# core: 50 fF on OUT, as the core benches; block: the differential stage behind the core,",
+              "# core: 50 fF on OUT, as the core benches, VB1 and VB2 held by core_support's decoupling alone;",
+              "# block: the differential stage behind the core,",
               "# its noise and the budget's 1.12 pA/rtHz for cells not drawn yet added in power. supply_gain is",
               "# OUT over VDD at 10 MHz with 1.0 pF and core_support's decoupling, in phase counted positive."]
     for point, (half, full), pair, (block_half, block_full) in ac:

@@ -158,8 +158,19 @@ class Figures:
     in_avg_pa: float
 
 
-def figures(point, devices, cpd, wiring=None, pole_hz=None, noise=True):
-    network = build(point, devices, cpd, wiring)
+def held(network, decoupling):
+    """VB1 and VB2 held by their decoupling alone; both rails are AC ground here."""
+    for node, farads in decoupling.items():
+        network.capacitor(node, None, sum(farads))
+    return network
+
+
+def figures(point, devices, cpd, wiring=None, pole_hz=None, noise=True, decoupling=None):
+    """The core's figures; with decoupling ({node: (F to VSS, F to VDD)}) VB1 and VB2 are nodes, else AC ground."""
+    if decoupling:
+        network = held(build(point, devices, cpd, wiring, nodes=NODES + tuple(decoupling)), decoupling)
+    else:
+        network = build(point, devices, cpd, wiring)
     z = transimpedance(network)
     if pole_hz is not None:
         z = z / (1 + 1j * AC / pole_hz)

@@ -139,6 +139,11 @@ class Router:
     def _span(self, line, trunk, width):
         return min(line, trunk), max(line, trunk + width - 1)
 
+    def _stackable(self, net, column, line, trunk, width):
+        """A free column that is longer than its via pads, since a lone Metal3 pad falls below M3.d."""
+        low, high = self._span(line, trunk, width)
+        return high > low and self.free(self.columns, column, low, high, net)
+
     def _strap_columns(self, net, points, trunk, width, step):
         """Columns every step lines along a pin, each from the pin's line nearest the trunk across every trunk line."""
         top = trunk + width - 1
@@ -147,9 +152,9 @@ class Router:
         for column in sorted(column for row, column in points if row == line):
             if taken and column - taken[-1] < step:
                 continue
-            low, high = self._span(line, trunk, width)
-            if not self.free(self.columns, column, low, high, net):
+            if not self._stackable(net, column, line, trunk, width):
                 continue
+            low, high = self._span(line, trunk, width)
             crossed = [weight for row in range(low, high + 1) for other, weight in self.landings.get((row, column), {}).items() if other != net]
             if any(weight > BLOCKING / SPARE for weight in crossed):
                 continue
@@ -164,7 +169,7 @@ class Router:
             if not found:
                 centres = sorted(column for _, column in points)
                 for line, column in sorted(points, key=lambda point: self._rank(net, trunk, centres[len(centres) // 2], point)):
-                    if self.free(self.columns, column, *self._span(line, trunk, width), net):
+                    if self._stackable(net, column, line, trunk, width):
                         found = [(line, column)]
                         break
                 else:

@@ -38,7 +38,7 @@ TERMINALS = {
 # IN and F first, since their wiring capacitance matters most, and VB1 before the nets that could take the lines over M1
 ORDER = ("IN", "VB1", "F", "D1", "S1", "G4", "OUT", "VB2", "VDD", "VSS")
 # Nets strapped for low resistance: (trunk width, column step) in grid lines
-STRAPS = {"IN": (2, 3), "VB1": (2, 3), "D1": (2, 3), "VB2": (2, 2)}
+STRAPS = {"IN": (2, 3), "VB1": (2, 3), "VB2": (2, 2)}
 PORTS = ("VDD", "VSS", "IN", "OUT", "VB1", "VB2", "F", "G4")
 EDGES = {"IN": "left", "VB1": "left", "OUT": "right", "VB2": "right"}
 DEVICE_OPTIONS = {
