@@ -104,13 +104,13 @@ class Router:
         cost = sum(abs(line - trunk) for _, line, _ in chosen) + (high - low) + 2 * self._under_plate(trunk, low, high) + crossings
         return cost, chosen, (low, high)
 
-    def connect(self, net, pins, edge=None, reach=16, width=1, step=None):
+    def connect(self, net, pins, edge=None, reach=16, width=1, step=None, clear=0):
         """Join the pins [(layer, box in nm)] of one net; edge is an x line that the trunk must reach.
 
-        With a step, the net is strapped instead: see strap.
+        With a step, the net is strapped instead (see strap).
         """
         if step is not None:
-            return self.strap(net, pins, edge, reach, width, step)
+            return self.strap(net, pins, edge, reach, width, step, clear)
         pins = [self.access(pin) for pin in pins]
         lines = [line for _, points in pins for line, _ in points]
         best = None
@@ -189,11 +189,12 @@ class Router:
         cost = rise + width * (high - low) + 2 * plate + crossings + OVERLAP * overlap
         return cost, chosen, (low, high)
 
-    def strap(self, net, pins, edge=None, reach=16, width=1, step=2):
+    def strap(self, net, pins, edge=None, reach=16, width=1, step=2, clear=0):
         """Join a net of low resistance: one Metal4 trunk width lines wide and a column every step lines along each pin.
 
         Each column crosses every line of the trunk with a via, and a pin on a trunk line gets a stacked Via2 and Via3, so
-        the current spreads over many vias in parallel. The trunk is drawn solid across its lines.
+        the current spreads over many vias in parallel. The trunk is drawn solid across its lines. The clear lines on either
+        side are kept from other trunks, which would otherwise couple to it along its whole length.
         """
         pins = [self.access(pin) for pin in pins]
         lines = [line for _, points in pins for line, _ in points]
@@ -209,21 +210,18 @@ class Router:
 
         # WIRES AND VIAS
         for layer, line, column in chosen:
-            on_trunk = trunk <= line <= top
-            if layer == "Metal4" and on_trunk:
+            if layer == "Metal4" and trunk <= line <= top:
                 continue
             self.design.via(grid=self.grids["routing_23" if layer == "Metal2" else "routing_34"], mn=[column, line])
             low_line, high_line = self._span(line, trunk, width)
-            if high_line > low_line:
-                self.design.route(grid=self.grids["routing_34"], mn=[[column, low_line], [column, high_line]])
+            self.design.route(grid=self.grids["routing_34"], mn=[[column, low_line], [column, high_line]])
             for row in range(trunk, top + 1):
-                if layer == "Metal2" or row != line:
-                    self.design.via(grid=self.grids["routing_34"], mn=[column, row])
+                self.design.via(grid=self.grids["routing_34"], mn=[column, row])
             self.columns[column].append((low_line, high_line, net))
         half = WIRE // 2
         self.design.append(Rect(xy=[[low * PITCH - half, trunk * PITCH - half], [high * PITCH + half, top * PITCH + half]],
                                 layer=["Metal4", "drawing"], netname=net))
-        for row in range(trunk, top + 1):
+        for row in range(trunk - clear, top + clear + 1):
             self.rows[row].append((low, high, net))
         self.trunks[net] = (trunk, low, high)
         self.lengths[net] = sum(abs(line - trunk) for _, line, _ in chosen) + width * (high - low)

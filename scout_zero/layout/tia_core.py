@@ -22,7 +22,7 @@ KIT_SCRIPT = Path(__file__).with_name("kit.py")
 # Device terminals as in scout_zero/templates/tia_core.spice.j2: MOS (S, D, G, and W for the well of a PMOS), rppd (A bottom, B top), MIM (T top plate, B bottom plate)
 TERMINALS = {
     "M1": {"S": "IN", "D": "D1", "G": "VB1"},
-    "M2": {"S": "D1", "D": "S1", "G": "VB2"},
+    "M2": {"S": "S1", "D": "D1", "G": "VB2"},  # drain and source swapped, so that D1 lies on the drain line of M1
     "M3": {"S": "VSS", "D": "G4", "G": "S1"},
     "M4": {"S": "F", "D": "OUT", "G": "G4"},
     "Rbleed": {"A": "D1", "B": "VDD"},
@@ -35,10 +35,10 @@ TERMINALS = {
     "R2": {"A": "F", "B": "VSS"},
     "C2": {"T": "F", "B": "VSS"},
 }
-# IN and F first, since their wiring capacitance matters most, and VB1 before the nets that could take the lines over M1
+# IN first, since its wiring capacitance matters most, then VB1 before any other net takes the lines over M1, then F
 ORDER = ("IN", "VB1", "F", "D1", "S1", "G4", "OUT", "VB2", "VDD", "VSS")
-# Nets strapped for low resistance: (trunk width, column step) in grid lines
-STRAPS = {"IN": (2, 3), "VB1": (2, 3), "VB2": (2, 2)}
+# Nets strapped for low resistance: trunk width, column step and lines kept clear beside the trunk, in grid lines
+STRAPS = {"IN": (2, 3, 1), "VB1": (2, 3, 0), "VB2": (3, 2, 0)}
 PORTS = ("VDD", "VSS", "IN", "OUT", "VB1", "VB2", "F", "G4")
 EDGES = {"IN": "left", "VB1": "left", "OUT": "right", "VB2": "right"}
 DEVICE_OPTIONS = {
@@ -98,6 +98,7 @@ class Floorplan:
         self.design, self.made, self.grids = design, made, grids
         self.terminals = terminals
         self.placed = {}
+        self.instances = {}
         self.pins = {net: [] for net in nets}
         self.plates = []
 
@@ -111,6 +112,7 @@ class Floorplan:
         width, height = self.extent(name)
         origin = {"R0": [column, line], "R270": [column, line + width], "MX": [column, line + height]}[transform]
         instance = self.made[name].generate(name=name, transform=transform)
+        self.instances[name] = instance
         self.design.place(inst=instance, grid=self.grids["placement"], mn=origin)
         self.placed[name] = (column, line, height, width) if transform == "R270" else (column, line, width, height)
         for pin, net in self.terminals[name].items():
@@ -118,6 +120,16 @@ class Floorplan:
         if "T" in self.terminals[name]:
             self.plates.append(np.sort(instance.bbox, axis=0).tolist())
         return instance
+
+    def join(self, left, right, pin):
+        """Join the straps of one pin of two abutted units on Metal2 across the seam, so that they form one pin."""
+        net = self.terminals[left][pin]
+        boxes = [np.sort(self.instances[name].pins[pin].xy, axis=0).tolist() for name in (left, right)]
+        if boxes[0][0][1] != boxes[1][0][1]:
+            raise LayoutError(f"the {pin} straps of {left} and {right} lie on different lines")
+        box = [boxes[0][0], [boxes[1][1][0], boxes[0][1][1]]]
+        self.design.append(Rect(xy=box, layer=["Metal2", "drawing"], netname=net))
+        self.pins[net] = [entry for entry in self.pins[net] if entry[1] not in boxes] + [("Metal2", box)]
 
     def right(self, *names):
         return max(self.placed[name][0] + self.placed[name][2] for name in names)
@@ -169,37 +181,40 @@ def well_ring(plan, left, bottom, right, top):
 
 
 def floorplan(plan):
-    """The input devices inside both rings, then M4 with R2 and C2 on its source, then the gain stages with their loads."""
+    """The input devices and the cascode inside both rings, then M3 with the loads, then M4 with R2 and C2 on its source."""
     base = 4
 
     # INPUT ISLAND
+    # M2 is turned upside down against M1, which puts its drain strap on the line of M1's, so D1 runs straight across.
     ring_left = 4
     plan.place("M1", ring_left + 1, base)
-    plan.place("C1", plan.right("M1"), base, "MX")
+    plan.place("M2", plan.right("M1"), base, "MX")
+    plan.join("M1", "M2", "D")
+    plan.place("C1", plan.right("M1"), plan.top("M2"), "MX")
     plan.place("Rin", ring_left + 1, plan.top("M1"))
     plan.place("R1", plan.right("Rin"), plan.top("C1"), "R270")
-    ring = (ring_left, base, plan.right("M1", "Rin", "R1", "C1") + 1, plan.top("M1", "Rin", "R1", "C1") + 1)
+    island = ("M1", "M2", "Rin", "R1", "C1")
+    ring = (ring_left, base, plan.right(*island) + 1, plan.top(*island) + 1)
     guard_ring(plan, *ring)
     outer = well_ring(plan, *ring)
 
+    # GAIN STAGE AND LOADS
+    start = outer[2] + 3
+    plan.place("M3", start, base)
+    plan.tap_row(start, plan.right("M3"), base)
+    line, column = plan.top("M3"), start
+    for name in ("Rbleed", "R3", "R4", "R5"):
+        plan.place(name, column, line)
+        column = plan.right(name)
+
     # FOLLOWER AND FEEDBACK
-    middle = outer[2] + 3
+    middle = plan.right("M3", "R5") + 1
     plan.place("M4", middle, base)
     plan.tap_row(middle, plan.right("M4"), base)
     plan.place("R2", middle, plan.top("M4"))
     # C2 sits on M4's source strap, beside R2, so node F stays short
     plan.place("C2", plan.right("R2"), plan.top("M4"))
-
-    # GAIN STAGES AND LOADS
-    start = plan.right("M4", "R2", "C2") + 1
-    plan.place("M2", start, base)
-    plan.place("M3", plan.right("M2"), base)
-    plan.tap_row(start, plan.right("M3"), base)
-    line, column = plan.top("M2", "M3"), start
-    for name in ("Rbleed", "R3", "R4", "R5"):
-        plan.place(name, column, line)
-        column = plan.right(name)
-    return 0, plan.right("R5", "M3") + 1
+    return 0, plan.right("M4", "R2", "C2") + 1
 
 
 # EXPORT
@@ -234,7 +249,7 @@ class Cell:
     edges: dict
     floorplan: object  # plan -> (left, right) grid lines that edge trunks reach
     options: dict = field(default_factory=dict)
-    straps: dict = field(default_factory=dict)  # net -> (trunk width, column step)
+    straps: dict = field(default_factory=dict)  # net -> (trunk width, column step, lines kept clear)
 
 
 def build(sizes_path, gds_path, work, cell=None):
@@ -259,8 +274,8 @@ def build(sizes_path, gds_path, work, cell=None):
     try:
         for net in cell.order:
             edge = {"left": left, "right": right}.get(cell.edges.get(net))
-            width, step = cell.straps.get(net, (1, None))
-            router.connect(net, plan.pins[net], edge=edge, width=width, step=step)
+            width, step, clear = cell.straps.get(net, (1, None, 0))
+            router.connect(net, plan.pins[net], edge=edge, width=width, step=step, clear=clear)
             if net in cell.ports:
                 router.label(net, "high" if cell.edges.get(net) == "right" else "low")
     except RoutingError as error:
