@@ -354,49 +354,79 @@ The solver still takes VB2 from its replica model (m1_drain_above_in_v over IN, 
 Noise split of the core
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Share of the input noise power at ss_slow with 1.0 pF, from ngspice's per-device noise summary (``noise ... 1``) of signoff's core_noise deck. Before: the extracted core with the ideal servo and the replica stand-in, 11.71 pA/rtHz (commit 53d48cd, the plan's table). After: the extracted tia_core, core_support and bias, 12.30 pA/rtHz (signoff run at commit d178cc3, deck run again by hand with the summary on, the extracted devices grouped by reading the extracted netlist's nets).
+Share of the input noise power at ss_slow with 1.0 pF, from ngspice's per-device noise summary (``noise ... 1``) of signoff's core_noise deck, the extracted devices grouped by reading the nets of the extracted netlists. Before: the extracted core with the ideal servo and the replica stand-in, 11.71 pA/rtHz (commit 53d48cd, the plan's table). With the support cells: the extracted tia_core, core_support and bias, 12.30 pA/rtHz (signoff run at commit d178cc3, the deck run again by hand with the summary on). With the wiring levers: IN, VB1 and VB2 strapped wide and M2 abutted to M1 (doc/layout.rst), 11.40 pA/rtHz (signoff run at commit c3b86ee, the same way).
 
 .. list-table::
    :header-rows: 1
 
    * - source
      - before
-     - after
+     - with the support cells
+     - with the wiring levers
    * - M1 channel noise
      - 37.5 %
      - 36.8 %
+     - 42.6 %
    * - Rin
      - 10.7 %
      - 8.9 %
+     - 10.5 %
    * - R3
      - 10.1 %
      - 9.6 %
+     - 9.8 %
    * - M2
      - 10.0 %
      - 10.8 %
+     - 10.6 %
    * - wiring in tia_core: IN, VB1, D1
      - 9.8 % (5.7, 3.2, 0.8)
      - 9.6 % (5.6, 3.1, 0.9)
+     - 1.2 % (0.7, 0.35, 0.15)
    * - wiring in core_support: VDD and VSS of the decoupling, VB1, VB2
      - none
      - 3.8 % (1.4, 0.8, 1.1, 0.5)
+     - 4.2 % (1.5, 1.0, 1.3, 0.5)
    * - bleed
      - 6.4 %
      - 5.7 %
+     - 6.0 %
    * - R5, R1, R2, R4
      - 10.4 %
      - 9.3 %
+     - 9.9 %
    * - M3, M4
      - 3.1 %
      - 3.8 %
+     - 3.6 %
    * - other wiring of tia_core
      - not split
      - 1.7 %
+     - 1.5 %
    * - devices of core_support and bias (MD1, MK, the OTAs' inputs, the bias)
      - none
      - 0.2 %
+     - 0.2 %
 
-The devices of the support cells add almost nothing. The power grew by 10 %, and the growth sits in M1 and M2 and in the new wiring of the decoupling. With VB1 held by its decoupling and not by a source, M1's gate follows IN by k and its channel noise grows, and the resistance in series with the decoupling (about 9 ohm to MD1 and 22 to 26 ohm to the MIM plates inside core_support, plus the core's own VB1 wiring) lets the gate follow IN further at high frequency. The wiring levers are the next step.
+The devices of the support cells add almost nothing. Drawing them cost 10 % of noise power, in M1 and M2 and in the wiring of the decoupling: with VB1 held by its decoupling and not by a source, M1's gate follows IN by k, and the resistance in series with the decoupling lets it follow further at high frequency. The wiring levers then took back 14 % of the power, almost all of it from the IN and VB1 straps of tia_core. What is left above the ideal stand-in's M1 share is the decoupling path inside core_support (about 9 ohm to MD1 and 22 to 26 ohm to the MIM units) and the finite k. In tia_front the decoupling will sit beside M1's gate strap.
+
+Attempts on the target of 11.2 pA/rtHz for the core with its support cells at every corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - noise at ss_slow, 1.0 pF
+     - run
+   * - support cells drawn, core_support as schematic beside the extracted core
+     - 11.97
+     - signoff run at commit a5875eb
+   * - core_support laid out and extracted
+     - 12.30
+     - signoff run at commit d178cc3
+   * - wiring levers in tia_core
+     - 11.40
+     - signoff run at commit c3b86ee
 
 Speed
 -----

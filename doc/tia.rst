@@ -134,10 +134,12 @@ The benches under benches/ instantiate the core, core_support and bias (benches/
 Extracted figures
 -----------------
 
-All figures below come from one ``signoff run signoff/tia.toml`` at commit 3d838fd on the extracted layout with "rc" parasitics, on this machine on 2026-12-21. The cell is 76.69 x 34.09 um.
+All figures below come from one ``signoff run signoff/tia.toml`` at commit c3b86ee, with tia_core, core_support and bias extracted with "rc" parasitics and the stage as its schematic. The cells are 77.29 x 34.09 um (tia_core), 148.68 x 57.30 um (core_support) and 102.90 x 27.30 um (bias).
 
 .. list-table::
    :header-rows: 1
+
+With the stage behind the core (core_stage_ac):
 
    * - corner
      - Z at 10 MHz (dBOhm)
@@ -146,79 +148,49 @@ All figures below come from one ``signoff run signoff/tia.toml`` at commit 3d838
      - ratio
      - peaking 0.5 / 1.0 pF (dB)
      - noise 0.5 / 1.0 pF (pA/rtHz)
+     - supply gain at 10 MHz
    * - tt
-     - 62.01
-     - 1573
-     - 1262
-     - 0.802
-     - 0.57 / 1.21
-     - 7.46 / 9.69
-   * - ss_slow
-     - 62.38
-     - 1245
-     - 997
-     - 0.800
-     - 0.32 / 0.84
-     - 8.60 / 11.71
-   * - ss_cold
-     - 62.55
-     - 1411
-     - 1139
-     - 0.807
-     - 0.84 / 1.36
-     - 7.19 / 9.61
-   * - ff_fast
-     - 61.40
-     - 1838
-     - 1482
-     - 0.806
-     - 0.55 / 1.31
-     - 7.02 / 8.80
-   * - ff_hot_low
-     - 60.65
-     - 1325
-     - 1071
+     - 62.09
+     - 1612
+     - 1304
      - 0.809
-     - 0.22 / 0.69
-     - 8.81 / 11.42
-
-With the stage behind the core (core_stage_ac):
-
-.. list-table::
-   :header-rows: 1
-
-   * - corner
-     - Z at 10 MHz, differential (dBOhm)
-     - BW 0.5 pF (MHz)
-     - ratio
-     - peaking 0.5 / 1.0 pF (dB)
-   * - tt
-     - 69.23
-     - 1391
-     - 0.833
-     - 0.00 / 0.46
+     - 0.66 / 1.20
+     - 7.40 / 9.46
+     - 0.630
    * - ss_slow
-     - 69.62
-     - 1103
-     - 0.831
-     - 0.00 / 0.29
+     - 62.45
+     - 1277
+     - 1028
+     - 0.806
+     - 0.42 / 0.85
+     - 8.51 / 11.40
+     - 0.606
    * - ss_cold
-     - 70.78
-     - 1250
-     - 0.833
-     - 0.00 / 0.46
+     - 62.64
+     - 1445
+     - 1176
+     - 0.814
+     - 0.97 / 1.39
+     - 7.12 / 9.35
+     - 0.586
    * - ff_fast
-     - 68.40
-     - 1617
-     - 0.840
-     - 0.00 / 0.53
+     - 61.47
+     - 1866
+     - 1519
+     - 0.814
+     - 0.47 / 1.13
+     - 6.96 / 8.58
+     - 0.677
    * - ff_hot_low
-     - 66.51
-     - 1201
-     - 0.838
-     - 0.00 / 0.37
+     - 60.69
+     - 1337
+     - 1085
+     - 0.812
+     - 0.19 / 0.60
+     - 8.75 / 11.20
+     - 0.712
 
-Every row of the core and the stage is met in that run. The core's noise of 11.71 pA/rtHz at ss_slow with 1.0 pF meets its row of 12 but not the study's target of 10.7, which stands in signoff/pending. The PRBS7 run at tt gave 34.7 mV peak to peak on OUT, and the start-up ramp left 103 and 111 mV on R5 for offsets of -5 and +5 mV.
+Every row of the core and the stage is met in that run except core_m1_headroom_light, which reads 0.148 V at ss_cold and 1.08 V with 50 uA of average light against 0.15 (signoff/pending). The core's noise of 11.40 pA/rtHz at ss_slow with 1.0 pF meets its row of 12 but not the target of 11.2. The start-up settles within 0.15 % after both ramps at every corner (core_settle), the sink keeps 0.208 V over its source with 50 uA, the bandwidth at 0.5 pF with 50 uA of light is 1120 MHz or more, and the PRBS7 run at tt gave 34.8 mV peak to peak on OUT.
 
 The operating point at zero photocurrent in the same run, at every corner and at 1.08, 1.2 and 1.32 V, kept inside these ranges:
 
@@ -228,35 +200,37 @@ The operating point at zero photocurrent in the same run, at every corner and at
    * - figure
      - least (where)
      - greatest (where)
-   * - supply current
-     - 0.486 mA (ss_cold, 1.08 V)
-     - 0.904 mA (ff_hot_low, 1.32 V)
+   * - supply current, with core_support and bias less the stage reference
+     - 0.584 mA (ss_cold, 1.08 V)
+     - 1.072 mA (ff_hot_low, 1.32 V)
    * - IN
-     - 0.219 V (ss_cold, 1.08 V)
-     - 0.311 V (ff_hot_low, 1.32 V)
+     - 0.221 V (ss_cold, 1.08 V)
+     - 0.296 V (ff_fast, 1.32 V)
    * - M1 drain over IN
-     - 0.150 V (ff_hot_low, 1.32 V)
-     - 0.201 V (ss_slow, 1.08 V)
+     - 0.160 V (ss_cold, 1.08 V)
+     - 0.237 V (ss_slow, 1.32 V)
    * - stage-1 output
-     - 0.533 V (ff_hot_low, 1.08 V)
-     - 0.664 V (ss_cold, 1.32 V)
+     - 0.542 V (ff_hot_low, 1.08 V)
+     - 0.666 V (ss_cold, 1.32 V)
    * - R3 drop
-     - 0.451 V (ss_cold, 1.08 V)
-     - 0.756 V (ff_hot_low, 1.32 V)
+     - 0.450 V (ss_cold, 1.08 V)
+     - 0.742 V (ff_hot_low, 1.32 V)
    * - R4 drop
-     - 0.314 V (ss_cold, 1.08 V)
-     - 0.602 V (ff_hot_low, 1.32 V)
+     - 0.316 V (ss_cold, 1.08 V)
+     - 0.646 V (ff_hot_low, 1.32 V)
    * - R5 drop
-     - 89 mV (ss_cold, 1.08 V)
-     - 128 mV (ff_hot_low, 1.32 V)
+     - 87 mV (ss_cold, 1.08 V)
+     - 117 mV (tt, 1.32 V)
    * - OUT
-     - 0.983 V (ff_hot_low, 1.08 V)
-     - 1.202 V (ss_cold, 1.32 V)
+     - 0.991 V (tt, 1.08 V)
+     - 1.209 V (ff_hot_low, 1.32 V)
    * - VB1
-     - 0.626 V (ff_hot_low, 1.08 V)
-     - 0.859 V (ss_cold, 1.32 V)
+     - 0.605 V (ff_hot_low, 1.08 V)
+     - 0.852 V (ss_cold, 1.32 V)
    * - V(F) - V(IN)
-     - -0.060 mV (ff_fast, 1.32 V)
-     - 0.064 mV (ss_slow, 1.08 V)
+     - -13.4 mV (ff_hot_low, 1.32 V)
+     - 0.7 mV (ss_slow, 1.32 V)
+
+V(F) - V(IN) is now the servo's offset, mostly the gate leakage of MD1 that the servo must supply (Support cells above). The chosen core with the ideal stand-ins read 11.71 pA/rtHz and 1245 MHz at ss_slow (signoff run at commit 3d838fd).
 
 The first hand sizing (M1 of 40 um, signoff run at commit 7f46122) measured a retention of 0.737 at ss_slow, 12.09 pA/rtHz at ss_slow and 12.55 at ff_hot_low with 1.0 pF, and 0.09 V of M1 headroom at ss_cold and 1.32 V with VB2 fixed.
