@@ -1,7 +1,7 @@
 Layout of tia_core
 ==================
 
-The layout of ``tia_core`` is generated from ``design/tia.sizes.toml`` and nothing else but the PDK. Every device is drawn by the kit's own PCells, laygo2 places the devices on a grid and routes them, and KLayout writes ``build/gds/tia_core.gds`` with the top cell ``tia_core``. A change of sizes needs only a new run.
+The layout of ``tia_core`` is generated from ``design/tia.sizes.toml`` and nothing else but the PDK. Every device is drawn by the kit's own PCells, laygo2 places the devices on a grid and routes them, and KLayout writes ``build/gds/tia_core.gds`` with the top cell ``tia_core``. A change of sizes needs only a new run. The support cells ``core_support`` and ``bias`` go through the same flow, each with its own floorplan module under scout_zero/layout/ (doc/layout_core_support.rst, doc/layout_bias.rst), and ``make layout`` builds all three.
 
 Flow
 ----
