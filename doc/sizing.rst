@@ -349,7 +349,9 @@ The bias cell and core_support are sized by their own modules, scout_zero/bias.p
 - The sink's replica resistor RR1 is replica_ratio times Rin scaled by M1's width over MR1's. The ratio puts the replica's source a few mV above IN at zero light, because MR1's drain sits at VDD and its VGS is lower than M1's.
 - The OTAs' devices are fixed sizes in scout_zero.support. Their mirror lengths set the loop speeds in doc/tia.rst.
 
-The solver still takes VB2 from its replica model (m1_drain_above_in_v over IN, under vb2_below_vdd_v), not from the drawn chain of the bias cell. The drawn chain's level shift is the reference current times RH, and both grow at hot and bcs corners. At ff_hot_low and 1.32 V it leaves M2 with about 0.05 V of VDS in ngspice, where the tables end, so the solver cannot follow it there. Against ngspice .op of the three drawn cells (schematics of commit dd47773, run by hand) the solver's point differs by at most 15 mV on every node at tt and 1.2 V (G4 14.8 mV), but by 22 mV on D1 and 27 mV on VB2 at ss_cold and 1.08 V. Its reference current is 4.0 % and 4.2 % off, because the model leaves out the PMOS mirror's drain voltages. tests/test_sizing.py holds this comparison as a listed miss, and signoff/pending names it.
+The solver still takes VB2 from its replica model (m1_drain_above_in_v over IN, under vb2_below_vdd_v) and writes the drawn chain's VB2 beside each point (``vb2_drawn_v``). The drawn chain's level shift is the reference current times RH, and both grow at hot and bcs corners. At ff_hot_low and 1.32 V it leaves M2 with about 0.05 V of VDS in ngspice, where the tables end, so the solver cannot follow the chain there. RH was cut from 40 to 36 um (shift_v 0.184 V) to give M2 that much, which leaves M1 0.153 V at ss_cold and 1.08 V.
+
+scout_zero.bias models the beta multiplier with the PMOS mirror's drain voltages and MN2's drain at VDD less MP1's VSG. The first version held MN2's drain at 0.5 V and read the reference current 4 % off. Now tests/test_sizing.py holds the reference current and the stage's 100 uA output to ngspice within 3 % at tt and 1.2 V and at ss_cold and 1.08 V (0.1 % and 0.7 % at the sizes of this note), and the drawn chain's VB2 to ngspice within 15 mV at tt. The solver's point against ngspice .op of the three drawn cells is within 15 mV on every node at tt and 1.2 V. At ss_cold and 1.08 V VB2 is 35 mV and D1 30 mV apart, because the solver's replica model is not the drawn chain. That case is a listed miss of the same test file and stands in signoff/pending.
 
 Noise split of the core
 ~~~~~~~~~~~~~~~~~~~~~~~

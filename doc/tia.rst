@@ -93,7 +93,7 @@ Support cells
      - VBP for the OTAs' tails, and the stage's 100 uA reference
    * - VB2 replica
      - MRB1, MN4, MP5, MRB2, RH, MPRa to MPRd
-     - MRB1 follows VB1, RH shifts the level up by about 0.2 V, MRB2 adds M2's VGS, and four long PMOS in triode filter VB2 against CD2
+     - MRB1 follows VB1, RH shifts the level up by about 0.18 V at tt, MRB2 adds M2's VGS, and four long PMOS in triode filter VB2 against CD2
 
 The MIM part of the decoupling is returned to VDD because a core whose gate capacitors all return to VSS follows VDD by about 1.35 at 10 MHz, which the dummy filter's split capacitor cannot match. With three MIM units on VB1 and one on VB2 the core's own supply gain is 0.59 to 0.72 (core_psr). The small-signal model computes it too (``supply_gain`` in the sizes file), with VDD, VB1 and VB2 as nodes, and reads 0.642 against ngspice's 0.643 on the schematic at tt.
 

@@ -1,5 +1,7 @@
 """The bias cell: a constant-gm reference with its start-up, the cores' VBP, the stage's reference and the VB2 replica."""
 
+from dataclasses import dataclass
+
 from scipy.optimize import brentq
 
 from . import gmid, passives
@@ -13,7 +15,7 @@ RANGES = {
 }
 LENGTH = 0.13  # the replicas of M1 and M2 are drawn at the core's length
 FINGER = 2.0  # um, the mirror devices' finger width
-VDS_MIRROR = 0.5  # V, MN2's drain and MRB1's source are not solved; the tables at this VDS stand for them
+VDS_MIRROR = 0.5  # V, MN2's drain when RS is sized at the typical point
 
 
 class BiasError(ValueError):
@@ -90,55 +92,91 @@ def geometry(choices, tables, step):
     return devices
 
 
-def reference(devices, corner, tables):
-    """The reference current at a corner, A: MN1's VGS less MN2's equals the current times RS."""
-    mn1, mn2, rs = devices["MN1"], devices["MN2"], devices["RS"]
+@dataclass
+class Reference:
+    current: float  # A, MN2's branch, which MP1 mirrors to every output
+    gate: float  # V, the PMOS mirror's VSG
+    vdd: float
+
+
+def _pmos_current(tables, corner, device, vsd, vsg, share=1.0):
+    if vsd < 0.05:
+        raise BiasError(f"a PMOS of the bias cell has {vsd:.3f} V across it at {corner.name}")
+    return share * tables.drain_current("sg13_lv_pmos", corner.process, corner.temp, device["l"], min(vsd, 1.2), 0.0, vsg,
+                                        device["w"])
+
+
+def reference(devices, corner, tables, vdd=None):
+    """The beta multiplier at a corner and supply: MN1's VGS less MN2's equals MN2's current times RS.
+
+    MP1 is MN2's diode and MP2 mirrors it into MN1 at its own drain voltage, so the two branches differ by the
+    PMOS mirror's output conductance; MN2's drain sits at VDD less MP1's VSG.
+    """
+    vdd = corner.vdd if vdd is None else vdd
+    mn1, mn2, mp1, mp2, rs = devices["MN1"], devices["MN2"], devices["MP1"], devices["MP2"], devices["RS"]
     ohms = passives.rppd_ohms(rs["w"], rs["l"], corner.res, corner.temp)
 
     def balance(current):
-        first = _diode(tables, "sg13_lv_nmos", corner.process, corner.temp, mn1["l"], mn1["w"], current)
-        second = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mn2["l"], VDS_MIRROR, current * ohms,
-                               w=mn2["w"], id=current, full=False)
-        return first - second - current * ohms
+        vsg = _diode(tables, "sg13_lv_pmos", corner.process, corner.temp, mp1["l"], mp1["w"], current)
+        first_current = current
+        for _ in range(40):
+            first = _diode(tables, "sg13_lv_nmos", corner.process, corner.temp, mn1["l"], mn1["w"], first_current)
+            moved = _pmos_current(tables, corner, mp2, vdd - first, vsg)
+            if abs(moved - first_current) < 1e-13:
+                break
+            first_current = moved
+        drain = max(vdd - vsg - current * ohms, 0.05)
+        second = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mn2["l"], drain, current * ohms, w=mn2["w"],
+                               id=current, full=False)
+        return first - second - current * ohms, vsg
 
     try:
-        return brentq(balance, 0.5e-6, 60e-6, xtol=1e-12)
+        current = brentq(lambda value: balance(value)[0], 1e-6, 40e-6, xtol=1e-12)
     except (ValueError, gmid.TableError) as error:
-        raise BiasError(f"no reference current at {corner.name}: {error}") from None
+        raise BiasError(f"no reference current at {corner.name}, {vdd:g} V: {error}") from None
+    return Reference(current, balance(current)[1], vdd)
 
 
-def vb2(devices, corner, vdd, vb1, tables, current=None):
+def output(devices, corner, tables, reference_point, name, vsd):
+    """The current of one PMOS output of the mirror at its drain voltage, A."""
+    return _pmos_current(tables, corner, devices[name], vsd, reference_point.gate)
+
+
+def vb2(devices, corner, vdd, vb1, tables, reference_point=None):
     """VB2 for a VB1: MRB1 follows VB1 with MN4 less MP5 in it, RH shifts up, MRB2 adds M2's VGS.
 
-    MP5 stops sourcing its current once its drain comes within its VDSAT of VDD, which is the cell's ceiling.
-    No DC current flows through the filter devices, so VB2 is VB2R.
+    MP5's current falls as its drain nears VDD, which is the cell's ceiling, so VB2R is solved with MP5's current at
+    its own drain voltage. No DC current flows through the filter devices, so VB2 is VB2R; the gate leakage of the
+    core's MD2 through them is left out.
     """
-    current = current or reference(devices, corner, tables)
-    ratio = devices["MN4"]["w"] / devices["MN1"]["w"]
-    follower = (ratio - devices["MP5"]["w"] / devices["MP1"]["w"]) * current
-    shift = current * devices["MP5"]["w"] / devices["MP1"]["w"]
-    rh = devices["RH"]
+    point = reference_point or reference(devices, corner, tables, vdd)
+    mn1, mn4, mp5 = devices["MN1"], devices["MN4"], devices["MP5"]
+    first = _diode(tables, "sg13_lv_nmos", corner.process, corner.temp, mn1["l"], mn1["w"], point.current)
+    sink = tables.drain_current("sg13_lv_nmos", corner.process, corner.temp, mn4["l"], 0.3, 0.0, first, mn4["w"])
+    rh, mrb1, mrb2 = devices["RH"], devices["MRB1"], devices["MRB2"]
     ohms = passives.rppd_ohms(rh["w"], rh["l"], corner.res, corner.temp)
-    mrb1, mrb2 = devices["MRB1"], devices["MRB2"]
-    source = vb1 - 0.5
-    for _ in range(60):
-        gate = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mrb1["l"], min(vdd - source, 1.2), source,
-                             w=mrb1["w"], id=follower, full=False)
-        moved = vb1 - gate
-        if abs(moved - source) < 1e-7:
-            break
-        source = 0.5 * (source + moved)
-    top = source + shift * ohms
-    gate = 0.5
-    for _ in range(60):
-        moved = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mrb2["l"], gate, top, w=mrb2["w"], id=shift,
-                              full=False)
-        if abs(moved - gate) < 1e-7:
-            break
-        gate = moved
-    mp5 = devices["MP5"]
-    headroom = tables.lookup("sg13_lv_pmos", corner.process, corner.temp, mp5["l"], 0.3, 0.0, w=mp5["w"], id=shift).vdss
-    return min(top + gate, vdd - headroom)
+
+    def chain(top):
+        shift = _pmos_current(tables, corner, mp5, vdd - top, point.gate)
+        follower = sink - shift
+        if follower <= 0:
+            raise BiasError(f"MRB1 carries no current at {corner.name}, {vdd:g} V")
+        source = vb1 - 0.5
+        for _ in range(60):
+            gate = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mrb1["l"], min(vdd - source, 1.2), source,
+                                 w=mrb1["w"], id=follower, full=False)
+            moved = vb1 - gate
+            if abs(moved - source) < 1e-7:
+                break
+            source = 0.5 * (source + moved)
+        level = source + shift * ohms
+        gate = _diode(tables, "sg13_lv_nmos", corner.process, corner.temp, mrb2["l"], mrb2["w"], shift, level)
+        return level + gate - top
+
+    try:
+        return brentq(chain, vb1, vdd - 0.05, xtol=1e-9)
+    except (ValueError, gmid.TableError) as error:
+        raise BiasError(f"no VB2 at {corner.name}, {vdd:g} V for VB1 {vb1:.3f} V: {error}") from None
 
 
 def check(choices):

@@ -488,11 +488,17 @@ def bias_cell(devices, corner, vdd, tables, bias, sink=None, drawn=None):
             gate = moved
         return min(source + gate, ceiling)
 
-    # The drawn cell's own VB2 chain is not solved here: its level shift grows with the reference current at hot
-    # and bcs corners, where it leaves M2 under the 0.05 V of VDS that the tables cover. Only its current is.
     point = solve(devices, corner, vdd, tables, vb2=replica)
     if drawn is not None:
-        point.currents["reference"] = bias_cell_module.reference(drawn, corner, tables)
+        # The drawn cell's VB2 chain is reported beside the point, not solved into it: its level shift follows the
+        # reference current, which grows at hot and bcs corners, and leaves M2 under the 0.05 V of VDS that the
+        # tables cover at ff_hot_low and 1.32 V.
+        reference = bias_cell_module.reference(drawn, corner, tables, vdd)
+        point.currents["reference"] = reference.current
+        try:
+            point.nodes["VB2_DRAWN"] = bias_cell_module.vb2(drawn, corner, vdd, point.nodes["VB1"], tables, reference)
+        except bias_cell_module.BiasError:
+            point.nodes["VB2_DRAWN"] = math.nan
     if sink:
         point.sink_margin = sink_margin(point, sink, tables)
     return point
@@ -623,6 +629,7 @@ def render(devices, stage, dc, misses, ac, choices, drawn, supporting):
         lines.append(f"idd_ma = {_format(point.idd * 1e3)}")
         if "reference" in point.currents:
             lines.append(f"reference_ua = {_format(point.currents['reference'] * 1e6)}")
+            lines.append(f"vb2_drawn_v = {_format(float(point.nodes['VB2_DRAWN']))}")
         if "k" in point.currents:
             lines.append(f"vb1_share = {_format(point.currents['k'])}")
         found = [str(miss) for miss in misses if miss.corner == point.corner.name and abs(miss.vdd - point.vdd) < 1e-9]

@@ -5,7 +5,7 @@ import shutil
 import pytest
 
 from conftest import ROOT, standin_bench
-from scout_zero import cli, gmid, netlist, passives, sizes, sizing, spice
+from scout_zero import bias, cli, gmid, netlist, passives, sizes, sizing, spice
 
 CHOICES = (ROOT / "design/tia.toml").read_text()
 SENSED = ("Rin", "Rbleed", "R3", "R4", "R5", "R2", "R1")
@@ -237,30 +237,55 @@ def test_dc_point_against_ngspice(tmp_path, tables, corners, name, vdd):
     assert abs(simulated.figure("i_r1")) < 1e-6
 
 
-# A listed miss: the solver keeps its replica model of VB2 and leaves out the PMOS mirror's drain voltages in the
-# bias reference (doc/sizing.rst, signoff/pending).
-@pytest.mark.xfail(reason="solver's VB2 model and reference current against the drawn cells: 27 mV and 4.2 % at ss_cold",
-                   strict=False)
+def drawn_operating_point(tmp_path, corners, name, vdd):
+    corner = corners[name]
+    cells = "\n".join(netlist.render(cell) for cell in ("tia_core", "core_support", "bias"))
+    return spice.bench(ROOT / "benches/core_op.sp", cells, tmp_path, params={"vdd": vdd}, process=corner.process,
+                       res=corner.res, cap=corner.cap, temp=corner.temp)
+
+
 @pytest.mark.parametrize("name, vdd", [("tt", 1.2), ("ss_cold", 1.08)])
+def test_reference_current_of_the_drawn_bias_cell(tmp_path, tables, corners, name, vdd):
+    drawn, _ = sizes.load(ROOT / "design/tia.sizes.toml", "bias")
+    choices = sizing.load_choices()
+    model = bias.reference(drawn, corners[name], tables, vdd)
+    simulated = drawn_operating_point(tmp_path, corners, name, vdd)
+    ratio = choices.bias_cell["stage_ua"] / choices.bias_cell["reference_ua"]
+    stage = simulated.figure("istage_ua") * 1e-6
+    assert model.current == pytest.approx(stage / ratio, rel=0.03)
+    # the stage's own output, at the bench's 0.6 V
+    outputs = [name for name in drawn if name.startswith("MP4")]
+    total = sum(bias.output(drawn, corners[name], tables, model, output, vdd - 0.6) for output in outputs)
+    assert total == pytest.approx(stage, rel=0.03)
+
+
+# A listed miss: the solver keeps its replica model of VB2, and the drawn chain's level shift follows the reference
+# current (doc/sizing.rst, signoff/pending).
+@pytest.mark.parametrize("name, vdd", [
+    ("tt", 1.2),
+    pytest.param("ss_cold", 1.08, marks=pytest.mark.xfail(
+        reason="the solver's replica VB2 against the drawn chain: D1 and VB2 off by 20 to 30 mV at ss_cold", strict=False)),
+])
 def test_dc_point_of_the_drawn_cells(tmp_path, tables, corners, name, vdd):
     devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
     drawn, _ = sizes.load(ROOT / "design/tia.sizes.toml", "bias")
     choices = sizing.load_choices()
     point = sizing.bias_cell(devices, corners[name], vdd, tables, choices.bias, choices.sink, drawn)
-    cells = "\n".join(netlist.render(cell) for cell in ("tia_core", "core_support", "bias"))
-    corner = corners[name]
-    simulated = spice.bench(ROOT / "benches/core_op.sp", cells, tmp_path, params={"vdd": vdd}, process=corner.process,
-                            res=corner.res, cap=corner.cap, temp=corner.temp)
+    simulated = drawn_operating_point(tmp_path, corners, name, vdd)
     found = {"IN": simulated.figure("in_v"), "S1": simulated.figure("s1_v"), "OUT": simulated.figure("out_v"),
              "VB1": simulated.figure("vb1_v"), "VB2": simulated.figure("vb2_v"),
              "D1": simulated.figure("in_v") + simulated.figure("d1_in_v"), "G4": vdd - simulated.figure("r4_drop_v")}
     misses = [f"{node} {point.nodes[node]:.4f} against {value:.4f}" for node, value in found.items()
               if abs(point.nodes[node] - value) > 0.015]
-    ratio = choices.bias_cell["stage_ua"] / choices.bias_cell["reference_ua"]
-    reference = simulated.figure("istage_ua") / ratio * 1e-6
-    if abs(point.currents["reference"] / reference - 1) > 0.03:
-        misses.append(f"reference {point.currents['reference'] * 1e6:.3f} against {reference * 1e6:.3f} uA")
     assert not misses, "; ".join(misses)
+
+
+def test_drawn_vb2_chain_against_ngspice(tmp_path, tables, corners):
+    drawn, _ = sizes.load(ROOT / "design/tia.sizes.toml", "bias")
+    simulated = drawn_operating_point(tmp_path, corners, "tt", 1.2)
+    # the chain's own model at the VB1 the servo settled on; MD2's gate leakage through the filter is left out
+    model = bias.vb2(drawn, corners["tt"], 1.2, simulated.figure("vb1_v"), tables)
+    assert model == pytest.approx(simulated.figure("vb2_v"), abs=0.015)
 
 
 def test_the_sensed_netlist_keeps_every_device():

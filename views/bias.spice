@@ -23,7 +23,7 @@ XMRB1 VDD VB1 INRB VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XMN4 INRB VN VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 XMP5 VB2R VPD VDD VDD sg13_lv_pmos w=10u l=2u ng=5
 XMRB2 VB2R VB2R HR VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XRH HR INRB VSS rppd w=0.5u l=40u b=0
+XRH HR INRB VSS rppd w=0.5u l=36u b=0
 XMPRa P1 VSS VB2R VDD sg13_lv_pmos w=1.2u l=12u ng=1
 XMPRb P2 VSS P1 VDD sg13_lv_pmos w=1.2u l=12u ng=1
 XMPRc P3 VSS P2 VDD sg13_lv_pmos w=1.2u l=12u ng=1
