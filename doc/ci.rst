@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine of 2 cores. We hold it to two cores h
 Whole run
 ---------
 
-Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 126678d on 2026-12-21. The times are the marks that .ci/run prints.
+Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 7f328f0 on 2026-12-22, with tia_core, core_support and bias laid out. The times are the marks that .ci/run prints. Another job used four other cores of the machine at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -18,22 +18,22 @@ Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 126678d on 2026-12-
      - 2
      - 2
    * - venv with the project's packages, and ``make tables``
-     - 64
-     - 62
-   * - ``make size netlist layout``
-     - 73
-     - 9
-   * - ``make check-antenna``
-     - 75
-     - 2
-   * - ``make test`` (272 tests)
-     - 107
-     - 32
-   * - ``signoff run signoff/tia.toml`` (drc 9 s, lvs 1 s, pex 4 s, spec 44 s, faults 15 s)
-     - 168
-     - 61
+     - 65
+     - 63
+   * - ``make size netlist layout`` (three cells)
+     - 87
+     - 22
+   * - ``make check-antenna`` and ``make check-guard``
+     - 95
+     - 8
+   * - ``make test`` (313 tests, 2 listed misses)
+     - 158
+     - 63
+   * - ``signoff run signoff/tia.toml`` (drc 13 s, lvs 3 s, pex 8 s, spec 809 s, faults 46 s)
+     - 1013
+     - 855
 
-The whole run took 168 s, against the 60 minutes allowed. Earlier runs: 116 s at commit 420b10e and 155 s at commit 7eff229, both on two cores.
+The whole run took 1013 s, against the 60 minutes allowed. The spec group grew from 44 s to 809 s on two cores since the support cells came in: core_startup runs two transients of 100 us at each of five corners and four starting conditions, and every core deck now carries the extracted core_support. Earlier runs: 168 s at commit 126678d, 116 s at commit 420b10e and 155 s at commit 7eff229, all on two cores.
 
 gm/ID tables
 ------------
