@@ -52,7 +52,10 @@ ORDER = ("IN", "F", "G4", "VB1", "VB2", "VBP", "SG", "INR", "DEG", "VT", "ST", "
          "VDD", "VSS")
 PORTS = ("VDD", "VSS", "IN", "F", "G4", "VB1", "VB2", "VBP")
 EDGES = {"IN": "left", "F": "left", "G4": "left", "VB1": "left", "VB2": "left", "VBP": "right"}
-DEVICE_OPTIONS = {"MK": {"inner_source": True}}
+# The decoupling of VB1 and VB2 returns through VDD and VSS, so all four nets are strapped (trunk width, column step
+# and lines kept clear, in grid lines)
+STRAPS = {"VB1": (3, 3, 0), "VB2": (3, 2, 0), "VDD": (3, 3, 0), "VSS": (3, 3, 0)}
+DEVICE_OPTIONS = {"MK": {"inner_source": True}, **{name: {"parallel_vias": True} for name in ("CD1a", "CD1b", "CD1c", "CD2")}}
 
 
 def row(plan, names, column, line, transforms=None):
@@ -79,11 +82,16 @@ def strap(plan, net, lines, low, high):
     that no pin can reach, such as the cell's left edge.
     """
     for line in lines:
-        plan.design.route(grid=plan.grids["routing_34"], mn=[[low, line], [high, line]])
+        wire(plan, net, line, low, high)
         plan.design.via(grid=plan.grids["routing_34"], mn=[low, line])
-        plan.pins[net].append(("Metal4", [[low * PITCH - WIRE // 2, line * PITCH - WIRE // 2],
-                                          [high * PITCH + WIRE // 2, line * PITCH + WIRE // 2]]))
     plan.design.route(grid=plan.grids["routing_34"], mn=[[low, min(lines)], [low, max(lines)]])
+
+
+def wire(plan, net, line, low, high):
+    """A Metal4 wire from column low to high, handed to the router as a pin of the net."""
+    plan.design.route(grid=plan.grids["routing_34"], mn=[[low, line], [high, line]])
+    plan.pins[net].append(("Metal4", [[low * PITCH - WIRE // 2, line * PITCH - WIRE // 2],
+                                      [high * PITCH + WIRE // 2, line * PITCH + WIRE // 2]]))
 
 
 def floorplan(plan):
@@ -101,6 +109,10 @@ def floorplan(plan):
     # The strap meets the top plate pins of CD1a to CD1c on their fourth line and must end before that of CD2.
     stop = np.min(plan.design.elements["CD2"].pins["T"].xy[:, 0]) // PITCH - 1
     strap(plan, "VB1", range(base + 2, base + 9), 0, max(plan.right("CD1c"), min(plan.right("MD1"), stop)))
+
+    # The top plate pin of CD2 has room for one strap column. A VB2 wire on its line gives more, and it starts after
+    # MD2, because columns over the straps of MD2 would take the landing places that VSS needs.
+    wire(plan, "VB2", base + 4, plan.right("MD2") + 1, np.max(plan.design.elements["CD2"].pins["T"].xy[:, 0]) // PITCH)
 
     # LONG PMOS, ALSO UNDER THE CAPACITORS
     row(plan, ("MT2", "MT4", "MS1"), start, plan.top("MD1"))
@@ -121,4 +133,4 @@ def floorplan(plan):
     return 0, plan.right("CS", "MS1") + 1
 
 
-SPEC = Cell(CELL, TERMINALS, ORDER, PORTS, EDGES, floorplan, DEVICE_OPTIONS)
+SPEC = Cell(CELL, TERMINALS, ORDER, PORTS, EDGES, floorplan, DEVICE_OPTIONS, STRAPS)

@@ -14,6 +14,7 @@ PAD = 300  # metal around a routing via
 ENDCAP = 145  # cut half plus the 50 nm endcap enclosure
 TOP_VIA = 420
 TOP_WIDTH = 1640  # TM1.a
+VIA4_SPACE = 220  # V4.b
 TAP_CLEARANCE = 600  # NMOS active above the centre line of a ptap row
 NW_DEVICE = 310  # NWell around P+ Activ (NW.c)
 TIE_OVERHANG = 240  # NWell and nBuLay of ntap1 beyond its Activ
@@ -254,12 +255,28 @@ def cmim(layout, spec, pitch):
         plate, top = plate.moved(pya.Vector(run, 0)), top.moved(pya.Vector(run, 0))
         strap = (top_via - TOP_VIA // 2 - 420, top.left + 600)
     unit.place(cell, run, rise)
-    unit.box("TopMetal1", strap[0], line - TOP_WIDTH // 2, strap[1], line + TOP_WIDTH // 2)
-    unit.box("Metal5", island[0], line - 310, island[1], line + 310)
-    unit.square("TopVia1", top_via, line, TOP_VIA // 2)
-    unit.square("Via4", down, line, CUT // 2)
-    unit.box("Metal4", down - pitch // 2, line - 150, down + pitch // 2, line + 150)
-    unit.pin("T", "Metal4", down - pitch // 2, line - 150, down + pitch // 2, line + 150)
+
+    # With parallel_vias the top plate's path takes a second TopVia1 above the first and three Via4 under a Metal4 pad
+    # across both columns of the island, about 7 ohm less than one of each. It is off by default because the longer
+    # pad loads the net. The strap widens upwards only, so that it stays on the top plate and leaves no TopMetal1 notch.
+    rows, pad, cuts = [0], (down - pitch // 2, down + pitch // 2), [down]
+    if spec.get("parallel_vias", False):
+        rows = [0, 2 * TOP_VIA]
+        pad = (min(top_via, down) - pitch // 2, max(top_via, down) + pitch // 2)
+        island = (min(island[0], pad[0]), max(island[1], pad[1]))
+        cuts = list(range(pad[0] + ENDCAP, pad[1] - ENDCAP + 1, CUT + VIA4_SPACE))
+    reach = rows[-1] + TOP_VIA // 2
+    strap_top = max(line + TOP_WIDTH // 2, line + reach + TOP_VIA)
+    if strap_top > top.top:
+        raise ValueError(f"{spec['name']}: a MIM {spec['l']:g} um long is too short for two TopVia1 on its top plate")
+    unit.box("TopMetal1", strap[0], line - TOP_WIDTH // 2, strap[1], strap_top)
+    unit.box("Metal5", island[0], line - 310, island[1], line + reach + 100)
+    for offset in rows:
+        unit.square("TopVia1", top_via, line + offset, TOP_VIA // 2)
+    for x in cuts:
+        unit.square("Via4", x, line, CUT // 2)
+    unit.box("Metal4", pad[0], line - 150, pad[1], line + 150)
+    unit.pin("T", "Metal4", pad[0], line - 150, pad[1], line + 150)
 
     # BOTTOM PLATE
     bottom_line = unit.up(plate.bottom + ENDCAP)
