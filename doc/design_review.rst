@@ -137,8 +137,8 @@ The third review of the plan found five faults (DR15 to DR19) before the support
    * - DR15
      - A decoupling capacitor of ten times Cgs1 lets M1's gate follow IN by about 9 %, and the core's noise power grows 10 to 13 %.
      - high
-     - scout_zero.support sizes VB1's decoupling from the divider at tt for k of 1 % and the solver holds it to 2 % at every corner and supply (1.3 to 2.0 % in the sizes file). MD1 is thin-oxide NMOS capacitance and three MIM units return to VDD. The servo's output resistance sets VB1's corner, its loop crosses unity at 46 to 92 kHz. The resistance from the capacitors to M1's gate fingers is not yet under 5 ohm (signoff/pending, wiring levers).
-     - core_noise at every locked corner on the extracted cells (12.30 pA/rtHz at ss_slow with 1.0 pF, missed, in signoff/pending), the split of the core's noise in doc/sizing.rst, and the k of every point in design/tia.sizes.toml. front_noise waits for tia_front.
+     - scout_zero.support sizes VB1's decoupling from the divider at tt for k of 1 % and the solver holds it to 2 % at every corner and supply (1.3 to 2.0 % in the sizes file). MD1 is thin-oxide NMOS capacitance and three MIM units return to VDD. The servo's output resistance sets VB1's corner, its loop crosses unity at 46 to 92 kHz. VB1 is strapped wide in tia_core (2.4 ohm to the gates) and in core_support (6 to 7 ohm to the MIM units, 1.5 ohm to MD1), and the path between the two cells becomes one extracted net in tia_front (signoff/pending, wiring levers).
+     - core_noise at every locked corner on the extracted cells (11.16 pA/rtHz at worst, ss_slow with 1.0 pF, at commit a29875f), the split of the core's noise before and after in doc/sizing.rst, and the k of every point in design/tia.sizes.toml. front_noise waits for tia_front.
    * - DR16
      - The sink and the servo both act on IN. A sink faster than a hundredth of the servo leaves the servo without margin, and a sink that starts conducting holds the core dead after a ramp.
      - high

@@ -356,7 +356,7 @@ scout_zero.bias models the beta multiplier with the PMOS mirror's drain voltages
 Noise split of the core
 ~~~~~~~~~~~~~~~~~~~~~~~
 
-Share of the input noise power at ss_slow with 1.0 pF, from ngspice's per-device noise summary (``noise ... 1``) of signoff's core_noise deck, the extracted devices grouped by reading the nets of the extracted netlists. Before: the extracted core with the ideal servo and the replica stand-in, 11.71 pA/rtHz (commit 53d48cd, the plan's table). With the support cells: the extracted tia_core, core_support and bias, 12.30 pA/rtHz (signoff run at commit d178cc3, the deck run again by hand with the summary on). With the wiring levers: IN, VB1 and VB2 strapped wide and M2 abutted to M1 (doc/layout.rst), 11.40 pA/rtHz (signoff run at commit c3b86ee, the same way).
+Share of the input noise power at ss_slow with 1.0 pF, from ngspice's per-device noise summary (``noise ... 1``) of signoff's core_noise deck, the extracted devices grouped by reading the nets of the extracted netlists. Before: the extracted core with the ideal servo and the replica stand-in, 11.71 pA/rtHz (commit 53d48cd, the plan's table). With the support cells: the extracted tia_core, core_support and bias, 12.30 pA/rtHz (signoff run at commit d178cc3, the deck run again by hand with the summary on). With the wiring levers: IN, VB1 and VB2 strapped wide and M2 abutted to M1 (doc/layout.rst), 11.40 pA/rtHz (signoff run at commit c3b86ee, the same way). With the decoupling strapped: VB1, VB2, VDD and VSS strapped wide in core_support with parallel vias to the MIM top plates (doc/layout_core_support.rst), 11.16 pA/rtHz (signoff run at commit a29875f, the same way).
 
 .. list-table::
    :header-rows: 1
@@ -365,52 +365,64 @@ Share of the input noise power at ss_slow with 1.0 pF, from ngspice's per-device
      - before
      - with the support cells
      - with the wiring levers
+     - with the decoupling strapped
    * - M1 channel noise
      - 37.5 %
      - 36.8 %
      - 42.6 %
+     - 44.2 %
    * - Rin
      - 10.7 %
      - 8.9 %
      - 10.5 %
+     - 11.0 %
    * - R3
      - 10.1 %
      - 9.6 %
      - 9.8 %
+     - 10.3 %
    * - M2
      - 10.0 %
      - 10.8 %
      - 10.6 %
+     - 10.8 %
    * - wiring in tia_core: IN, VB1, D1
      - 9.8 % (5.7, 3.2, 0.8)
      - 9.6 % (5.6, 3.1, 0.9)
+     - 1.2 % (0.7, 0.35, 0.15)
      - 1.2 % (0.7, 0.35, 0.15)
    * - wiring in core_support: VDD and VSS of the decoupling, VB1, VB2
      - none
      - 3.8 % (1.4, 0.8, 1.1, 0.5)
      - 4.2 % (1.5, 1.0, 1.3, 0.5)
+     - 0.7 % (0.16, 0.16, 0.25, 0.10)
    * - bleed
      - 6.4 %
      - 5.7 %
      - 6.0 %
+     - 6.2 %
    * - R5, R1, R2, R4
      - 10.4 %
      - 9.3 %
      - 9.9 %
+     - 10.4 %
    * - M3, M4
      - 3.1 %
      - 3.8 %
      - 3.6 %
+     - 3.7 %
    * - other wiring of tia_core
      - not split
      - 1.7 %
      - 1.5 %
+     - 1.6 %
    * - devices of core_support and bias (MD1, MK, the OTAs' inputs, the bias)
      - none
      - 0.2 %
      - 0.2 %
+     - 0.2 %
 
-The devices of the support cells add almost nothing. Drawing them cost 10 % of noise power, in M1 and M2 and in the wiring of the decoupling: with VB1 held by its decoupling and not by a source, M1's gate follows IN by k, and the resistance in series with the decoupling lets it follow further at high frequency. The wiring levers then took back 14 % of the power, almost all of it from the IN and VB1 straps of tia_core. What is left above the ideal stand-in's M1 share is the decoupling path inside core_support (about 9 ohm to MD1 and 22 to 26 ohm to the MIM units) and the finite k. In tia_front the decoupling will sit beside M1's gate strap.
+The devices of the support cells add almost nothing. Drawing them cost 10 % of noise power, in M1 and M2 and in the wiring of the decoupling: with VB1 held by its decoupling and not by a source, M1's gate follows IN by k, and the resistance in series with the decoupling lets it follow further at high frequency. The wiring levers then took back 14 % of the power, almost all of it from the IN and VB1 straps of tia_core, and strapping the decoupling inside core_support (its resistance to the MIM top plates from 22 to 26 ohm down to 6 to 7 ohm, to MD1's gate from 8.9 to 1.5 ohm) took back another 4 %. Wiring now carries under 3 % of the power, and M1's share is what grew: its gate follows IN by k through the finite decoupling.
 
 Attempts on the target of 11.2 pA/rtHz for the core with its support cells at every corner:
 
@@ -429,6 +441,9 @@ Attempts on the target of 11.2 pA/rtHz for the core with its support cells at ev
    * - wiring levers in tia_core
      - 11.40
      - signoff run at commit c3b86ee
+   * - decoupling strapped in core_support
+     - 11.16, the worst of the five corners and both capacitances (met)
+     - signoff run at commit a29875f
 
 Speed
 -----

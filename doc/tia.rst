@@ -134,12 +134,10 @@ The benches under benches/ instantiate the core, core_support and bias (benches/
 Extracted figures
 -----------------
 
-All figures below come from one ``signoff run signoff/tia.toml`` at commit c3b86ee, with tia_core, core_support and bias extracted with "rc" parasitics and the stage as its schematic. The cells are 77.29 x 34.09 um (tia_core), 148.68 x 57.30 um (core_support) and 102.90 x 27.30 um (bias).
+All figures below come from one ``signoff run signoff/tia.toml`` at commit a29875f, with tia_core, core_support and bias extracted with "rc" parasitics and the stage as its schematic. The cells are 77.29 x 34.09 um (tia_core), 148.68 x 58.50 um (core_support) and 102.90 x 27.30 um (bias).
 
 .. list-table::
    :header-rows: 1
-
-With the stage behind the core (core_stage_ac):
 
    * - corner
      - Z at 10 MHz (dBOhm)
@@ -150,47 +148,83 @@ With the stage behind the core (core_stage_ac):
      - noise 0.5 / 1.0 pF (pA/rtHz)
      - supply gain at 10 MHz
    * - tt
-     - 62.09
-     - 1612
-     - 1304
-     - 0.809
-     - 0.66 / 1.20
-     - 7.40 / 9.46
-     - 0.630
+     - 62.10
+     - 1622
+     - 1311
+     - 0.808
+     - 0.55 / 1.09
+     - 7.29 / 9.23
+     - 0.627
    * - ss_slow
      - 62.45
-     - 1277
-     - 1028
-     - 0.806
-     - 0.42 / 0.85
-     - 8.51 / 11.40
-     - 0.606
+     - 1279
+     - 1030
+     - 0.805
+     - 0.33 / 0.76
+     - 8.41 / 11.16
+     - 0.605
    * - ss_cold
      - 62.64
-     - 1445
-     - 1176
-     - 0.814
-     - 0.97 / 1.39
-     - 7.12 / 9.35
-     - 0.586
+     - 1448
+     - 1178
+     - 0.813
+     - 0.81 / 1.23
+     - 7.03 / 9.14
+     - 0.585
    * - ff_fast
-     - 61.47
-     - 1866
-     - 1519
-     - 0.814
-     - 0.47 / 1.13
-     - 6.96 / 8.58
-     - 0.677
+     - 61.51
+     - 1913
+     - 1555
+     - 0.813
+     - 0.50 / 1.15
+     - 6.86 / 8.35
+     - 0.668
    * - ff_hot_low
-     - 60.69
-     - 1337
-     - 1085
-     - 0.812
-     - 0.19 / 0.60
-     - 8.75 / 11.20
-     - 0.712
+     - 60.74
+     - 1362
+     - 1104
+     - 0.811
+     - 0.21 / 0.62
+     - 8.63 / 10.95
+     - 0.705
 
-Every row of the core and the stage is met in that run except core_m1_headroom_light, which reads 0.148 V at ss_cold and 1.08 V with 50 uA of average light against 0.15 (signoff/pending). The core's noise of 11.40 pA/rtHz at ss_slow with 1.0 pF meets its row of 12 but not the target of 11.2. The start-up settles within 0.15 % after both ramps at every corner (core_settle), the sink keeps 0.208 V over its source with 50 uA, the bandwidth at 0.5 pF with 50 uA of light is 1120 MHz or more, and the PRBS7 run at tt gave 34.8 mV peak to peak on OUT.
+With the stage behind the core (core_stage_ac):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - Z at 10 MHz, differential (dBOhm)
+     - BW 0.5 pF (MHz)
+     - ratio
+     - peaking 0.5 / 1.0 pF (dB)
+   * - tt
+     - 69.44
+     - 1424
+     - 0.838
+     - 0.00 / 0.30
+   * - ss_slow
+     - 69.69
+     - 1128
+     - 0.835
+     - 0.00 / 0.19
+   * - ss_cold
+     - 69.35
+     - 1275
+     - 0.839
+     - 0.00 / 0.30
+   * - ff_fast
+     - 69.18
+     - 1665
+     - 0.848
+     - 0.00 / 0.31
+   * - ff_hot_low
+     - 67.93
+     - 1231
+     - 0.839
+     - 0.00 / 0.30
+
+Every row of the core and the stage is met in that run except core_m1_headroom_light, which reads 0.139 V at ss_cold and 1.08 V with 50 uA of average light against 0.15 (signoff/pending). The core's noise is 11.16 pA/rtHz at worst (ss_slow with 1.0 pF), under the target of 11.2. The start-up settles within 0.10 % after both ramps at every corner (core_settle), the sink keeps 0.213 V over its source with 50 uA, the bandwidth at 0.5 pF with 50 uA of light is 1156 MHz or more, and the PRBS7 run at tt gave 34.4 mV peak to peak on OUT.
 
 The operating point at zero photocurrent in the same run, at every corner and at 1.08, 1.2 and 1.32 V, kept inside these ranges:
 
@@ -201,35 +235,35 @@ The operating point at zero photocurrent in the same run, at every corner and at
      - least (where)
      - greatest (where)
    * - supply current, with core_support and bias less the stage reference
-     - 0.584 mA (ss_cold, 1.08 V)
-     - 1.072 mA (ff_hot_low, 1.32 V)
+     - 0.587 mA (ss_cold, 1.08 V)
+     - 1.075 mA (ff_hot_low, 1.32 V)
    * - IN
-     - 0.221 V (ss_cold, 1.08 V)
-     - 0.296 V (ff_fast, 1.32 V)
+     - 0.222 V (ss_cold, 1.08 V)
+     - 0.298 V (ff_fast, 1.32 V)
    * - M1 drain over IN
-     - 0.160 V (ss_cold, 1.08 V)
-     - 0.237 V (ss_slow, 1.32 V)
+     - 0.152 V (ss_cold, 1.08 V)
+     - 0.221 V (ss_slow, 1.32 V)
    * - stage-1 output
-     - 0.542 V (ff_hot_low, 1.08 V)
-     - 0.666 V (ss_cold, 1.32 V)
+     - 0.541 V (ff_hot_low, 1.08 V)
+     - 0.665 V (ss_cold, 1.32 V)
    * - R3 drop
      - 0.450 V (ss_cold, 1.08 V)
-     - 0.742 V (ff_hot_low, 1.32 V)
+     - 0.743 V (ff_hot_low, 1.32 V)
    * - R4 drop
-     - 0.316 V (ss_cold, 1.08 V)
-     - 0.646 V (ff_hot_low, 1.32 V)
+     - 0.313 V (ss_cold, 1.08 V)
+     - 0.644 V (ff_hot_low, 1.32 V)
    * - R5 drop
-     - 87 mV (ss_cold, 1.08 V)
-     - 117 mV (tt, 1.32 V)
+     - 88 mV (ff_hot_low, 1.08 V)
+     - 118 mV (tt, 1.32 V)
    * - OUT
-     - 0.991 V (tt, 1.08 V)
+     - 0.990 V (tt, 1.08 V)
      - 1.209 V (ff_hot_low, 1.32 V)
    * - VB1
-     - 0.605 V (ff_hot_low, 1.08 V)
-     - 0.852 V (ss_cold, 1.32 V)
+     - 0.609 V (ff_hot_low, 1.08 V)
+     - 0.857 V (ss_cold, 1.32 V)
    * - V(F) - V(IN)
-     - -13.4 mV (ff_hot_low, 1.32 V)
-     - 0.7 mV (ss_slow, 1.32 V)
+     - -13.7 mV (ff_hot_low, 1.32 V)
+     - 0.9 mV (ss_slow, 1.32 V)
 
 V(F) - V(IN) is now the servo's offset, mostly the gate leakage of MD1 that the servo must supply (Support cells above). The chosen core with the ideal stand-ins read 11.71 pA/rtHz and 1245 MHz at ss_slow (signoff run at commit 3d838fd).
 
