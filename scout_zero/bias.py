@@ -99,10 +99,10 @@ class Reference:
     vdd: float
 
 
-def _pmos_current(tables, corner, device, vsd, vsg, share=1.0):
+def _pmos_current(tables, corner, device, vsd, vsg):
     if vsd < 0.05:
         raise BiasError(f"a PMOS of the bias cell has {vsd:.3f} V across it at {corner.name}")
-    return share * tables.drain_current("sg13_lv_pmos", corner.process, corner.temp, device["l"], min(vsd, 1.2), 0.0, vsg,
+    return tables.drain_current("sg13_lv_pmos", corner.process, corner.temp, device["l"], min(vsd, 1.2), 0.0, vsg,
                                         device["w"])
 
 

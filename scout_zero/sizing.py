@@ -38,10 +38,6 @@ RULES = {
     "m2_gate_margin_v": "VDD - VB2",
     "sink_margin_v": "IN - sink drop - sink VDSAT",
 }
-SINK_RANGES = {
-    "w": (0.1499, 100.0), "l": (0.1299, 10.0), "degeneration_ohms": (0.0, 1e5), "degeneration_w": (0.4999, 50.0),
-    "photocurrent_ua": (0.0, 1000.0),
-}
 STAGE_RANGES = {
     "pair_w": (0.1499, 500.0), "pair_l": (0.1299, 10.0), "tail_w": (0.1499, 500.0), "reference_w": (0.1499, 500.0),
     "mirror_l": (0.1299, 10.0), "reference_ua": (0.0, 5000.0), "load_w": (0.4999, 50.0), "load_ohms": (0.0, 1e5),
@@ -545,8 +541,8 @@ def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None, d
     """The DC point at every corner and supply, refused points, crossing misses, and at each corner's own supply
     the core's figures with 50 fF on OUT and the block's with the differential stage behind the core.
 
-    drawn holds the bias cell's devices, whose VB2 chain then sets VB2; supporting holds core_support's, whose
-    VB1 decoupling is then held to k_max at every point.
+    drawn holds the bias cell's devices, whose reference current and VB2 chain are then reported beside each
+    point; supporting holds core_support's, whose VB1 decoupling is then held to k_max at every point.
     """
     from . import smallsignal
 

@@ -95,15 +95,3 @@ def returns(devices, corner):
         return devices[name]["w"] * devices[name]["l"] * MOS_CAP_DENSITY
 
     return {"VB1": (mos("MD1"), mim(("CD1a", "CD1b", "CD1c"))), "VB2": (mos("MD2"), mim(("CD2",)))}
-
-
-def sink_margin(point, devices, photocurrent, tables):
-    """IN less the degeneration drop less the sink's VDSAT at the full average photocurrent, V."""
-    corner = point.corner
-    rk, mk = devices["RK"], devices["MK"]
-    drop = photocurrent * passives.rppd_ohms(rk["w"], rk["l"], corner.res, corner.temp)
-    vds = point.nodes["IN"] - drop
-    if vds < 0.05:
-        return vds
-    device = tables.lookup("sg13_lv_nmos", corner.process, corner.temp, mk["l"], vds, drop, w=mk["w"], id=photocurrent)
-    return vds - device.vdss
