@@ -6,7 +6,7 @@ The layout of ``tia_core`` is generated from ``design/tia.sizes.toml`` and nothi
 Flow
 ----
 
-``make layout`` runs ``.venv/bin/python -m scout_zero.layout tia_core``. The generator takes three steps, and the files passed between them are kept in ``build/layout/``.
+``make layout`` runs ``.venv/bin/python -m scout_zero.layout tia_core bias core_support``. The generator takes three steps, and the files passed between them are kept in ``build/layout/CELL/``.
 
 #. KLayout (``klayout -zz -r scout_zero/layout/kit.py`` with ``KLAYOUT_PATH`` set to ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout``) draws one unit cell for each device of the sizes file, the tie cells and the routing vias into ``units.gds``. The device geometry comes from the PCells ``nmos``, ``pmos``, ``rppd``, ``cmim``, ``ptap1`` and ``ntap1`` of the library ``SG13_dev``, with parameters given as strings such as ``'2u'``. The unit size and the pin shapes of each cell go to ``units.json``.
 #. laygo2 reads ``units.json`` as ``NativeInstanceTemplate`` objects, places them on the placement grid, routes them on Metal3 and Metal4 with vias down to their Metal2 pins and writes the design to ``tia_core.json``.

@@ -344,14 +344,14 @@ Support cells
 
 The bias cell and core_support are sized by their own modules, scout_zero/bias.py and scout_zero/support.py, from the tables [bias] and [core_support] of design/tia.toml. ``scout-zero size`` writes their devices into the sizes file beside the core's.
 
-- The bias cell's RS is solved from the tables at tt and 27 C so that MN1's VGS less MN2's (four times wider, its source on RS) equals the reference current of 10 uA times RS. At the other corners the same balance gives the reference current, which the sizes file lists with every DC point (7.8 uA at ss_cold to 14.4 uA at ff_hot_low). RH is the level shift over that current.
+- The bias cell's RS is solved at tt, 27 C and 1.2 V with the same model of the beta multiplier that gives the reference current at every other point (below), so that MN2's branch carries reference_ua, 10.4 uA. The sizes file lists the reference current with every DC point (7.5 uA at ss_cold and 1.08 V to 15.6 uA at ff_hot_low and 1.32 V). RH is shift_v over that current, and the stage's reference is stage_ua, ten times it.
 - core_support's MD1 is sized at tt from M1's cgs and cgd in the tables so that VB1's share of IN, Cgs1 / (Cgs1 + Cgd1 + Cd), is k_typical (1 %) with the three MIM units counted at typ. The solver then computes k at every corner and supply with the MIM at its corner, refuses a sizing above k_max (2 %) and writes k into the sizes file. A first choice of 1.6 % at tt was refused at ff_fast with 2.02 %.
 - The sink's replica resistor RR1 is replica_ratio times Rin scaled by M1's width over MR1's. The ratio puts the replica's source a few mV above IN at zero light, because MR1's drain sits at VDD and its VGS is lower than M1's.
 - The OTAs' devices are fixed sizes in scout_zero.support. Their mirror lengths set the loop speeds in doc/tia.rst.
 
 The solver still takes VB2 from its replica model (m1_drain_above_in_v over IN, under vb2_below_vdd_v) and writes the drawn chain's VB2 beside each point (``vb2_drawn_v``). The drawn chain's level shift is the reference current times RH, and both grow at hot and bcs corners. At ff_hot_low and 1.32 V it leaves M2 with about 0.05 V of VDS in ngspice, where the tables end, so the solver cannot follow the chain there. RH was cut from 40 to 36 um (shift_v 0.184 V) to give M2 that much, which leaves M1 0.153 V at ss_cold and 1.08 V.
 
-scout_zero.bias models the beta multiplier with the PMOS mirror's drain voltages and MN2's drain at VDD less MP1's VSG. The first version held MN2's drain at 0.5 V and read the reference current 4 % off. Now tests/test_sizing.py holds the reference current and the stage's 100 uA output to ngspice within 3 % at tt and 1.2 V and at ss_cold and 1.08 V (0.1 % and 0.7 % at the sizes of this note), and the drawn chain's VB2 to ngspice within 15 mV at tt. The solver's point against ngspice .op of the three drawn cells is within 15 mV on every node at tt and 1.2 V. At ss_cold and 1.08 V VB2 is 35 mV and D1 30 mV apart, because the solver's replica model is not the drawn chain. That case is a listed miss of the same test file and stands in signoff/pending.
+scout_zero.bias models the beta multiplier with the PMOS mirror's drain voltages and MN2's drain at VDD less MP1's VSG. The first version held MN2's drain at 0.5 V, read the reference current 4 % off and sized RS with that model, so the choices asked for 10 uA while the drawn cell carried 10.4 uA. RS is now solved with the full model and the choices name the 10.4 uA that the cell carries, so the drawn sizes did not change. Now tests/test_sizing.py holds the reference current and the stage's 100 uA output to ngspice within 3 % at tt and 1.2 V and at ss_cold and 1.08 V (0.1 % and 0.7 % at the sizes of this note), and the drawn chain's VB2 to ngspice within 15 mV at tt. The solver's point against ngspice .op of the three drawn cells is within 15 mV on every node at tt and 1.2 V. At ss_cold and 1.08 V VB2 is 35 mV and D1 30 mV apart, because the solver's replica model is not the drawn chain. That case is a listed miss of the same test file and stands in signoff/pending.
 
 Noise split of the core
 ~~~~~~~~~~~~~~~~~~~~~~~

@@ -87,10 +87,10 @@ Support cells
      - MR1 follows VB1 over RR1 as a fifth of M1 over five times Rin, slightly above it, so INR sits a few mV over IN at zero light and the sink stays off; the OTA integrates V(IN) - V(INR) on CS
    * - bias reference
      - MN1, MN2, RS, MP1, MP2, MSA to MSC
-     - beta multiplier of 10 uA at tt with its start-up branch
+     - beta multiplier of 10.4 uA at tt with its start-up branch
    * - bias outputs
      - MP3, MN3, MP4a to MP4e
-     - VBP for the OTAs' tails, and the stage's 100 uA reference
+     - VBP for the OTAs' tails, and the stage's 104 uA reference
    * - VB2 replica
      - MRB1, MN4, MP5, MRB2, RH, MPRa to MPRd
      - MRB1 follows VB1, RH shifts the level up by about 0.18 V at tt, MRB2 adds M2's VGS, and four long PMOS in triode filter VB2 against CD2

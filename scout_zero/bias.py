@@ -1,6 +1,7 @@
 """The bias cell: a constant-gm reference with its start-up, the cores' VBP, the stage's reference and the VB2 replica."""
 
 from dataclasses import dataclass
+from types import SimpleNamespace
 
 from scipy.optimize import brentq
 
@@ -15,7 +16,7 @@ RANGES = {
 }
 LENGTH = 0.13  # the replicas of M1 and M2 are drawn at the core's length
 FINGER = 2.0  # um, the mirror devices' finger width
-VDS_MIRROR = 0.5  # V, MN2's drain when RS is sized at the typical point
+TYPICAL = SimpleNamespace(name="tt", process="tt", res="typ", cap="typ", temp=27, vdd=1.2)
 
 
 class BiasError(ValueError):
@@ -45,21 +46,6 @@ def _diode(tables, model, corner, temp, l, w, current, vsb=0.0):
     raise BiasError(f"{model} diode of {w:g} um at {current * 1e6:.3g} uA does not settle")
 
 
-def _rs_ohms(choices, tables, current, process="tt", temp=27):
-    """The resistance that holds the beta multiplier at a current: VGS(MN1) less VGS(MN2) over the current."""
-    l, w = choices["nmos_l"], choices["nmos_w"]
-    first = _diode(tables, "sg13_lv_nmos", process, temp, l, w, current)
-    ohms = 0.05 / current
-    for _ in range(60):
-        second = tables.lookup("sg13_lv_nmos", process, temp, l, VDS_MIRROR, current * ohms, w=w * choices["multiplier"],
-                               id=current, full=False)
-        moved = (first - second) / current
-        if abs(moved - ohms) < 1e-6 * ohms:
-            return moved
-        ohms = moved
-    raise BiasError("the beta multiplier's resistor does not settle at the typical point")
-
-
 def geometry(choices, tables, step):
     """The cell's drawn devices from its choices; RS and RH are solved at the typical point."""
     current = choices["reference_ua"] * 1e-6
@@ -69,7 +55,7 @@ def geometry(choices, tables, step):
     devices = {
         "MN1": _mos("sg13_lv_nmos", nw, nl),
         "MN2": _mos("sg13_lv_nmos", nw * choices["multiplier"], nl),
-        "RS": _rppd(_rs_ohms(choices, tables, current), choices["rs_w"], step),
+        "RS": _rs(choices, tables, current, step),
         "MP1": _mos("sg13_lv_pmos", pw, pl),
         "MP2": _mos("sg13_lv_pmos", pw, pl),
         "MSA": _mos("sg13_lv_pmos", 1.2, choices["startup_pull_l"], 1),
@@ -177,6 +163,26 @@ def vb2(devices, corner, vdd, vb1, tables, reference_point=None):
         return brentq(chain, vb1, vdd - 0.05, xtol=1e-9)
     except (ValueError, gmid.TableError) as error:
         raise BiasError(f"no VB2 at {corner.name}, {vdd:g} V for VB1 {vb1:.3f} V: {error}") from None
+
+
+def _rs(choices, tables, current, step):
+    """RS drawn so that the beta multiplier of reference() carries the current at the typical point."""
+    devices = {"MN1": _mos("sg13_lv_nmos", choices["nmos_w"], choices["nmos_l"]),
+               "MN2": _mos("sg13_lv_nmos", choices["nmos_w"] * choices["multiplier"], choices["nmos_l"]),
+               "MP1": _mos("sg13_lv_pmos", choices["pmos_w"], choices["pmos_l"]),
+               "MP2": _mos("sg13_lv_pmos", choices["pmos_w"], choices["pmos_l"])}
+
+    def missing(length):
+        devices["RS"] = {"model": "rppd", "w": choices["rs_w"], "l": length}
+        return reference(devices, TYPICAL, tables).current - current
+
+    # MN1's VGS over MN2's lies between 50 and 120 mV for a multiplier of 4 to 8 in moderate inversion
+    shortest, longest = (passives.rppd_length(volts / current, choices["rs_w"]) for volts in (0.05, 0.12))
+    try:
+        length = brentq(missing, shortest, longest, xtol=1e-4)
+    except (ValueError, BiasError) as error:
+        raise BiasError(f"no RS holds the reference at {current * 1e6:g} uA at the typical point: {error}") from None
+    return {"model": "rppd", "w": choices["rs_w"], "l": round(round(length / step) * step, 3)}
 
 
 def check(choices):

@@ -14,14 +14,14 @@ def main(argv=None):
     parser.add_argument("cells", nargs="+", metavar="CELL", help="cell to lay out: " + ", ".join(GENERATORS))
     parser.add_argument("--sizes", type=Path, default=Path("design/tia.sizes.toml"))
     parser.add_argument("--gds", type=Path, default=Path("build/gds"), help="folder for CELL.gds")
-    parser.add_argument("--work", type=Path, default=Path("build/layout"), help="folder for the files passed between laygo2 and KLayout")
+    parser.add_argument("--work", type=Path, default=Path("build/layout"), help="folder for the files passed between laygo2 and KLayout, one subfolder a cell")
     args = parser.parse_args(argv)
     try:
         for cell in args.cells:
             if cell not in GENERATORS:
                 raise LayoutError(f"no generator for cell {cell}")
             path = args.gds / f"{cell}.gds"
-            size = build(args.sizes, path, args.work / cell if len(args.cells) > 1 else args.work, GENERATORS[cell])
+            size = build(args.sizes, path, args.work / cell, GENERATORS[cell])
             print(f"{path}: {size}")
     except (SizesError, LayoutError, ValueError) as error:
         print(f"layout: {' '.join(str(error).split())}", file=sys.stderr)
