@@ -6,7 +6,8 @@ $(error PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2)
 endif
 export PDK := ihp-sg13g2
 
-CELLS := tia_core bias core_support
+# leaf cells first: tia_front is assembled from their layouts
+CELLS := tia_core bias core_support tia_stage dummy_filter dummy_input tia_front
 GUARDED := tia_core
 TABLES := build/tables/.built
 
@@ -23,7 +24,7 @@ $(VENV)/.installed: pyproject.toml
 venv: $(VENV)/.installed
 
 netlist: $(VENV)/.installed
-	$(VENV)/bin/scout-zero netlist $(CELLS) tia_stage
+	$(VENV)/bin/scout-zero netlist $(CELLS)
 
 layout: $(VENV)/.installed
 	$(PY) -m scout_zero.layout $(CELLS)

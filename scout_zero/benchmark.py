@@ -5,7 +5,7 @@ import time
 from dataclasses import replace
 from pathlib import Path
 
-from . import gmid, netlist, sizing, smallsignal, spice
+from . import gmid, netlist, sizes, sizing, smallsignal, spice, support
 
 SEED = 20261221
 
@@ -24,17 +24,20 @@ def variants(choices, count, seed=SEED):
     return found
 
 
-def model_point(choices, tables, corners):
+def model_point(choices, tables, corners, supporting):
+    """The core at every corner, as predict takes it: VB1 and VB2 held by core_support's decoupling, with the wiring."""
     devices, _ = sizing.geometry(choices, tables)
     figures = []
     for corner in corners:
-        point = sizing.bias_cell(devices, corner, corner.vdd, tables, choices.bias)
-        figures += [smallsignal.figures(point, devices, cpd, choices.wiring) for cpd in sizing.CAPACITANCES]
+        point = smallsignal.refine(sizing.bias_cell(devices, corner, corner.vdd, tables, choices.bias), tables)
+        figures += smallsignal.sweep(point, devices, sizing.CAPACITANCES, choices.wiring,
+                                     decoupling=support.returns(supporting, corner), series=choices.series)
     return devices, figures
 
 
-def spice_point(devices, corners, folder):
-    cells = netlist.render_devices(devices)
+def spice_point(devices, corners, folder, around):
+    """The core benches on the schematic; around holds the drawn support and bias cells the benches read in."""
+    cells = netlist.render_devices(devices) + around
     for corner in corners:
         setting = dict(process=corner.process, res=corner.res, cap=corner.cap, temp=corner.temp)
         where = Path(folder) / corner.name
@@ -44,24 +47,27 @@ def spice_point(devices, corners, folder):
             spice.bench("benches/core_noise.sp", cells, where / f"noise_{cpd}", params={"vdd": corner.vdd, "cpd": cpd}, **setting)
 
 
-def run(points=1000, spice_points=10, tables_folder="build/tables", folder="build/bench_model", progress=print):
+def run(points=1000, spice_points=10, tables_folder="build/tables", folder="build/bench_model", progress=print,
+        sizes_path="design/tia.sizes.toml"):
     choices = sizing.load_choices()
     tables = gmid.Tables(tables_folder)
     corners = sizing.locked_corners()
+    supporting, _ = sizes.load(sizes_path, "core_support")
+    around = netlist.render("core_support", sizes_path) + netlist.render("bias", sizes_path)
     designs = variants(choices, max(points, spice_points))
-    model_point(designs[0], tables, corners)  # read the tables before the clock starts
+    model_point(designs[0], tables, corners, supporting)  # read the tables before the clock starts
 
     started = time.perf_counter()
     kept = []
     for index, design in enumerate(designs[:points], 1):
-        kept.append(model_point(design, tables, corners)[0])
+        kept.append(model_point(design, tables, corners, supporting)[0])
         if index % 100 == 0:
             progress(f"bench-model: {index}/{points} model points")
     model = (time.perf_counter() - started) / points
 
     started = time.perf_counter()
     for index, devices in enumerate(kept[:spice_points]):
-        spice_point(devices, corners, Path(folder) / f"point_{index}")
+        spice_point(devices, corners, Path(folder) / f"point_{index}", around)
         progress(f"bench-model: {index + 1}/{spice_points} ngspice points")
     simulated = (time.perf_counter() - started) / spice_points
     return model, simulated, len(corners)

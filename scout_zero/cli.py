@@ -4,7 +4,7 @@ import argparse
 import math
 import sys
 
-from . import benchmark, gmid, macromodel, netlist, paper, passives, sizes, sizing, smallsignal, spice, study, wiring
+from . import benchmark, front_model, gmid, macromodel, netlist, paper, passives, sizes, sizing, smallsignal, spice, study, wiring
 
 
 class Parser(argparse.ArgumentParser):
@@ -80,7 +80,7 @@ def build_parser():
     model.add_argument("--pole-mhz", type=float, help="a pole after the core that does not depend on Cpd")
     model.add_argument("--no-wiring", action="store_true", help="leave out the extracted wiring, as on the schematic")
     model.add_argument("--vb2", type=float, help="hold VB2 fixed as the benches do, in V")
-    model.add_argument("--beside", help="signoff's spec/values.csv, whose tt figures are printed beside the model's")
+    model.add_argument("--beside", help="signoff's spec/values.csv, whose figures are printed beside the model's")
 
     search = commands.add_parser("study", help="score random designs around the chosen one on the model")
     search.add_argument("--designs", type=int, default=2000)
@@ -91,7 +91,7 @@ def build_parser():
     timing.add_argument("--points", type=int, default=1000)
     timing.add_argument("--spice-points", type=int, default=10)
 
-    nets = commands.add_parser("wiring", help="wiring capacitance per net of an extracted tia_core")
+    nets = commands.add_parser("wiring", help="wiring capacitance and series resistance per net of an extracted tia_core")
     nets.add_argument("netlist", nargs="?", default="build/signoff/tia/netlists/tia_core.spice")
     return parser
 
@@ -101,25 +101,40 @@ def print_model(arguments):
     choices = sizing.load_choices(arguments.choices)
     tables = gmid.Tables(arguments.tables)
     wiring = None if arguments.no_wiring else choices.wiring
+    series = None if arguments.no_wiring else choices.series
     pole = arguments.pole_mhz * 1e6 if arguments.pole_mhz is not None else None
     if pole is not None and not pole > 0:
         raise sizing.SizingError("--pole-mhz must be above zero")
+    corners = sizing.locked_corners(arguments.limits)
     lines = [f"{'corner':12} {'vdd':>5} {'cpd':>5} {'zt_dbohm':>9} {'bw_mhz':>8} {'peak_db':>8} {'in_avg_pa':>9} {'ratio':>7}"]
     rows = {}
-    for corner in sizing.locked_corners(arguments.limits):
+    for corner in corners:
         if arguments.vb2 is None:
             point = sizing.bias_cell(devices, corner, corner.vdd, tables, choices.bias)
         else:
             point = sizing.solve(devices, corner, corner.vdd, tables, vb2=arguments.vb2)
-        half, full = (smallsignal.figures(point, devices, cpd, wiring, pole) for cpd in sizing.CAPACITANCES)
+        point = smallsignal.refine(point, tables)
+        half, full = smallsignal.sweep(point, devices, sizing.CAPACITANCES, wiring, pole, series=series)
         rows[corner.name] = (half, full)
         for cpd, figure in (("0.5p", half), ("1.0p", full)):
             ratio = f"{full.bw_mhz / half.bw_mhz:7.4f}" if cpd == "1.0p" else ""
             lines.append(f"{corner.name:12} {corner.vdd:5.2f} {cpd:>5} {figure.zt_dbohm:9.3f} {figure.bw_mhz:8.1f} "
                          f"{figure.peak_db:8.3f} {figure.in_avg_pa:9.3f} {ratio}")
+
+    cells, parts = front_model.load(arguments.sizes)
+    fronts = front_model.at_corners(choices, cells, parts, tables, corners, wiring=not arguments.no_wiring)
+    lines += ["", "tia_front, V(OUTP) - V(OUTN) over the photocurrent, with the pair fed from the bias cell",
+              f"{'corner':12} {'zt_05':>7} {'zt_075':>7} {'zt_10':>7} {'bw_05':>7} {'bw_10':>7} {'ratio':>7} "
+              f"{'peak_05':>7} {'peak_10':>7} {'in_05':>7} {'in_075':>7} {'in_10':>7} {'pair_10':>7}"]
+    for name, front in fronts.items():
+        values = [*front.zt_dbohm.values(), front.bw_mhz[0.5e-12], front.bw_mhz[1.0e-12], front.retention,
+                  front.peak_db[0.5e-12], front.peak_db[1.0e-12], *front.in_avg_pa.values(), front.stage_pa[1.0e-12]]
+        lines.append(f"{name:12} " + " ".join(f"{value:7.4g}" for value in values))
     if arguments.beside:
-        lines += ["", "beside the extracted figures at tt (gates nothing)"]
+        lines += ["", "tia_core beside the extracted figures at tt (gates nothing)"]
         lines += sizing.beside(rows["tt"], arguments.beside)
+        lines += ["", "tia_front beside the extracted figures (gates nothing)"]
+        lines += front_model.beside(fronts, arguments.beside)
     print("\n".join(lines))
     return 0
 
@@ -146,9 +161,13 @@ def print_study(arguments):
 
 def print_wiring(arguments):
     totals = wiring.per_net(arguments.netlist, sizing.NETS)
+    resistances = wiring.series(arguments.netlist, sizing.NETS + ("VB1", "VB2"))
     for net, farads in totals.items():
         print(f"{net} = {farads * 1e15:.2f}")
-    print(f"# fF, every extracted capacitor on the net, from {arguments.netlist}")
+    for net, ohms in resistances.items():
+        print(f"{net}_ohms = {ohms:.4g}")
+    print(f"# fF, every extracted capacitor on the net, and ohms, from the port to the device pins in equal shares, "
+          f"from {arguments.netlist}")
     return 0
 
 
@@ -320,8 +339,10 @@ def main(argv=None):
             if arguments.points < 1 or arguments.spice_points < 1:
                 raise sizing.SizingError("--points and --spice-points must be at least 1")
             model, simulated, corners = benchmark.run(arguments.points, arguments.spice_points, progress=lambda line: print(line, flush=True))
-            print(f"model: {model * 1e3:.1f} ms a point ({corners} corners, DC point, ac and noise at 2 Cpd)")
-            print(f"ngspice: {simulated:.2f} s a point (op, ac at 2 Cpd and noise at 2 Cpd on the schematic at each corner)")
+            print(f"model: {model * 1e3:.1f} ms a point ({corners} corners, DC point, ac and noise at 2 Cpd "
+                  f"with the decoupling and wiring)")
+            print(f"ngspice: {simulated:.2f} s a point (op, ac at 2 Cpd and noise at 2 Cpd on the schematic with its support cells "
+                  f"at each corner)")
             print(f"ratio: {simulated / model:.0f}")
     except (sizes.SizesError, gmid.TableError, spice.SpiceError, paper.PaperError, sizing.SizingError, passives.PassiveError,
             wiring.WiringError, smallsignal.ModelError) as error:

@@ -7,6 +7,8 @@ import jinja2
 from . import sizes
 
 TEMPLATES = Path(__file__).parent / "templates"
+# Cells whose netlist carries the subcircuits it instantiates, each rendered from the same sizes file
+SUBCELLS = {"tia_front": ("tia_core", "core_support", "bias", "dummy_filter", "dummy_input", "tia_stage")}
 
 
 def um(value):
@@ -14,6 +16,9 @@ def um(value):
 
 
 def render(cell="tia_core", sizes_path="design/tia.sizes.toml"):
+    if cell in SUBCELLS:
+        # an assembly of cells, with no devices of its own
+        return "".join(render(inner, sizes_path) for inner in SUBCELLS[cell]) + render_devices({}, {}, cell)
     devices, scalars = sizes.load(sizes_path, cell)
     return render_devices(devices, scalars, cell)
 

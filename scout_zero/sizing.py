@@ -8,7 +8,7 @@ from pathlib import Path
 from scipy.optimize import brentq
 
 from . import bias as bias_cell_module
-from . import gmid, passives, support
+from . import dummy_filter, dummy_input, gmid, passives, stage as stage_module, support
 
 CHOICES = "design/tia.toml"
 LIMITS = "signoff/tia.limits.toml"
@@ -38,12 +38,6 @@ RULES = {
     "m2_gate_margin_v": "VDD - VB2",
     "sink_margin_v": "IN - sink drop - sink VDSAT",
 }
-STAGE_RANGES = {
-    "pair_w": (0.1499, 500.0), "pair_l": (0.1299, 10.0), "tail_w": (0.1499, 500.0), "reference_w": (0.1499, 500.0),
-    "mirror_l": (0.1299, 10.0), "reference_ua": (0.0, 5000.0), "load_w": (0.4999, 50.0), "load_ohms": (0.0, 1e5),
-    "cap_w": (1.1399, 100.0), "cap_ff": (0.0, 10000.0),
-}
-STAGE_DEVICES = ("M5", "M6", "M7", "M8", "RL1", "RL2", "CL1", "CL2")
 NETS = ("IN", "D1", "S1", "G4", "F", "OUT")
 
 
@@ -96,6 +90,9 @@ class Choices:
     stage: dict = field(default_factory=dict)
     bias_cell: dict = field(default_factory=dict)
     support: dict = field(default_factory=dict)
+    filter: dict = field(default_factory=dict)
+    front: dict = field(default_factory=dict)
+    series: dict = field(default_factory=dict)  # wiring resistance per net, ohms
 
 
 def load_choices(path=CHOICES):
@@ -107,7 +104,7 @@ def load_choices(path=CHOICES):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
-    top = _table(str(path), data, ("tia_core", "tia_stage", "bias", "core_support"))
+    top = _table(str(path), data, ("tia_core", "tia_stage", "bias", "core_support", "dummy_filter", "dummy_input"))
     core = _table(f"{path}: tia_core", top["tia_core"],
                   MOS + ("bias", "resistors", "capacitors", "rules", "wiring", "layout"))
     layout = _table("tia_core.layout", core["layout"], ("finger_width_um", "length_step_um"))
@@ -169,17 +166,22 @@ def load_choices(path=CHOICES):
     except bias_cell_module.BiasError as error:
         raise SizingError(str(error)) from None
 
-    wiring = _table("tia_core.wiring", core["wiring"], ("run",) + NETS)
+    resistive = NETS + ("VB1", "VB2")
+    wiring = _table("tia_core.wiring", core["wiring"], ("run",) + NETS + tuple(f"{net}_ohms" for net in resistive))
     run = wiring["run"]
     if not isinstance(run, str) or not run.strip():
         raise SizingError("tia_core.wiring.run must name the extraction run that gave the values")
     nets = {net: _number(f"tia_core.wiring.{net}", wiring[net], -1e-9, 1000.0) * 1e-15 for net in NETS}
-    stage = _scalars("tia_stage", top["tia_stage"], STAGE_RANGES)
-    for key in ("pair_w", "tail_w", "reference_w"):
-        fingers = stage[key] / finger
-        if abs(fingers - round(fingers)) > 1e-9:
-            raise SizingError(f"tia_stage.{key} = {stage[key]:g} um is not a whole number of {finger:g} um fingers")
-    return Choices(mos, bias, resistors, capacitors, rules, nets, finger, step, run, str(path), sink, stage, reference, drawn)
+    ohms = {net: _number(f"tia_core.wiring.{net}_ohms", wiring[f"{net}_ohms"], -1e-9, 1000.0) for net in resistive}
+    stage = _scalars("tia_stage", top["tia_stage"], stage_module.RANGES)
+    try:
+        stage_module.geometry(stage, finger, step)
+    except stage_module.StageError as error:
+        raise SizingError(str(error)) from None
+    filtering = _scalars("dummy_filter", top["dummy_filter"], dummy_filter.RANGES)
+    own = _scalars("dummy_input", top["dummy_input"], dummy_input.RANGES)
+    return Choices(mos, bias, resistors, capacitors, rules, nets, finger, step, run, str(path), sink, stage, reference, drawn,
+                   filtering, own, ohms)
 
 
 # CORNERS
@@ -283,33 +285,11 @@ def geometry(choices, tables):
 
 
 def stage_geometry(choices):
-    """The differential stage's drawn sizes: pair M5 and M6, tail M7 mirrored from M8, loads and output capacitors."""
-    stage = choices.stage
-    finger = choices.finger_width
-    load_l = _stepped(passives.rppd_length(stage["load_ohms"], stage["load_w"]), choices.length_step)
-    cap_l = _stepped(passives.cmim_length(stage["cap_ff"] * 1e-15, stage["cap_w"]), choices.length_step)
-    devices = {}
-    for name, w, l in (("M5", stage["pair_w"], stage["pair_l"]), ("M6", stage["pair_w"], stage["pair_l"]),
-                       ("M7", stage["tail_w"], stage["mirror_l"]), ("M8", stage["reference_w"], stage["mirror_l"])):
-        devices[name] = {"model": "sg13_lv_nmos", "w": w, "l": l, "ng": round(w / finger)}
-    for name in ("RL1", "RL2"):
-        devices[name] = {"model": "rppd", "w": stage["load_w"], "l": load_l}
-    for name in ("CL1", "CL2"):
-        devices[name] = {"model": "cap_cmim", "w": stage["cap_w"], "l": cap_l}
-    return devices
+    return stage_module.geometry(choices.stage, choices.finger_width, choices.length_step)
 
 
 def stage_model(choices):
-    """The pair as the small-signal model takes it."""
-    from . import smallsignal
-
-    devices = stage_geometry(choices)
-    stage = choices.stage
-    return smallsignal.Stage(
-        w=stage["pair_w"], l=stage["pair_l"], fingers=devices["M5"]["ng"], reference_ua=stage["reference_ua"],
-        tail_w=stage["tail_w"], reference_w=stage["reference_w"], mirror_l=stage["mirror_l"],
-        load_w=stage["load_w"], load_l=devices["RL1"]["l"], cap_w=stage["cap_w"], cap_l=devices["CL1"]["l"],
-    )
+    return stage_module.model(choices.stage, choices.finger_width, choices.length_step)
 
 
 # DC POINT
@@ -568,16 +548,17 @@ def predict(devices, choices, tables, corners=None, wiring=True, pole_hz=None, d
         (refused if corner.name in locked else misses).extend(found)
         dc.append(point)
     nets = choices.wiring if wiring else None
+    ohms = choices.series if wiring else None
     stage = stage_model(choices)
     for corner in corners:
-        point = next(p for p in dc if p.corner == corner and abs(p.vdd - corner.vdd) < 1e-9)
+        point = smallsignal.refine(next(p for p in dc if p.corner == corner and abs(p.vdd - corner.vdd) < 1e-9), tables)
         held = support.returns(supporting, corner) if supporting is not None else None
-        figures = [smallsignal.figures(point, devices, cpd, nets, pole_hz, decoupling=held) for cpd in CAPACITANCES]
+        figures = smallsignal.sweep(point, devices, CAPACITANCES, nets, pole_hz, decoupling=held, series=ohms)
         pair = smallsignal.stage_point(stage, corner, corner.vdd, point.nodes["OUT"], tables)
-        block = [smallsignal.block_figures(point, devices, cpd, pair, nets, BUDGET_EXTRA_PA) for cpd in CAPACITANCES]
+        block = [smallsignal.block_figures(point, devices, cpd, pair, nets, BUDGET_EXTRA_PA, ohms) for cpd in CAPACITANCES]
         if supporting is not None:
             point.currents["supply_gain"] = smallsignal.supply_gain(point, devices, support.returns(supporting, corner),
-                                                                    CAPACITANCES[1], nets).real
+                                                                    CAPACITANCES[1], nets, series=ohms).real
         ac.append((point, figures, pair, block))
     return dc, refused, misses, ac
 
@@ -590,10 +571,11 @@ def _device_lines(cell, name, device):
     return lines + [""]
 
 
-def render(devices, stage, dc, misses, ac, choices, drawn, supporting):
+def render(devices, stage, dc, misses, ac, choices, drawn, supporting, filtering=None, own=None):
     """The sizes file: drawn sizes first, then the predicted figures, every number to four digits."""
     lines = [
-        f"# tia_core, tia_stage, bias and core_support sizes, generated by scout-zero size from {choices.source}; do not edit.",
+        f"# tia_core, tia_stage, bias, core_support, dummy_filter and dummy_input sizes, generated by scout-zero size from {choices.source};",
+        "# do not edit.",
         "# Lengths and widths in um. MOS w is the total width over ng fingers.",
     ]
     for title, names in GROUPS:
@@ -602,14 +584,30 @@ def render(devices, stage, dc, misses, ac, choices, drawn, supporting):
             lines += _device_lines("tia_core", name, devices[name])
         lines.pop()
     lines += ["", "# DIFFERENTIAL STAGE",
-              "# Pair M5 and M6, tail M7 mirrored from M8, loads RL1 and RL2, output capacitors CL1 and CL2."]
-    for name in STAGE_DEVICES:
+              "# Pair M5 and M6, each two units in ABBA order with the dummies MXL and MXR at the ends, tail M7",
+              "# mirrored from M8, loads RL1 and RL2, output capacitors CL1 and CL2."]
+    for name in stage_module.DEVICES:
         lines += _device_lines("tia_stage", name, stage[name])
     lines.pop()
     for cell, title, found in (("bias", "BIAS CELL", drawn), ("core_support", "CORE SUPPORT", supporting)):
         lines += ["", f"# {title}"]
         for name, device in found.items():
             lines += _device_lines(cell, name, device)
+        lines.pop()
+    if filtering is not None:
+        parts, vdd_units, gain, spread = filtering
+        lines += ["", "# DUMMY FILTER",
+                  f"# RF into ten MIM units, the first vdd_units to VDD and the rest, shortened, to VSS, matching the",
+                  f"# core output's supply gain of {gain:.4f} at tt from the model. Corner {spread[('typ', 27)] / 1e6:.3f} MHz at typ and 27 C,",
+                  f"# {min(spread.values()) / 1e6:.3f} to {max(spread.values()) / 1e6:.3f} MHz over the passive corners.",
+                  "[dummy_filter]", f"vdd_units = {vdd_units}", ""]
+        for name, device in parts.items():
+            lines += _device_lines("dummy_filter", name, device)
+        lines.pop()
+    if own is not None:
+        lines += ["", "# DUMMY INPUT", "# CDUM stands in for the photodiode at the dummy core's input."]
+        for name, device in own.items():
+            lines += _device_lines("dummy_input", name, device)
         lines.pop()
     lines += ["", "# PREDICTED DC POINT",
               "# From the gm/ID tables and the kit's rppd model, with no DC current in R1 and VB2 from the",
@@ -681,7 +679,15 @@ def write(choices_path=CHOICES, out="build/design/tia.sizes.toml", tables_folder
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     partial = out.with_suffix(".part")
-    partial.write_text(render(devices, stage_geometry(choices), dc, misses, ac, choices, drawn, supporting))
+    typical = next(point for point, *_ in ac if point.corner.name == "tt")
+    gain = typical.currents["supply_gain"]
+    try:
+        parts, vdd_units = dummy_filter.geometry(choices.filter, gain, choices.length_step)
+    except dummy_filter.FilterError as error:
+        raise SizingError(str(error)) from None
+    filtering = (parts, vdd_units, gain, dummy_filter.corners(choices.filter, parts))
+    own = dummy_input.geometry(choices.front, choices.length_step)
+    partial.write_text(render(devices, stage_geometry(choices), dc, misses, ac, choices, drawn, supporting, filtering, own))
     partial.replace(out)
     return out, dc, refused, misses, ac
 

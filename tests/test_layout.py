@@ -8,7 +8,7 @@ import pytest
 
 from scout_zero import sizes
 from scout_zero.layout.technology import PITCH
-from scout_zero.layout.tia_core import klayout
+from scout_zero.layout.place import klayout
 
 ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "tia.sizes.toml"

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from conftest import CASES, ROOT, standin_bench
-from scout_zero import cli, gmid, netlist, sizes, sizing, smallsignal, spice, wiring, support
+from scout_zero import cli, front_model, gmid, netlist, sizes, sizing, smallsignal, spice, wiring, support
 
 CAPACITANCES = {"0.5p": 0.5e-12, "1.0p": 1.0e-12}
 
@@ -21,7 +21,7 @@ def test_model_against_the_core_benches(tmp_path, tables, name):
     corner = {corner.name: corner for corner in sizing.locked_corners()}[name]
     devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
     # the schematic has no wiring, and VB2 comes from the bias cell as the benches' stand-in sets it
-    point = sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias)
+    point = smallsignal.refine(sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias), tables)
     setting = dict(process=corner.process, res=corner.res, cap=corner.cap, temp=corner.temp)
     cells = netlist.render()
     ac = spice.bench(standin_bench("core_ac.sp", tmp_path / "decks"), cells, tmp_path / "ac", params={"vdd": corner.vdd}, **setting)
@@ -30,8 +30,43 @@ def test_model_against_the_core_benches(tmp_path, tables, name):
         noise = spice.bench(standin_bench("core_noise.sp", tmp_path / "decks"), cells, tmp_path / f"noise_{tag}",
                             params={"vdd": corner.vdd, "cpd": cpd}, **setting)
         assert model.zt_dbohm == pytest.approx(ac.figure(f"zt_{tag}_dbohm"), abs=0.3)
-        assert model.bw_mhz == pytest.approx(ac.figure(f"bw_{tag}_mhz"), rel=0.08)
-        assert model.in_avg_pa == pytest.approx(noise.figure("in_avg_pa"), rel=0.08)
+        assert model.bw_mhz == pytest.approx(ac.figure(f"bw_{tag}_mhz"), rel=0.03)
+        assert model.in_avg_pa == pytest.approx(noise.figure("in_avg_pa"), rel=0.03)
+
+
+def test_refined_devices_against_ngspice(tmp_path, tables):
+    corner = sizing.locked_corners()[0]
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    point = sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias)
+    refined = smallsignal.refine(point, tables)
+    lines = ["* M1 and M2 of tia_core at the model's DC point", spice.kit_models()]
+    for name in ("M1", "M2"):
+        at, drawn = point.devices[name], devices[name]
+        lines += [f"vs_{name} s_{name} 0 {at.vsb}", f"vg_{name} g_{name} 0 {at.vsb + at.vgs}",
+                  f"vd_{name} d_{name} 0 {at.vsb + at.vds}",
+                  f"x{name} d_{name} g_{name} s_{name} 0 sg13_lv_nmos w={drawn['w']}u l={drawn['l']}u ng={drawn['ng']}"]
+    lines += [".control", "op"]
+    lines += [f"let {name}_{figure} = @n.x{name}.nsg13_lv_nmos[{figure}]\nprint {name}_{figure}"
+              for name in ("M1", "M2") for figure in ("gm", "gds", "cdg")]
+    result = spice.run("\n".join(lines + [".endc", ".end"]), tmp_path, "devices")
+    for name in ("M1", "M2"):
+        device = refined.devices[name]
+        # M1 and M2 sit in the knee, where the table's own gds reads up to a fifth high
+        assert device.gm == pytest.approx(result.figure(f"{name}_gm"), rel=0.02)
+        assert device.gds == pytest.approx(result.figure(f"{name}_gds"), rel=0.05)
+        assert device.cdg == pytest.approx(result.figure(f"{name}_cdg"), rel=0.15)
+
+
+def test_the_drain_share_moves_charge_from_source_to_drain():
+    device = smallsignal.Device(gm=4e-3, gmb=0.4e-3, gds=0.4e-3, cgs=0.0, cgd=0.0, cgb=0.0, cdb=0.0, csb=0.0, cdg=6e-15,
+                                sid=0.0, sfl=0.0)
+    network = smallsignal.Network(("D", "G", "S"))
+    smallsignal.mos(network, device, "D", "G", "S")
+    drain, gate, source = (network.index[node] for node in "DGS")
+    # a rising gate draws part of the channel's new electrons through the drain, so the current into the drain falls
+    assert network.c[drain, gate] == pytest.approx(-6e-15)
+    assert network.c[drain, source] == pytest.approx(6e-15 * 1.1)
+    assert network.c[drain] + network.c[source] == pytest.approx(np.zeros(3))
 
 
 # THE NETWORK ITSELF
@@ -204,3 +239,160 @@ def test_supply_gain_falls_as_more_decoupling_returns_to_vdd(tables):
     to_ground = smallsignal.supply_gain(point, devices, {"VB1": (7e-12, 0.0), "VB2": (2e-12, 0.0)}, 1.0e-12)
     to_supply = smallsignal.supply_gain(point, devices, {"VB1": (4e-12, 3e-12), "VB2": (0.5e-12, 1.5e-12)}, 1.0e-12)
     assert to_ground.real > 1 > to_supply.real
+
+
+# BATCHED SOLVE
+def per_frequency(network, frequencies, output):
+    """Rows of the inverse solved one frequency at a time, as the model did before the batched solve."""
+    rows = []
+    for frequency in frequencies:
+        matrix = network.g + 2j * math.pi * frequency * network.c
+        rows.append(np.linalg.solve(matrix.T, output))
+    return np.array(rows)
+
+
+def test_batched_figures_equal_those_solved_one_frequency_at_a_time(tables):
+    corner = sizing.locked_corners()[0]
+    choices = sizing.load_choices()
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    supporting, _ = sizes.load(ROOT / "design/tia.sizes.toml", "core_support")
+    point = sizing.bias_cell(devices, corner, corner.vdd, tables, choices.bias)
+    held = support.returns(supporting, corner)
+    batched = smallsignal.sweep(point, devices, sizing.CAPACITANCES, choices.wiring, decoupling=held, series=choices.series)
+    for cpd, found in zip(sizing.CAPACITANCES, batched):
+        network = smallsignal.with_cpd(smallsignal.core_network(point, devices, choices.wiring, held, choices.series), cpd)
+        output = np.zeros(len(network.nodes))
+        output[network.index["OUT"]] = 1.0
+        z = per_frequency(network, smallsignal.AC, output)[:, network.index["IN"]]
+        adjoint = per_frequency(network, smallsignal.NOISE, output)
+        density = np.zeros(len(smallsignal.NOISE))
+        for a, b, white, flicker in network.noise:
+            transfer = (adjoint[:, a] if a is not None else 0) - (adjoint[:, b] if b is not None else 0)
+            density += np.abs(transfer) ** 2 * (white + flicker / smallsignal.NOISE)
+        density /= np.abs(adjoint[:, network.index["IN"]]) ** 2
+        expected = smallsignal.summary(z, density)
+        for name in ("zt_dbohm", "bw_mhz", "peak_db", "in_avg_pa"):
+            assert getattr(found, name) == pytest.approx(getattr(expected, name), rel=1e-9, abs=1e-12), name
+
+
+def test_a_frequency_whose_residual_stays_large_is_solved_directly(monkeypatch):
+    network = quiet()
+    network.conductance("IN", None, 1e-3)
+    network.conductance("OUT", None, 1e-3)
+    network.capacitor("IN", None, 1e-12)
+    network.transconductance("OUT", None, "IN", None, 10e-3)
+    expected = smallsignal.transimpedance(network, np.array([1e6, 1e9]))
+    # no refinement and no residual passes, so every frequency falls to the direct solve
+    monkeypatch.setattr(smallsignal, "REFINEMENTS", 0)
+    monkeypatch.setattr(smallsignal, "BACKWARD", -1.0)
+    assert smallsignal.transimpedance(network, np.array([1e6, 1e9])) == pytest.approx(expected, rel=1e-12)
+
+
+# SERIES WIRING RESISTANCE
+def test_a_series_resistance_of_zero_leaves_the_network_alone(tables):
+    corner = sizing.locked_corners()[0]
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    point = sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias)
+    alone = smallsignal.build(point, devices, 1e-12)
+    zero = smallsignal.build(point, devices, 1e-12, series={net: 0.0 for net in sizing.NETS})
+    assert zero.nodes == alone.nodes
+    assert np.array_equal(zero.g, alone.g) and np.array_equal(zero.c, alone.c)
+
+
+def test_a_series_resistance_sits_between_the_port_and_the_devices(tables):
+    corner = sizing.locked_corners()[0]
+    devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
+    point = sizing.bias_cell(devices, corner, corner.vdd, tables, sizing.load_choices().bias)
+    network = smallsignal.build(point, devices, 1e-12, wiring={"IN": 20e-15}, series={"IN": 50.0, "VB1": 10.0})
+    assert network.nodes[-2:] == ("IN'", "VB1'")
+    port, inner = network.index["IN"], network.index["IN'"]
+    # Cpd and half the wiring stay at the port; 50 ohm joins it to the devices, and makes its own noise
+    assert network.g[port, inner] == pytest.approx(-1 / 50.0, rel=1e-12)
+    assert network.c[port, port] == pytest.approx(1e-12 + 10e-15, rel=1e-12)
+    assert any({a, b} == {port, inner} and white == pytest.approx(4 * gmid.BOLTZMANN * 300.15 / 50.0, rel=1e-9)
+               for a, b, white, _ in network.noise)
+    alone = smallsignal.figures(point, devices, 1e-12)
+    behind = smallsignal.figures(point, devices, 1e-12, series={"IN": 50.0})
+    assert behind.in_avg_pa > alone.in_avg_pa
+
+
+# TIA_FRONT AGAINST NGSPICE
+@pytest.fixture(scope="module")
+def front(tables, tmp_path_factory):
+    """The model and ngspice on the rendered tia_front schematic at tt, without wiring as on the schematic."""
+    corner = sizing.locked_corners()[0]
+    assert corner.name == "tt"
+    choices = sizing.load_choices()
+    cells, parts = front_model.load(ROOT / "design/tia.sizes.toml")
+    model = front_model.at_corners(choices, cells, parts, tables, [corner], wiring=False)["tt"]
+    folder = tmp_path_factory.mktemp("front")
+    deck = netlist.render("tia_front")
+    setting = dict(process=corner.process, res=corner.res, cap=corner.cap, temp=corner.temp)
+    ac = spice.bench(CASES / "front_model_ac.sp", deck, folder / "ac", params={"vdd": corner.vdd}, **setting)
+    noise = spice.bench(CASES / "front_model_noise.sp", deck, folder / "noise", params={"vdd": corner.vdd, "cpd": "1.0p"},
+                        **setting)
+    return model, ac, noise
+
+
+@pytest.mark.parametrize("tag, cpd", [("05", 0.5e-12), ("10", 1.0e-12)])
+def test_front_bandwidth_against_ngspice(front, tag, cpd):
+    model, ac, _ = front
+    assert model.bw_mhz[cpd] == pytest.approx(ac.figure(f"bw_{tag}_mhz"), rel=0.03)
+
+
+def test_front_noise_against_ngspice(front):
+    model, _, noise = front
+    assert model.in_avg_pa[1.0e-12] == pytest.approx(noise.figure("in_avg_pa"), rel=0.03)
+
+
+def test_front_transimpedance_against_ngspice(front):
+    model, ac, _ = front
+    assert model.zt_dbohm[0.5e-12] == pytest.approx(ac.figure("zt_05_dbohm"), abs=0.3)
+    assert model.zt_dbohm[1.0e-12] == pytest.approx(ac.figure("zt_10_dbohm"), abs=0.3)
+
+
+# TIA_FRONT BESIDE THE EXTRACTED FIGURES
+def front_figures(zt, bw_05, bw_10, noise):
+    return front_model.FrontFigures({cpd: zt for cpd in front_model.CAPACITANCES}, {0.5e-12: bw_05, 1.0e-12: bw_10},
+                                    {0.5e-12: 0.0, 1.0e-12: 0.0}, {cpd: noise for cpd in front_model.CAPACITANCES},
+                                    {cpd: 2.0 for cpd in front_model.CAPACITANCES})
+
+
+def test_front_beside_reads_every_corner():
+    models = {name: front_figures(69.0, 1540.0, 1300.0, 10.0) for name in ("tt", "ss_slow")}
+    lines = front_model.beside(models, CASES / "front_values.csv")
+    assert len(lines) == 1 + 2 * len(front_model.BESIDE) + 2 + len(front_model.BESIDE)
+    # tt: 1540 against 1400 MHz, and 1300 against 1400 * 0.84 at 1.0 pF
+    assert lines[4].split()[-2:] == ["+10.0", "%"]
+    assert lines[5].split()[-2:] == [f"{(1300 / (1400 * 0.84) - 1) * 100:+.1f}", "%"]
+    # the worst bandwidth at 0.5 pF is tt's +10.0 %, not ss_slow's +6.2 %
+    assert lines[-6].split() == ["tt", "bw", "0.5", "pF", "+10.0", "%"]
+
+
+def test_front_worst_error_is_picked_in_both_orders():
+    assert front_model.worst({"tt": 0.02, "ss_slow": -0.05}) == ("ss_slow", -0.05)
+    assert front_model.worst({"tt": -0.05, "ss_slow": 0.02}) == ("tt", -0.05)
+    assert front_model.worst({"tt": 0.05, "ss_slow": -0.05}) == ("tt", 0.05)
+    with pytest.raises(smallsignal.ModelError):
+        front_model.worst({"tt": math.nan})
+
+
+@pytest.mark.parametrize("text, reason", [
+    (None, "no such file"),
+    ((CASES / "front_values_garbled.csv").read_text(), "does not parse"),
+    ((CASES / "front_values.csv").read_text().replace("front_retention,ss_slow", "front_retention,ss_hot"),
+     "no front_retention at ss_slow"),
+    ((CASES / "front_values.csv").read_text().replace("ss_slow cpd=0.75p", "ss_slow cpd=0.8p"),
+     "no front_noise at ss_slow cpd=0.75p"),
+    ("\n".join(line for line in (CASES / "front_values.csv").read_text().splitlines() if ",ss_slow" not in line),
+     "no figures at ss_slow"),
+    ((CASES / "front_values.csv").read_text().replace("front_bandwidth,tt,1400", "front_bandwidth,tt,0"),
+     "leaves no relative error"),
+])
+def test_front_beside_refuses_a_missing_or_garbled_file(tmp_path, text, reason):
+    path = tmp_path / "values.csv"
+    if text is not None:
+        path.write_text(text)
+    models = {corner.name: front_figures(69.0, 1540.0, 1300.0, 10.0) for corner in sizing.locked_corners()}
+    with pytest.raises(smallsignal.ModelError, match=reason):
+        front_model.beside(models, path)

@@ -1,4 +1,4 @@
-from .tia_core import Cell
+from .place import Cell
 
 CELL = "bias"
 

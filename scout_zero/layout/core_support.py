@@ -1,7 +1,7 @@
 import numpy as np
 
-from .technology import PITCH, WIRE
-from .tia_core import Cell
+from .place import Cell, row, split_pin, strap, wire
+from .technology import PITCH
 
 CELL = "core_support"
 
@@ -51,47 +51,11 @@ TERMINALS = {
 ORDER = ("IN", "F", "G4", "VB1", "VB2", "VBP", "SG", "INR", "DEG", "VT", "ST", "VA", "VB", "VC", "SA", "SB", "SC", "X", "Y",
          "VDD", "VSS")
 PORTS = ("VDD", "VSS", "IN", "F", "G4", "VB1", "VB2", "VBP")
-EDGES = {"IN": "left", "F": "left", "G4": "left", "VB1": "left", "VB2": "left", "VBP": "right"}
+EDGES = {"IN": "left", "F": "left", "G4": "left", "VB1": "left", "VB2": "left", "VBP": "right", "VDD": "right"}
 # The decoupling of VB1 and VB2 returns through VDD and VSS, so all four nets are strapped (trunk width, column step
 # and lines kept clear, in grid lines)
 STRAPS = {"VB1": (3, 3, 0), "VB2": (3, 2, 0), "VDD": (3, 3, 0), "VSS": (3, 3, 0)}
 DEVICE_OPTIONS = {"MK": {"inner_source": True}, **{name: {"parallel_vias": True} for name in ("CD1a", "CD1b", "CD1c", "CD2")}}
-
-
-def row(plan, names, column, line, transforms=None):
-    """Units side by side from a column on one line; the column after the last."""
-    for name in names:
-        plan.place(name, column, line, (transforms or {}).get(name, "R0"))
-        column = plan.right(name)
-    return column
-
-
-def split_pin(plan, net, name, pin, parts):
-    """Hand the router a long Metal2 strap as several pins, so that each part gets a column of its own."""
-    (x0, y0), (x1, y1) = np.sort(plan.design.elements[name].pins[pin].xy, axis=0).tolist()
-    plan.pins[net] = [entry for entry in plan.pins[net] if entry[1] != [[x0, y0], [x1, y1]]]
-    step = (x1 - x0) / parts
-    for part in range(parts):
-        plan.pins[net].append(("Metal2", [[round(x0 + part * step), y0], [round(x0 + (part + 1) * step), y1]]))
-
-
-def strap(plan, net, lines, low, high):
-    """Metal4 wires on neighbouring lines from column low to high, each handed to the router as a pin of the net.
-
-    The wires are also joined by a Metal3 column at low, which the router does not know of, so low must be a column
-    that no pin can reach, such as the cell's left edge.
-    """
-    for line in lines:
-        wire(plan, net, line, low, high)
-        plan.design.via(grid=plan.grids["routing_34"], mn=[low, line])
-    plan.design.route(grid=plan.grids["routing_34"], mn=[[low, min(lines)], [low, max(lines)]])
-
-
-def wire(plan, net, line, low, high):
-    """A Metal4 wire from column low to high, handed to the router as a pin of the net."""
-    plan.design.route(grid=plan.grids["routing_34"], mn=[[low, line], [high, line]])
-    plan.pins[net].append(("Metal4", [[low * PITCH - WIRE // 2, line * PITCH - WIRE // 2],
-                                      [high * PITCH + WIRE // 2, line * PITCH + WIRE // 2]]))
 
 
 def floorplan(plan):

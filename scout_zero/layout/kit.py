@@ -148,6 +148,10 @@ def nmos(layout, spec, pitch):
     source_line, drain_line = strap_lines(unit, spec, bottom, finger)
     left = pitch // 2
     width = unit.up(active.width() + 2 * left)
+    # A narrow unit rounds up to the grid on its right. With align set to right the spare room goes to the left
+    # instead, so that the unit's active area ends as close to its right-hand neighbour as two full units do.
+    if spec.get("align", "left") == "right":
+        left = width - pitch // 2 - active.width()
     shift = pya.Vector(left - active.left, bottom - active.bottom)
     unit.place(cell, shift.x, shift.y)
     strips = [box.moved(shift) for box in strips]
@@ -386,6 +390,42 @@ def merge(units_path, design_path, gds_path):
     print(f"{box.width():.2f} x {box.height():.2f} um")
 
 
+def assemble(design_path, gds_path):
+    """Built cells placed once each without their labels, so that only the block's own labels name nets."""
+    design = json.loads(open(design_path).read())
+    layout = pya.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(design["name"])
+    made = {}
+    for cell, path in design["cells"].items():
+        source = pya.Layout()
+        source.read(path)
+        tops = source.top_cells()
+        if len(tops) != 1 or tops[0].name != cell:
+            raise RuntimeError(f"{path} must hold the one top cell {cell}")
+        target = layout.create_cell(cell)
+        target.copy_tree(tops[0])
+        made[cell] = target
+    for index in layout.layer_indexes():
+        if layout.get_info(index).datatype == LABEL:
+            for cell in made.values():
+                for child in [cell.cell_index()] + list(cell.called_cells()):
+                    layout.cell(child).shapes(index).clear()
+    for placed in design["instances"]:
+        top.insert(pya.CellInstArray(made[placed["cell"]].cell_index(), pya.Trans(pya.Vector(*placed["xy"]))))
+    for rect in design["rects"]:
+        (x0, y0), (x1, y1) = rect["box"]
+        top.shapes(layout.layer(*LAYERS[rect["layer"]])).insert(pya.Box(x0, y0, x1, y1))
+    for label in design["labels"]:
+        number = LAYERS[label["layer"]][0]
+        (x0, y0), (x1, y1) = label["box"]
+        top.shapes(layout.layer(number, PIN)).insert(pya.Box(x0, y0, x1, y1))
+        top.shapes(layout.layer(number, LABEL)).insert(pya.Text(label["text"], pya.Trans(pya.Vector((x0 + x1) // 2, (y0 + y1) // 2))))
+    write(layout, gds_path)
+    box = top.dbbox()
+    print(f"{box.width():.2f} x {box.height():.2f} um")
+
+
 def write(layout, path):
     options = pya.SaveLayoutOptions()
     options.format = "GDS2"
@@ -398,5 +438,7 @@ if MODE == "units":
     draw_units(globals()["request"], globals()["gds"], globals()["table"])
 elif MODE == "merge":
     merge(globals()["units"], globals()["design"], globals()["gds"])
+elif MODE == "assemble":
+    assemble(globals()["design"], globals()["gds"])
 elif MODE is not None:
     raise SystemExit(f"kit.py: unknown mode {MODE}")

@@ -9,9 +9,13 @@ X{{ name }} {{ a }} {{ b }} VSS rppd w={{ um(dev[name].w) }} l={{ um(dev[name].l
 {%- macro cap(name, top, bottom) %}
 X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ um(dev[name].w) }} l={{ um(dev[name].l) }}
 {%- endmacro %}
-* pair
-{{- mos("M5", "OUTN", "INP", "TAIL", "VSS") }}
-{{- mos("M6", "OUTP", "INN", "TAIL", "VSS") }}
+* pair, ABBA with a dummy at each end
+{{- mos("MXL", "VSS", "VSS", "VSS", "VSS") }}
+{{- mos("M5a", "OUTN", "INP", "TAIL", "VSS") }}
+{{- mos("M6a", "OUTP", "INN", "TAIL", "VSS") }}
+{{- mos("M6b", "OUTP", "INN", "TAIL", "VSS") }}
+{{- mos("M5b", "OUTN", "INP", "TAIL", "VSS") }}
+{{- mos("MXR", "VSS", "VSS", "VSS", "VSS") }}
 * tail mirror
 {{- mos("M7", "TAIL", "IREF", "VSS", "VSS") }}
 {{- mos("M8", "IREF", "IREF", "VSS", "VSS") }}
