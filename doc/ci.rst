@@ -43,7 +43,7 @@ gm/ID tables
 Model against ngspice
 ---------------------
 
-``taskset -c 3 scout-zero bench-model`` at commit 07cdc4e, on one core: the small-signal model took 35.6 ms a point for 1,000 designs, each at five corners with its DC point, ac and noise at two Cpd. ngspice took 4.73 s a point for ten of them (op, ac at both Cpd and noise at both Cpd on the schematic at each corner). The model is 133 times faster, from this one run.
+``taskset -c 7 make bench-model`` on the tree of commit 11584dc, on one core while other jobs used the rest of the machine: the small-signal model took 89.1 ms a point for 1,000 designs, each at five corners with its DC point, the refined device values, and ac and noise at two Cpd with the decoupling and the wiring. ngspice took 11.21 s a point for ten of them (op, ac at both Cpd and noise at both Cpd on the schematic of the core with its support cells, at each corner). The model is 126 times faster, from this one run. Earlier runs: 133 times at commit 07cdc4e, and 65 times at commit 53d48cd, when the frequencies were still solved one at a time.
 
 Single benches on the extracted core
 ------------------------------------

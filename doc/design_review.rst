@@ -102,13 +102,13 @@ The second review of the plan found four faults (DR11 to DR14) after the first c
    * - DR11
      - The differential stage's pole moves with rppd and cmim, down to about 0.82 of its tt value at ss_slow, and the pair's input capacitance loads the core output through R5 as a second pole. Two poles near 1 GHz fail the 900 MHz row at ss_slow.
      - high
-     - The study models the pair from the tables with its loads and output capacitors at each corner, and its input capacitance on the core output. The chosen stage's pole sits at 1.64 GHz at ss_slow, where retention still holds 0.83 with the chosen C2, and R5 times the pair's input and OUT's wiring is 32 ps at tt (doc/sizing.rst). The stage's layout waits for tia_front.
-     - core_stage_ac: the schematic pair behind the extracted core at five corners, with stretch rows for bandwidth (1103 MHz at ss_slow), retention (0.831 at least), peaking and transimpedance, all met at commit 3d838fd. tests/test_smallsignal.py holds the pair's model to ngspice.
+     - The study models the pair from the tables with its loads and output capacitors at each corner, and its input capacitance on the core output. The chosen stage's pole sits at 1.64 GHz at ss_slow, where retention still holds 0.83 with the chosen C2, and R5 times the pair's input and OUT's wiring is 32 ps at tt (doc/sizing.rst). In tia_front the stage is drawn, and its output capacitors were cut from 150 to 115 fF once its own extracted wiring had lowered the pole (doc/tia_front.rst).
+     - front_bandwidth, front_retention, front_peaking and front_transimpedance on the extracted tia_front at five corners: 1084 MHz at ss_slow, retention 0.845 at least (signoff run at commit 11584dc). Before, the bench core_stage_ac put the schematic pair behind the extracted core (1103 MHz at ss_slow, commit 3d838fd); it gave way to the front benches. tests/test_smallsignal.py holds the pair's model to ngspice.
    * - DR12
      - The noise budget left out the offset loop's injection through the dummy node and the dummy core below its filter corner, together 3 to 4 pA/rtHz at ss_slow.
      - medium
-     - A lower filter resistor with a larger transconductor at the same loop gain, a filter corner near 1 MHz, and both terms in the noise model and the budget. Not built yet (ocl, tia_front, and their terms in the model).
-     - The model's terms against ngspice .noise of the block: not built yet.
+     - A filter corner of 1.5 MHz at typ with the resistor set by the corner and the capacitance by the area (kT/C), and both terms in the noise model. The offset loop's injection waits for ocl.
+     - The noise split of the extracted tia_front at ss_slow with 1.0 pF (doc/sizing.rst): RF 0.11 % and the dummy core 0.03 % of the power (signoff run at commit 11584dc). tests/test_smallsignal.py holds the tia_front model's noise to ngspice on the schematic at tt within 3 %. The loop's term waits for ocl.
    * - DR13
      - The first sizing took rppd from its sheet value alone. The kit adds 35 ohm um over W at each end, so a 2 um wide load is about 15 % above its sheet value.
      - medium
@@ -123,7 +123,7 @@ The second review of the plan found four faults (DR11 to DR14) after the first c
 Review before the block is built
 --------------------------------
 
-The third review of the plan found five faults (DR15 to DR19) before the support cells and tia_front were drawn. The rows below cover the part that lives in the core and its support cells. DR18 and DR19 belong to tia_front and are not built yet.
+The third review of the plan found five faults (DR15 to DR19) before the support cells and tia_front were drawn. DR15 to DR17 live in the core and its support cells, DR17 to DR19 in tia_front.
 
 .. list-table::
    :header-rows: 1
@@ -138,7 +138,7 @@ The third review of the plan found five faults (DR15 to DR19) before the support
      - A decoupling capacitor of ten times Cgs1 lets M1's gate follow IN by about 9 %, and the core's noise power grows 10 to 13 %.
      - high
      - scout_zero.support sizes VB1's decoupling from the divider at tt for k of 1 % and the solver holds it to 2 % at every corner and supply (1.3 to 2.0 % in the sizes file). MD1 is thin-oxide NMOS capacitance and three MIM units return to VDD. The servo's output resistance sets VB1's corner, its loop crosses unity at 46 to 92 kHz. VB1 is strapped wide in tia_core (2.4 ohm to the gates) and in core_support (6 to 7 ohm to the MIM units, 1.5 ohm to MD1), and the path between the two cells becomes one extracted net in tia_front (signoff/pending, wiring levers).
-     - core_noise at every locked corner on the extracted cells (11.16 pA/rtHz at worst, ss_slow with 1.0 pF, at commit a29875f), the split of the core's noise before and after in doc/sizing.rst, and the k of every point in design/tia.sizes.toml. front_noise waits for tia_front.
+     - core_noise at every locked corner on the extracted cells (11.16 pA/rtHz at worst, ss_slow with 1.0 pF, at commit a29875f), the split of the core's noise before and after in doc/sizing.rst, and the k of every point in design/tia.sizes.toml. front_noise on the extracted tia_front: 11.55 pA/rtHz at worst (ss_slow, 1.0 pF, signoff run at commit 11584dc) against the block budget of 11.6.
    * - DR16
      - The sink and the servo both act on IN. A sink faster than a hundredth of the servo leaves the servo without margin, and a sink that starts conducting holds the core dead after a ramp.
      - high
@@ -148,4 +148,14 @@ The third review of the plan found five faults (DR15 to DR19) before the support
      - With every gate capacitor returned to VSS the core's output follows VDD by about 1.4 at 10 MHz, which the dummy filter's split capacitor cannot match.
      - medium
      - Three MIM units of VB1's decoupling and one of VB2's are returned to VDD.
-     - core_supply_gain: 0.59 to 0.72 at the five corners on the extracted cells, against 0 to 1. The small-signal model carries VDD, VB1 and VB2 as nodes and computes it for the sizes file (0.61 to 0.71). tests/test_smallsignal.py holds it to ngspice on the schematic at tt (0.642 against 0.643) and checks that it falls below 1 only when decoupling returns to VDD. front_psr waits for tia_front.
+     - core_supply_gain: 0.59 to 0.72 at the five corners on the extracted cells, against 0 to 1. The small-signal model carries VDD, VB1 and VB2 as nodes and computes it for the sizes file (0.61 to 0.71). tests/test_smallsignal.py holds it to ngspice on the schematic at tt (0.642 against 0.643) and checks that it falls below 1 only when decoupling returns to VDD. The dummy filter's split is matched at tt to the model's 0.637 (six 20 x 30 um units to VDD, four shortened ones to VSS): front_psr reads -20.007 dB at tt against -20 dB (signoff run at commit 11584dc), the residue being the phase of the core's supply gain, which no split can follow.
+   * - DR18
+     - The stage's pole figures came from the first core, and a pole at 0.95 GHz at ss_slow would put the chosen core's block at 840 to 880 MHz at 0.5 pF.
+     - medium
+     - The pole was taken from the chosen core's sweep (1.64 GHz at ss_slow with 150 fF a side), and bounded below on the extracted block. The drawn stage's wiring and the block's wiring on OUTM brought the block to 1010 MHz at ss_slow, so the output capacitors were cut to 115 fF.
+     - front_bandwidth at the five locked corners on the extracted tia_front: 1084 MHz at worst (ss_slow), with retention 0.845 at least (signoff run at commit 11584dc).
+   * - DR19
+     - The dummy input holds only 0.25 to 0.3 pF, so the dummy core's loop gain stands about 8 dB above the main core's at 0.5 pF, and an oscillation would show only in a transient.
+     - medium
+     - A fixed 0.5 pF of MIM (CDUM, the cell dummy_input) at the dummy core's input.
+     - front_quiet: tia_front from its operating point, kicked by a 10 mV step on VDD, swings 0.067 mV at ss_slow and 0.104 mV at ff_fast over the last 50 ns of 200 ns, against 1 mV (signoff run at commit 11584dc). The startup and offset benches of tia wait for ocl.

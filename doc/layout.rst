@@ -1,12 +1,12 @@
 Layout of tia_core
 ==================
 
-The layout of ``tia_core`` is generated from ``design/tia.sizes.toml`` and nothing else but the PDK. Every device is drawn by the kit's own PCells, laygo2 places the devices on a grid and routes them, and KLayout writes ``build/gds/tia_core.gds`` with the top cell ``tia_core``. A change of sizes needs only a new run. The support cells ``core_support`` and ``bias`` go through the same flow, each with its own floorplan module under scout_zero/layout/ (doc/layout_core_support.rst, doc/layout_bias.rst), and ``make layout`` builds all three.
+The layout of ``tia_core`` is generated from ``design/tia.sizes.toml`` and nothing else but the PDK. Every device is drawn by the kit's own PCells, laygo2 places the devices on a grid and routes them, and KLayout writes ``build/gds/tia_core.gds`` with the top cell ``tia_core``. A change of sizes needs only a new run. The support cells ``core_support`` and ``bias``, the stage ``tia_stage``, ``dummy_filter`` and ``dummy_input`` go through the same flow, each with its own floorplan module under scout_zero/layout/ (doc/layout_core_support.rst, doc/layout_bias.rst, doc/layout_stage.rst). The shared part of the flow is scout_zero/layout/place.py. ``tia_front`` is assembled from the built cells (doc/layout_front.rst), and ``make layout`` builds it last.
 
 Flow
 ----
 
-``make layout`` runs ``.venv/bin/python -m scout_zero.layout tia_core bias core_support``. The generator takes three steps, and the files passed between them are kept in ``build/layout/CELL/``.
+``make layout`` runs ``.venv/bin/python -m scout_zero.layout`` on every cell, the leaf cells first. The generator takes three steps, and the files passed between them are kept in ``build/layout/CELL/``.
 
 #. KLayout (``klayout -zz -r scout_zero/layout/kit.py`` with ``KLAYOUT_PATH`` set to ``$PDK_ROOT/ihp-sg13g2/libs.tech/klayout``) draws one unit cell for each device of the sizes file, the tie cells and the routing vias into ``units.gds``. The device geometry comes from the PCells ``nmos``, ``pmos``, ``rppd``, ``cmim``, ``ptap1`` and ``ntap1`` of the library ``SG13_dev``, with parameters given as strings such as ``'2u'``. The unit size and the pin shapes of each cell go to ``units.json``.
 #. laygo2 reads ``units.json`` as ``NativeInstanceTemplate`` objects, places them on the placement grid, routes them on Metal3 and Metal4 with vias down to their Metal2 pins and writes the design to ``tia_core.json``.

@@ -8,7 +8,7 @@ Only the block's labels name nets. Both cores carry labels such as IN and OUT, a
 Floorplan
 ---------
 
-The block is 374.75 x 179.95 um.
+The block is 376.56 x 177.95 um.
 
 .. list-table::
    :header-rows: 1
@@ -37,6 +37,8 @@ The block is 374.75 x 179.95 um.
 
 The pair's axis is the vertical centre line of XSTAGE. The dummy core's outline is the mirror of the main core's about it within 0.1 um, because the cells are placed by the boxes of their units, which lie slightly inside their drawn outlines. The gap between the stage and the main core is chosen so that the dummy group's channel starts right of the main support cell.
 
+The region right of the dummy support cell and under the filter, about 58 x 100 um on the far side from IN, is left free for the offset loop's low-pass.
+
 Each group keeps three free bands:
 
 - a 10 um channel left of the support cell for the VB1 and VB2 straps
@@ -54,13 +56,13 @@ The cells use Metal1 to Metal4. Between cells we route on Metal5, TopMetal1 and 
    * - net
      - route
    * - IN, IND
-     - Metal5 up the left edge from the support cell's IN trunk to the core's
+     - Metal5 up the left edge from the support cell's IN trunk to the core's, three Via4 at each end. The block's IN label sits on the core's own IN trunk, where the cell had its label, so no via lies between the photodiode and M1
    * - FM, FD, G4M, G4D
      - Metal5 down from the core's trunk to a track in the gap, then left to the support cell's trunk
    * - VB1M, VB1D
-     - Metal5 0.8 um wide from the core's VB1 trunk into the channel and down to the gap, then a TopMetal1 strap 2 um wide down the channel to the support cell's VB1 trunk (three Via4 across it) and, for VB1M, on to the bias
+     - Metal5 1.2 um wide from the core's VB1 trunk (six Via4) into the channel and down to the gap, then a TopMetal1 strap 3 um wide down the channel to the support cell's VB1 trunk (three Via4 across it) and, for VB1M, on to the bias
    * - VB2
-     - one TopMetal1 strap 2 um wide in the gap above both support cells, joined to both cores' VB2 trunks (four Via4 each), with a TopMetal1 column down each channel to the support cells and the bias
+     - one TopMetal1 strap 2 um wide in the gap above both support cells, joined to both cores' VB2 trunks (six Via4 each), with a TopMetal1 column down each channel to the support cells and the bias
    * - VBP
      - a TopMetal1 strap in the gap above the bias, with a Metal5 riser into the free right part of each support cell
    * - ISTG
@@ -70,7 +72,7 @@ The cells use Metal1 to Metal4. Between cells we route on Metal5, TopMetal1 and 
    * - DF
      - Metal5 from the filter, TopMetal1 over the dummy core's upper half, Metal5 down beside the dummy channel and across the stage to INN
    * - VDD, VSS
-     - a TopMetal2 rail along the top (VDD) and one along the bottom (VSS), each joined by a 2 um stub to a stack on every cell's supply trunk
+     - a TopMetal2 rail along the top (VDD) and one along the bottom (VSS), each joined by a 4 um stub to a stack on every cell's supply trunk: four Via4, four TopVia1 and two TopVia2
 
 A TopMetal1 route keeps 1.4 um from a MIM unit's box, which with the unit's own 0.3 um margin is the TM1.b space to the unit's top plate strap, and a Metal5 route stays outside the box. DF only drives gates, and the TopMetal1 of the filter's top plates would break the kit's antenna rule Ant.b on the pair's INN, so ``dummy_filter`` carries an NMOS held off (MA, 2/0.5 um) whose drain is the net's diode. The kit's ``dantenna`` diode was tried first, and Magic crashed in the resistance extraction of every cell that held it.
 
@@ -79,11 +81,13 @@ Checks
 
 ``Block.check()`` runs before the GDS is written and refuses the layout with the first finding. It compares only the shapes that the block draws: two nets closer than the layer's space on Metal5, TopMetal1 or TopMetal2 or their vias, a notch between two pieces of one net, and a route too close to a MIM unit. It names the nets, so a floorplan error shows at once, and the kit's DRC deck remains the check of record. ``tests/test_assembly.py`` holds it to a case just past each space and keep-out in both directions, and ``tests/test_layout_front.py`` builds the block and checks its top cell, its parts, its port labels on metal, that no cell label is left and that the dummy core mirrors the main core.
 
-Run on the layout of this page: ``signoff run signoff/tia.toml`` gave drc, lvs and pex PASS for all seven cells, and ``make check-antenna`` was clean on every cell, ``tia_front`` included.
+Run on the layout of this page (commit 11584dc): ``signoff run signoff/tia.toml`` gave drc, lvs and pex PASS for all seven cells, and ``make check-antenna`` was clean on every cell, ``tia_front`` included.
+
+The first assembly had single vias on every landing and stack and IN labelled on the block's route. Its wiring carried 9.0 % of the input noise power at ss_slow with 1.0 pF, 2.4 % of it on IN alone (a single Via4 and 9.3 ohm between the label and M1). The via arrays, the wider VB1 strap and the label on the core's trunk brought the wiring to 5.8 % (doc/tia_front.rst).
 
 Limits
 ------
 
 - IN leaves the main core's guard ring to reach the sink and the servo in ``core_support``. The ring check runs on ``tia_core``, where the one port wire may leave the ring, and not on the block.
-- The block is 67,400 um2, against the 150 x 150 um target of the whole ``tia``. The two support cells take 17,400 um2 and the filter 7,700 um2.
-- The VB1 and VB2 paths from each core to its decoupling now include the block's straps. Their series resistance was not measured on the extracted block.
+- The block is 67,000 um2, against the 150 x 150 um target of the whole ``tia``. The two support cells take 17,400 um2 and the filter 7,700 um2.
+- VB1M still carries 1.8 % of the input noise power at ss_slow with 1.0 pF. Its effective series resistance on the extracted block is 3.1 ohm from the block's strap to M1's gates, and most of the path to MD1 lies inside ``core_support``.

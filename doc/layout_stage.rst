@@ -128,7 +128,7 @@ Sizes
    * - CL1, CL2
      - cap_cmim
      - 10
-     - 9.9
+     - 7.6
      -
 
 Ports
@@ -171,7 +171,9 @@ The ten MIM units stand in two rows of five, CF1 to CF5 at the bottom and CF6 to
 
 The top plates are all OUT. The bottom plates of the first ``vdd_units`` units go to VDD and the rest to VSS, and ``terminals()`` in the generator builds the terminals from that scalar of the sizes file, as the netlist template does. A value that is not a whole number from 0 to 10, or a missing one, stops the run with one line on stderr. With ``vdd_units = 6`` CF1 to CF6 are on VDD, which puts one VDD unit in the upper row.
 
-OUT is routed first, then IN, VDD and VSS, and the trunks of OUT and IN reach the left edge. The OUT trunk runs along the bottom edge under the whole row, and the columns from the upper row's top plates are about 34 um long. The filter's corner is near 1.5 MHz, so the resistance of this wiring does not matter.
+MA, an NMOS of 2 / 0.5 um with its gate, source and bulk on VSS, stands right of RF with its drain on OUT. It is the antenna diode of OUT in ``tia_front``, where OUT drives only the pair's gates and meets the TopMetal1 of the ten top plates (doc/layout_front.rst).
+
+OUT is routed first, then IN, VDD and VSS, and the trunks of OUT and IN reach the left edge. VSS reaches the right edge, so that ``tia_front`` can land on it outside the MIM units. The OUT trunk runs along the bottom edge under the whole row, and the columns from the upper row's top plates are about 34 um long. The filter's corner is near 1.5 MHz, so the resistance of this wiring does not matter.
 
 .. list-table::
    :header-rows: 1
@@ -183,7 +185,7 @@ OUT is routed first, then IN, VDD and VSS, and the trunks of OUT and IN reach th
    * - RF
      - rppd
      - 1
-     - 48.6
+     - 48.2
    * - CF1 to CF6
      - cap_cmim
      - 20
@@ -191,7 +193,11 @@ OUT is routed first, then IN, VDD and VSS, and the trunks of OUT and IN reach th
    * - CF7 to CF10
      - cap_cmim
      - 20
-     - 25.1
+     - 25.7
+   * - MA
+     - sg13_lv_nmos
+     - 2
+     - 0.5
 
 .. list-table::
    :header-rows: 1
@@ -209,8 +215,8 @@ OUT is routed first, then IN, VDD and VSS, and the trunks of OUT and IN reach th
      - 21.9, 0.6
      - none
    * - VSS
-     - 45.3, 34.8
-     - none
+     - 117.9, 0
+     - right
 
 Kit and shared code
 -------------------
@@ -225,7 +231,7 @@ We built ``tia_core``, ``bias`` and ``core_support`` from one copy of the source
 Results
 -------
 
-The figures below come from the sizes file of the table above and these commands:
+The figures below come from the sizes of the first layout (CL1 and CL2 9.9 um long, RF 48.6 um, CF7 to CF10 25.1 um, no MA) and these commands. The cells of commit 11584dc, with the sizes of the tables above, passed drc, lvs and pex in ``signoff run signoff/tia.toml`` on its tree, and the antenna check in ``make check-antenna``.
 
 .. code-block:: sh
 
@@ -288,5 +294,4 @@ Limits
 ------
 
 - The stage's outputs are not equal in length, for the reasons above, and the extraction puts 0.9 fF more wiring on OUTN than on OUTP.
-- The stage was not simulated with its extracted netlist. The pair's balance was judged by the extracted capacitance only.
-- The sizes file is still changing. The layout follows it, but the positions in the tables hold for the sizes above only.
+- The stage is simulated only inside the extracted ``tia_front`` (doc/tia_front.rst). Its balance on its own was judged by the extracted capacitance only.

@@ -445,6 +445,147 @@ Attempts on the target of 11.2 pA/rtHz for the core with its support cells at ev
      - 11.16, the worst of the five corners and both capacitances (met)
      - signoff run at commit a29875f
 
+tia_front
+---------
+
+The cells added in tia_front are sized by their own modules from design/tia.toml, and ``scout-zero size`` writes them into the sizes file with the others.
+
+- scout_zero.stage: the pair of pair_w a side, drawn as two units of half its fingers each (M5a, M5b, M6a, M6b) and one dummy finger at each end, the tail M7 and the reference M8, the loads and the output capacitors. It refuses a load whose two ends (35 ohm um over W each at the kit's values) exceed 3 % of load_ohms, and a pair that does not split into two units of whole fingers. At 6 um the ends are 2.6 % of 444 ohm.
+- scout_zero.dummy_filter: ten MIM units, the first ones of unit_w x unit_l to VDD. Their count is the core output's supply gain at tt from the model times ten, rounded, and the units to VSS are shortened so that the VDD share of the capacitance equals that gain (0.637 with the refined model, six units of 20 x 30 um and four of 20 x 25.7 um). RF then sets corner_mhz on the whole capacitance, and the module refuses a corner outside lowest_mhz to highest_mhz at any pairing of the passive corners and the locked temperatures (1.23 to 1.86 MHz against 1 to 5 MHz).
+- scout_zero.dummy_input: CDUM, a MIM of ff (500 fF) at width w.
+
+The stage's output capacitors were first sized at cap_ff = 150 fF from the study. On the extracted block the bandwidth at 0.5 pF and ss_slow read 1010 MHz, against the plan's 1.0 GHz there, because the stage's own wiring and OUTM's lower both of the block's poles. Runs of that corner's front_ac deck with CL scaled in the extracted netlist gave 1036, 1053 and 1070 MHz at 8.4, 7.4 and 6.4 um of length, with retention 0.840, 0.835 and 0.831. We took cap_ff = 115 fF (7.6 um), and the next signoff run read 1084 MHz and 0.845 there.
+
+Noise split of the block
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Share of the input noise power of the extracted tia_front at ss_slow with 1.0 pF, 11.55 pA/rtHz, from ngspice's per-device noise summary of signoff's front_noise deck (signoff run at commit 11584dc, the deck run again by hand with the summary on). The devices of the flat extraction were grouped by reading the nets of each device, and each wire resistor by its net. The core's column is the last one of the table above (11.16 pA/rtHz, the core's deck at commit a29875f).
+
+.. list-table::
+   :header-rows: 1
+
+   * - source
+     - core, 11.16
+     - tia_front, 11.55
+   * - M1 channel noise
+     - 44.2 %
+     - 41.5 %
+   * - Rin
+     - 11.0 %
+     - 10.1 %
+   * - R3
+     - 10.3 %
+     - 9.6 %
+   * - M2
+     - 10.8 %
+     - 10.2 %
+   * - bleed
+     - 6.2 %
+     - 5.8 %
+   * - R5, R1, R2, R4
+     - 10.4 %
+     - 9.6 %
+   * - M3, M4
+     - 3.7 %
+     - 3.5 %
+   * - differential stage (pair, tail, loads)
+     - none
+     - 3.6 %
+   * - dummy filter resistor RF
+     - none
+     - 0.11 %
+   * - dummy core and its support cell
+     - none
+     - 0.04 %
+   * - devices of the main support cell and the bias
+     - 0.2 %
+     - 0.2 %
+   * - wiring of VB1 (both cells and the block's strap)
+     - 0.6 %
+     - 1.8 %
+   * - wiring of IN
+     - 0.7 %
+     - 0.7 %
+   * - wiring of VDD and VSS (cells and the block's rails)
+     - 0.3 %
+     - 1.7 %
+   * - wiring of OUTM and DF into the pair
+     - none
+     - 0.9 %
+   * - other wiring (D1, S1, F, G4, VB2, the stage)
+     - 1.8 %
+     - 0.8 %
+
+The stage adds 2.2 pA/rtHz in quadrature, as the model's 2.23 predicted, and the dummy path together stays under 0.5 pA/rtHz, inside the budget's 0.4 for the dummy core and 0.8 for the loop with RF. The block's own wiring costs more than the budget allowed for: VB1's path to its decoupling, the supply rails and the wires into the pair's inputs. The first assembly's wiring carried 9.0 % of the power, and with via arrays on every landing, a wider VB1 strap and IN labelled on the core's own trunk it carries 5.8 %.
+
+The block model beside the extraction
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+scout_zero.front_model carries both cores with their decoupling, CDUM, the dummy filter into DF and the pair's input capacitance, gain and pole. With wiring, the main core takes the figures of [tia_front.wiring] in design/tia.toml, which ``scout-zero wiring --front`` prints from an extracted tia_front: the capacitance and series resistance of IN, D1, S1, G4, F and OUT, and those of VB1 and VB2. OUT's resistance sits between the core's devices and the pair's gate. Each stage output carries 50 fF of bench load plus the mean wiring of OUTP and OUTN (18.2 fF). The dummy core keeps the wiring of tia_core, and ``--no-wiring`` leaves out every wiring figure, as on the schematic.
+
+Worst error over the five locked corners from ``scout-zero model --beside build/signoff/tia/spec/values.csv`` on the tree of commit 11584dc, against signoff run signoff/tia.toml on the same tree:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - worst corner
+     - error
+   * - transimpedance at 0.5, 0.75 and 1.0 pF
+     - ff_hot_low
+     - -0.72 dB
+   * - bandwidth at 0.5 pF
+     - ff_fast
+     - +17.0 %
+   * - bandwidth at 1.0 pF
+     - ff_fast
+     - +14.3 %
+   * - retention
+     - ss_slow
+     - -2.5 %
+   * - noise at 0.5 pF
+     - ss_slow
+     - -0.9 %
+   * - noise at 0.75 pF
+     - ss_slow
+     - -1.6 %
+   * - noise at 1.0 pF
+     - ss_slow
+     - -2.4 %
+
+The block's own wiring took 2 to 3 % off the model's bandwidth (tt at 0.5 pF from 1637 to 1589 MHz against 1359 MHz extracted), so the model still reads it 15 to 17 % high. We ran ngspice by hand on edited copies of the extracted netlist at tt with the ac sweep of benches/front_ac.sp to find the rest. Bandwidth at 0.5 pF:
+
+.. list-table::
+   :header-rows: 1
+
+   * - netlist
+     - bandwidth (MHz)
+     - transimpedance (dBOhm)
+   * - extracted
+     - 1359
+     - 69.69
+   * - extracted, every coupling capacitor split to ground on both sides
+     - 1343
+     - 69.69
+   * - extracted, wiring capacitors removed
+     - 1371
+     - 69.68
+   * - extracted, wiring resistors at 1 mOhm
+     - 1478
+     - 69.05
+   * - extracted, both
+     - 1491
+     - 69.05
+   * - schematic
+     - 1625
+     - 69.11
+
+- The couplings and the wiring capacitance move the bandwidth by about 1 %. In the model the same capacitance takes 3.7 % at tt (1659 to 1598 MHz with the series resistance left at zero).
+- The wiring resistance takes 8 % and adds 0.64 dB of transimpedance, close to the model's transimpedance error (-0.60 dB at tt). It is spread over the nets: shorting VDD, VSS, OUTM or IN alone gives back about 1 to 2 % each, and VDD and VSS alone move the transimpedance by -0.78 and +0.84 dB. One series resistance per net between port and devices takes only 0.5 % in the model, and the rails are AC ground there.
+- The extracted devices take another 8 % from the schematic's bandwidth. Magic writes one instance per 2 um finger with pre_layout=0, while the tables hold a ten-finger device with the kit's default pre_layout=1. At tt, VGS 0.6 V and VDS 0.4 V, one such finger has 0.44 fF of intrinsic cgs and overlaps of 1.00 and 0.98 fF on source and drain, against 0.68, 0.91 and 0.88 fF a finger in the tables, so gate-drain capacitance grows while gate-source capacitance shrinks. The extracted netlist without its wiring reads 1265 MHz with pre_layout=1 on every instance. Adding these differences to the model's devices a finger at a time took only 4 % from its bandwidth (1589 to 1522 MHz at tt).
+
+To come within 10 %, the model must carry the extracted form of the devices (tables of one-finger devices at pre_layout=0) and the wiring resistance in its place, the rails included. The real part of the pair's input and core_support's gates on IN, F and G4 are still left out.
+
 Speed
 -----
 

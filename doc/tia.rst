@@ -1,7 +1,7 @@
 Design notes: tia_core
 ======================
 
-``tia_core`` is the single-ended core of the zero-pole cancellation TIA, the cascode, common-source and shunt-series stage of the paper's Fig. 2 ("1-Gb/s zero-pole cancellation CMOS transimpedance amplifier for Gigabit Ethernet applications", section 3) redrawn for SG13G2 at 1.2 V. The full block ``tia`` will hold two of them (main and dummy), a differential stage, an offset loop and a bias reference. Today each core is drawn with its support cell ``core_support`` (servo, start-up, decoupling, photocurrent sink) and the bias cell ``bias``, and the differential stage ``tia_stage`` exists as a schematic behind it. VB1, VB2, F and G4 are ports of the core so that the support cells can reach them.
+``tia_core`` is the single-ended core of the zero-pole cancellation TIA, the cascode, common-source and shunt-series stage of the paper's Fig. 2 ("1-Gb/s zero-pole cancellation CMOS transimpedance amplifier for Gigabit Ethernet applications", section 3) redrawn for SG13G2 at 1.2 V. The full block ``tia`` will hold two of them (main and dummy), a differential stage, an offset loop and a bias reference. Each core is drawn with its support cell ``core_support`` (servo, start-up, decoupling, photocurrent sink), and the cell ``tia_front`` joins the main and dummy cores with the bias cell ``bias``, the dummy filter and the differential stage ``tia_stage`` (doc/tia_front.rst). VB1, VB2, F and G4 are ports of the core so that the support cells can reach them.
 
 Circuit
 -------
@@ -54,7 +54,7 @@ M1 is a common-gate input with its source on IN, so the gain A from IN to the ga
 
 Every MOS finger is 2 um wide. The sizes are those of the retention and noise study (doc/sizing.rst), written by ``scout-zero size`` from design/tia.toml.
 
-The differential stage ``tia_stage`` (views/tia_stage.spice) is an NMOS pair M5 and M6 of 40 / 0.13 um (20 fingers each) with rppd loads RL1 and RL2 of 6 x 10 um, a cap_cmim CL1 and CL2 of 10 x 9.9 um on each output, and a tail M7 of 48 / 0.5 um mirrored from M8 of 4 / 0.5 um. Its gain is 2.0 to 2.7 and its pole 1.6 to 2.3 GHz over the corners. It has no layout yet.
+The differential stage ``tia_stage`` (views/tia_stage.spice) is an NMOS pair M5 and M6 of 40 / 0.13 um, each drawn as two units of 10 fingers in the order ABBA with a dummy at each end, with rppd loads RL1 and RL2 of 6 x 10 um, a cap_cmim CL1 and CL2 on each output, and a tail M7 of 48 / 0.5 um mirrored from M8 of 4 / 0.5 um. Its gain is 2.0 to 2.7 over the corners. It is drawn and measured inside ``tia_front`` (doc/tia_front.rst), where its output capacitors came down from 150 to 115 fF.
 
 Support cells
 -------------
@@ -128,8 +128,8 @@ The benches under benches/ instantiate the core, core_support and bias (benches/
      - supply_gain, the real part of V(OUT) over a 1 V AC on VDD at 10 MHz
    * - core_tran
      - swing_mv over the second period of PRBS7 at 1.25 Gb/s, 0 to 20 uA, Cpd 1.0 pF
-   * - core_stage_ac
-     - the same ac figures of V(OUTP) - V(OUTN) with the schematic tia_stage behind the extracted core, 50 fF on each output, its other input at OUT through a 100 kHz low-pass and its tail reference from the bias cell
+   * - core_stage_ac (until commit dc8298f)
+     - the same ac figures of V(OUTP) - V(OUTN) with the schematic tia_stage behind the extracted core, 50 fF on each output, its other input at OUT through a 100 kHz low-pass and its tail reference from the bias cell; it gave way to the benches of tia_front
 
 Extracted figures
 -----------------

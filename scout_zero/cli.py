@@ -91,8 +91,9 @@ def build_parser():
     timing.add_argument("--points", type=int, default=1000)
     timing.add_argument("--spice-points", type=int, default=10)
 
-    nets = commands.add_parser("wiring", help="wiring capacitance and series resistance per net of an extracted tia_core")
-    nets.add_argument("netlist", nargs="?", default="build/signoff/tia/netlists/tia_core.spice")
+    nets = commands.add_parser("wiring", help="wiring capacitance and series resistance per net of an extracted tia_core or tia_front")
+    nets.add_argument("netlist", nargs="?", help="the extracted netlist, by default that of the cell under build/signoff/tia")
+    nets.add_argument("--front", action="store_true", help="the [tia_front.wiring] table from an extracted tia_front")
     return parser
 
 
@@ -160,14 +161,22 @@ def print_study(arguments):
 
 
 def print_wiring(arguments):
-    totals = wiring.per_net(arguments.netlist, sizing.NETS)
-    resistances = wiring.series(arguments.netlist, sizing.NETS + ("VB1", "VB2"))
-    for net, farads in totals.items():
-        print(f"{net} = {farads * 1e15:.2f}")
-    for net, ohms in resistances.items():
-        print(f"{net}_ohms = {ohms:.4g}")
+    cell = "tia_front" if arguments.front else "tia_core"
+    netlist = arguments.netlist or f"build/signoff/tia/netlists/{cell}.spice"
+    capacitive, resistive = sizing.NETS, sizing.NETS + sizing.BIASES
+    names = {net: net for net in resistive}
+    if arguments.front:
+        capacitive, resistive = capacitive + sizing.STAGE_OUTPUTS, resistive + sizing.STAGE_OUTPUTS
+        names = wiring.FRONT
+    totals = wiring.per_net(netlist, [names[net] for net in capacitive])
+    resistances = wiring.series(netlist, [names[net] for net in resistive])
+    print(f"[{cell}.wiring]")
+    for net in capacitive:
+        print(f"{net} = {totals[names[net]] * 1e15:.2f}")
+    for net in resistive:
+        print(f"{net}_ohms = {resistances[names[net]]:.4g}")
     print(f"# fF, every extracted capacitor on the net, and ohms, from the port to the device pins in equal shares, "
-          f"from {arguments.netlist}")
+          f"from {netlist}")
     return 0
 
 

@@ -42,12 +42,19 @@ def parts(filter_devices, input_devices):
     return Parts(resistor["w"], resistor["l"], units, (input_devices["CDUM"]["w"], input_devices["CDUM"]["l"]))
 
 
-def pair_at(stage, bias_choices, drawn, corner, vdd, input_v, tables):
+def pair_at(stage, bias_choices, drawn, corner, vdd, input_v, tables, load=smallsignal.LOAD):
     """The pair fed from the bias cell's ISTG: the cell's reference at the corner, scaled by stage_ua over
-    reference_ua, in place of the stage's own reference."""
+    reference_ua, in place of the stage's own reference. load is on each output beside the stage's own cmim."""
     reference = bias.reference(drawn, corner, tables, vdd).current
     fed = replace(stage, reference_ua=reference * 1e6 * bias_choices["stage_ua"] / bias_choices["reference_ua"])
-    return fed, smallsignal.stage_point(fed, corner, vdd, input_v, tables)
+    return fed, smallsignal.stage_point(fed, corner, vdd, input_v, tables, load)
+
+
+def output_load(block):
+    """The bench's load on each output and the mean of the two outputs' wiring, F."""
+    if block is None:
+        return smallsignal.LOAD
+    return smallsignal.LOAD + sum(block.farads[net] for net in sizing.STAGE_OUTPUTS) / len(sizing.STAGE_OUTPUTS)
 
 
 # NETWORK
@@ -70,15 +77,23 @@ def join(named):
     return joined
 
 
-def network(point, devices, pair, front, supporting, wiring=None, series=None):
+def network(point, devices, pair, front, supporting, wiring=None, series=None, block=None):
     """Both cores with their decoupling, CDUM at the dummy's input, the filter into DF and the pair's input on OUTM
-    and DF; Cpd is added later at M.IN."""
+    and DF; Cpd is added later at M.IN.
+
+    wiring and series are the dummy core's, and the main core's too unless block gives the main core's own as drawn
+    in tia_front. OUT's series resistance then sits between the core's devices and the pair's gate.
+    """
     corner = point.corner
+    main_wiring, main_series = wiring, series
+    if block is not None:
+        main_wiring = {net: block.farads[net] for net in sizing.NETS}
+        main_series = {net: block.ohms[net] for net in sizing.NETS + sizing.BIASES}
     decoupling = support.returns(supporting, corner)
     # The pair's input is a fixed capacitance here, without the real part its Miller term takes near the pair's pole,
     # and core_support's gates on IN, F and G4 are left out. At 0.5 pF each moves the bandwidth by several per cent,
     # the two in opposite directions, so they must be added together.
-    main = smallsignal.core_network(point, devices, wiring, decoupling, series, load=pair.input_cap)
+    main = smallsignal.core_network(point, devices, main_wiring, decoupling, main_series, load=pair.input_cap)
     dummy = smallsignal.core_network(point, devices, wiring, decoupling, series, load=0.0)
     filtering = smallsignal.Network(("OUT", "DF"))
     ohms = passives.rppd_ohms(front.filter_ohms_w, front.filter_ohms_l, corner.res, corner.temp)
@@ -96,10 +111,10 @@ def network(point, devices, pair, front, supporting, wiring=None, series=None):
     return join((("M", main, {}), ("D", dummy, {}), ("F", filtering, {"OUT": "D.OUT", "DF": "DF"}), ("D", dummy_input, {})))
 
 
-def figures(point, devices, pair, front, supporting, wiring=None, series=None, capacitances=CAPACITANCES):
+def figures(point, devices, pair, front, supporting, wiring=None, series=None, capacitances=CAPACITANCES, block=None):
     """V(OUTP) - V(OUTN) over the photocurrent into the main core's IN: V(OUTM) - V(DF) from the network, times the
     pair's gain and pole. The pair's input-referred noise is added to that of the network in power."""
-    base = network(point, devices, pair, front, supporting, wiring, series)
+    base = network(point, devices, pair, front, supporting, wiring, series, block)
     output = np.zeros(len(base.nodes))
     output[base.index["M.OUT"]] = 1.0
     output[base.index["DF"]] = -1.0
@@ -133,14 +148,16 @@ def load(sizes_path):
 
 
 def at_corners(choices, cells, front, tables, corners, wiring=True):
-    """FrontFigures by corner name, each at the corner's own supply."""
+    """FrontFigures by corner name, each at the corner's own supply; with wiring the main core and the stage outputs
+    carry tia_front's own, the dummy core that of tia_core."""
+    block = choices.front_wiring if wiring else None
     found = {}
     for corner in corners:
         point = smallsignal.refine(sizing.bias_cell(cells["tia_core"], corner, corner.vdd, tables, choices.bias), tables)
         _, pair = pair_at(sizing.stage_model(choices), choices.bias_cell, cells["bias"], corner, corner.vdd,
-                          point.nodes["OUT"], tables)
+                          point.nodes["OUT"], tables, output_load(block))
         found[corner.name] = figures(point, cells["tia_core"], pair, front, cells["core_support"],
-                                     choices.wiring if wiring else None, choices.series if wiring else None)
+                                     choices.wiring if wiring else None, choices.series if wiring else None, block=block)
     return found
 
 

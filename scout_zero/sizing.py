@@ -39,6 +39,8 @@ RULES = {
     "sink_margin_v": "IN - sink drop - sink VDSAT",
 }
 NETS = ("IN", "D1", "S1", "G4", "F", "OUT")
+BIASES = ("VB1", "VB2")
+STAGE_OUTPUTS = ("OUTP", "OUTN")
 
 
 class SizingError(ValueError):
@@ -74,6 +76,13 @@ def _scalars(where, value, ranges):
     return {key: _number(f"{where}.{key}", table[key], *ranges[key]) for key in ranges}
 
 
+@dataclass(frozen=True)
+class Wiring:
+    run: str
+    farads: dict  # per net
+    ohms: dict  # series resistance per net
+
+
 @dataclass
 class Choices:
     mos: dict
@@ -93,6 +102,7 @@ class Choices:
     filter: dict = field(default_factory=dict)
     front: dict = field(default_factory=dict)
     series: dict = field(default_factory=dict)  # wiring resistance per net, ohms
+    front_wiring: Wiring = None  # the main core's nets and the stage outputs as drawn in tia_front
 
 
 def load_choices(path=CHOICES):
@@ -104,7 +114,8 @@ def load_choices(path=CHOICES):
         data = tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from None
-    top = _table(str(path), data, ("tia_core", "tia_stage", "bias", "core_support", "dummy_filter", "dummy_input"))
+    top = _table(str(path), data, ("tia_core", "tia_stage", "bias", "core_support", "dummy_filter", "dummy_input",
+                                   "tia_front"))
     core = _table(f"{path}: tia_core", top["tia_core"],
                   MOS + ("bias", "resistors", "capacitors", "rules", "wiring", "layout"))
     layout = _table("tia_core.layout", core["layout"], ("finger_width_um", "length_step_um"))
@@ -166,13 +177,9 @@ def load_choices(path=CHOICES):
     except bias_cell_module.BiasError as error:
         raise SizingError(str(error)) from None
 
-    resistive = NETS + ("VB1", "VB2")
-    wiring = _table("tia_core.wiring", core["wiring"], ("run",) + NETS + tuple(f"{net}_ohms" for net in resistive))
-    run = wiring["run"]
-    if not isinstance(run, str) or not run.strip():
-        raise SizingError("tia_core.wiring.run must name the extraction run that gave the values")
-    nets = {net: _number(f"tia_core.wiring.{net}", wiring[net], -1e-9, 1000.0) * 1e-15 for net in NETS}
-    ohms = {net: _number(f"tia_core.wiring.{net}_ohms", wiring[f"{net}_ohms"], -1e-9, 1000.0) for net in resistive}
+    core_wiring = _wiring("tia_core.wiring", core["wiring"], NETS, NETS + BIASES)
+    block = _table(f"{path}: tia_front", top["tia_front"], ("wiring",))
+    front_wiring = _wiring("tia_front.wiring", block["wiring"], NETS + STAGE_OUTPUTS, NETS + BIASES + STAGE_OUTPUTS)
     stage = _scalars("tia_stage", top["tia_stage"], stage_module.RANGES)
     try:
         stage_module.geometry(stage, finger, step)
@@ -180,8 +187,19 @@ def load_choices(path=CHOICES):
         raise SizingError(str(error)) from None
     filtering = _scalars("dummy_filter", top["dummy_filter"], dummy_filter.RANGES)
     own = _scalars("dummy_input", top["dummy_input"], dummy_input.RANGES)
-    return Choices(mos, bias, resistors, capacitors, rules, nets, finger, step, run, str(path), sink, stage, reference, drawn,
-                   filtering, own, ohms)
+    return Choices(mos, bias, resistors, capacitors, rules, core_wiring.farads, finger, step, core_wiring.run, str(path), sink,
+                   stage, reference, drawn, filtering, own, core_wiring.ohms, front_wiring)
+
+
+def _wiring(where, value, capacitive, resistive):
+    """A wiring table: the run that extracted it, fF per net and series ohms (net_ohms) per net."""
+    table = _table(where, value, ("run",) + capacitive + tuple(f"{net}_ohms" for net in resistive))
+    run = table["run"]
+    if not isinstance(run, str) or not run.strip():
+        raise SizingError(f"{where}.run must name the extraction run that gave the values")
+    farads = {net: _number(f"{where}.{net}", table[net], -1e-9, 1000.0) * 1e-15 for net in capacitive}
+    ohms = {net: _number(f"{where}.{net}_ohms", table[f"{net}_ohms"], -1e-9, 1000.0) for net in resistive}
+    return Wiring(run, farads, ohms)
 
 
 # CORNERS

@@ -14,6 +14,11 @@ class WiringError(ValueError):
     pass
 
 
+# the main core's nets and the stage outputs by their names in the extracted tia_front
+FRONT = {"IN": "IN", "D1": "xmain_d1", "S1": "xmain_s1", "G4": "G4M", "F": "FM", "OUT": "OUTM", "VB1": "VB1M",
+         "VB2": "VB2", "OUTP": "OUTP", "OUTN": "OUTN"}
+
+
 def _farads(word, where):
     match = re.fullmatch(rf"({NUMBER})([fpnuam]?)f?", word.lower())
     if not match:

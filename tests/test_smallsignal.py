@@ -351,6 +351,40 @@ def test_front_transimpedance_against_ngspice(front):
     assert model.zt_dbohm[1.0e-12] == pytest.approx(ac.figure("zt_10_dbohm"), abs=0.3)
 
 
+# TIA_FRONT WITH ITS OWN WIRING
+def test_the_main_core_takes_the_wiring_of_tia_front(tables):
+    corner = sizing.locked_corners()[0]
+    choices = sizing.load_choices()
+    cells, parts = front_model.load(ROOT / "design/tia.sizes.toml")
+    point = smallsignal.refine(sizing.bias_cell(cells["tia_core"], corner, corner.vdd, tables, choices.bias), tables)
+    _, pair = front_model.pair_at(sizing.stage_model(choices), choices.bias_cell, cells["bias"], corner, corner.vdd,
+                                  point.nodes["OUT"], tables)
+    arguments = (point, cells["tia_core"], pair, parts, cells["core_support"], choices.wiring, choices.series)
+    alone, drawn = front_model.network(*arguments), front_model.network(*arguments, block=choices.front_wiring)
+    block = choices.front_wiring
+
+    def diagonal(network, node):
+        return network.c[network.index[node], network.index[node]]
+
+    # half of OUT's wiring stays with the pair's gate, 12.53 ohm before the core's devices
+    assert diagonal(drawn, "M.OUT") - diagonal(alone, "M.OUT") == pytest.approx(
+        (block.farads["OUT"] - choices.wiring["OUT"]) / 2, rel=1e-9)
+    assert drawn.g[drawn.index["M.OUT"], drawn.index["M.OUT'"]] == pytest.approx(-1 / block.ohms["OUT"], rel=1e-12)
+    # the dummy core keeps tia_core's wiring
+    assert diagonal(drawn, "D.OUT") == pytest.approx(diagonal(alone, "D.OUT"), rel=1e-12)
+
+
+def test_the_stage_outputs_carry_their_wiring_beside_the_bench_load(tables):
+    block = sizing.load_choices().front_wiring
+    assert front_model.output_load(None) == smallsignal.LOAD
+    assert front_model.output_load(block) == pytest.approx(smallsignal.LOAD + (17.78e-15 + 18.61e-15) / 2, rel=1e-12)
+    corner = sizing.locked_corners()[0]
+    stage = sizing.stage_model(sizing.load_choices())
+    bare = smallsignal.stage_point(stage, corner, 1.2, 1.05, tables)
+    loaded = smallsignal.stage_point(stage, corner, 1.2, 1.05, tables, front_model.output_load(block))
+    assert loaded.pole_hz < bare.pole_hz and loaded.gain == bare.gain
+
+
 # TIA_FRONT BESIDE THE EXTRACTED FIGURES
 def front_figures(zt, bw_05, bw_10, noise):
     return front_model.FrontFigures({cpd: zt for cpd in front_model.CAPACITANCES}, {0.5e-12: bw_05, 1.0e-12: bw_10},

@@ -1,7 +1,7 @@
 from .assembly import Block
+from .place import LayoutError
 
 CELL = "tia_front"
-CELLS = ("tia_core", "core_support", "bias", "tia_stage", "dummy_filter", "dummy_input")
 PORTS = ("VDD", "VSS", "IN", "OUTP", "OUTN", "DF")
 
 # Spacing between cells, um
@@ -240,6 +240,10 @@ def floorplan(block):
 
 
 def build(sizes_path, gds_path, work):
+    """The block from the cells built beside it; the sizes reach it through those cells alone."""
     block = Block(CELL, work.parent, gds_path.parent)
     floorplan(block)
+    missing = sorted(set(PORTS) - {text for text, _, _ in block.labels})
+    if missing:
+        raise LayoutError(f"{CELL} has no label for its port {missing[0]}")
     return block.build(gds_path)
