@@ -6,6 +6,7 @@ from pathlib import Path
 
 import pytest
 
+from conftest import dump_layout
 from scout_zero import sizes
 from scout_zero.layout.technology import PITCH
 from scout_zero.layout.place import klayout
@@ -14,50 +15,6 @@ ROOT = Path(__file__).resolve().parents[1]
 SIZES = ROOT / "design" / "tia.sizes.toml"
 PORTS = {"VDD", "VSS", "IN", "OUT", "VB1", "VB2", "F", "G4"}
 METALS = {8: "Metal1", 10: "Metal2", 30: "Metal3", 50: "Metal4"}
-
-# KLayout's own Python reads the GDS, since the project's environment has no klayout module.
-DUMP = r'''
-import json
-import pya
-
-layout = pya.Layout()
-layout.read(gds)
-top = layout.top_cells()[0]
-found = {"tops": [cell.name for cell in layout.top_cells()], "top": top.name,
-         "size": [top.dbbox().width(), top.dbbox().height()], "units": {}, "labels": []}
-
-
-def region(cell, number, datatype=0):
-    index = layout.find_layer(number, datatype)
-    return pya.Region(cell.begin_shapes_rec(index)) if index is not None else pya.Region()
-
-
-for instance in top.each_inst():
-    cell = instance.cell
-    gates = (region(cell, 5) & region(cell, 1)).merged()
-    found["units"].setdefault(cell.name, {
-        "count": 0,
-        "box": [instance.dbbox().left, instance.dbbox().bottom, instance.dbbox().right, instance.dbbox().top],
-        "fingers": [[box.width() * layout.dbu, box.height() * layout.dbu] for box in (polygon.bbox() for polygon in gates.each())],
-        "resistor": [[box.width() * layout.dbu, box.height() * layout.dbu] for box in (p.bbox() for p in region(cell, 128).merged().each())],
-        "mim": [[box.width() * layout.dbu, box.height() * layout.dbu] for box in (p.bbox() for p in region(cell, 36).merged().each())],
-    })["count"] += 1
-
-for index in layout.layer_indexes():
-    info = layout.get_info(index)
-    for shape in top.shapes(index).each():
-        if shape.is_text():
-            point = pya.Box(shape.text.trans.disp, shape.text.trans.disp).enlarged(1, 1)
-            metal = region(top, info.layer)
-            found["labels"].append({"text": shape.text.string, "layer": info.layer, "datatype": info.datatype,
-                                    "on_metal": not metal.interacting(pya.Region(point)).is_empty()})
-
-ties = (region(top, 1) & region(top, 14)).merged()
-found["rings"] = [[[point.x * layout.dbu, point.y * layout.dbu] for point in polygon.each_point_hole(0)]
-                  for polygon in ties.each() if polygon.holes() == 1]
-open(out, "w").write(json.dumps(found))
-'''
-
 
 def generate(tmp_path, *extra, env=None):
     return subprocess.run([sys.executable, "-m", "scout_zero.layout", "tia_core", "--gds", str(tmp_path / "gds"),
@@ -69,12 +26,7 @@ def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("layout")
     done = generate(folder)
     assert done.returncode == 0, done.stderr
-    script = folder / "dump.py"
-    script.write_text(DUMP)
-    dumped = subprocess.run(["klayout", "-zz", "-r", str(script), "-rd", f"gds={folder / 'gds' / 'tia_core.gds'}",
-                             "-rd", f"out={folder / 'dump.json'}"], capture_output=True, text=True)
-    assert dumped.returncode == 0, dumped.stderr
-    return json.loads((folder / "dump.json").read_text())
+    return dump_layout(folder / "gds" / "tia_core.gds", folder)
 
 
 # REFUSALS
@@ -133,7 +85,7 @@ def test_instances_follow_sizes_file(drawn):
 
 
 def test_guard_ring_around_input(drawn):
-    inside = {name: drawn["units"][name]["box"] for name in ("M1", "Rin", "R1", "C1")}
+    inside = {name: drawn["units"][name]["boxes"][0] for name in ("M1", "Rin", "R1", "C1")}
     rings = drawn["rings"]
     assert rings, "no closed ptap ring"
 

@@ -375,19 +375,10 @@ def merge(units_path, design_path, gds_path):
             top.insert(pya.CellInstArray(master.cell_index(), trans, pya.Vector(step[0], 0), pya.Vector(0, step[1]), columns, rows))
         else:
             top.insert(pya.CellInstArray(master.cell_index(), trans))
-    for rect in design["rects"]:
-        (x0, y0), (x1, y1) = rect["box"]
-        top.shapes(layout.layer(*LAYERS[rect["layer"]])).insert(pya.Box(x0, y0, x1, y1))
-    for label in design["labels"]:
-        number = LAYERS[label["layer"]][0]
-        (x0, y0), (x1, y1) = label["box"]
-        top.shapes(layout.layer(number, PIN)).insert(pya.Box(x0, y0, x1, y1))
-        top.shapes(layout.layer(number, LABEL)).insert(pya.Text(label["text"], pya.Trans(pya.Vector((x0 + x1) // 2, (y0 + y1) // 2))))
+    shapes(layout, top, design)
     for cell in [cell for cell in layout.top_cells() if cell.cell_index() != top.cell_index()]:
         cell.prune_cell()
-    write(layout, gds_path)
-    box = top.dbbox()
-    print(f"{box.width():.2f} x {box.height():.2f} um")
+    finish(layout, top, gds_path)
 
 
 def assemble(design_path, gds_path):
@@ -413,6 +404,12 @@ def assemble(design_path, gds_path):
                     layout.cell(child).shapes(index).clear()
     for placed in design["instances"]:
         top.insert(pya.CellInstArray(made[placed["cell"]].cell_index(), pya.Trans(pya.Vector(*placed["xy"]))))
+    shapes(layout, top, design)
+    finish(layout, top, gds_path)
+
+
+def shapes(layout, top, design):
+    """The routed shapes and the labels, each label with its pin shape, into the top cell."""
     for rect in design["rects"]:
         (x0, y0), (x1, y1) = rect["box"]
         top.shapes(layout.layer(*LAYERS[rect["layer"]])).insert(pya.Box(x0, y0, x1, y1))
@@ -421,6 +418,9 @@ def assemble(design_path, gds_path):
         (x0, y0), (x1, y1) = label["box"]
         top.shapes(layout.layer(number, PIN)).insert(pya.Box(x0, y0, x1, y1))
         top.shapes(layout.layer(number, LABEL)).insert(pya.Text(label["text"], pya.Trans(pya.Vector((x0 + x1) // 2, (y0 + y1) // 2))))
+
+
+def finish(layout, top, gds_path):
     write(layout, gds_path)
     box = top.dbbox()
     print(f"{box.width():.2f} x {box.height():.2f} um")
