@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine of 2 cores. We hold it to two cores h
 Whole run
 ---------
 
-Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 7f328f0 on 2026-12-22, with tia_core, core_support and bias laid out. The times are the marks that .ci/run prints. Another job used four other cores of the machine at the same time.
+Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 11584dc on 2026-12-22, with all seven cells laid out and tia_front measured. The times are the marks that .ci/run prints. Other jobs used the remaining six cores of the machine at the same time.
 
 .. list-table::
    :header-rows: 1
@@ -15,25 +15,52 @@ Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit 7f328f0 on 2026-12-
      - ends at (s)
      - takes (s)
    * - system packages (apt-get update, make)
-     - 2
-     - 2
+     - 3
+     - 3
    * - venv with the project's packages, and ``make tables``
-     - 65
-     - 63
-   * - ``make size netlist layout`` (three cells)
-     - 87
-     - 22
+     - 78
+     - 75
+   * - ``make size netlist layout`` (seven cells)
+     - 126
+     - 48
    * - ``make check-antenna`` and ``make check-guard``
-     - 95
-     - 8
-   * - ``make test`` (313 tests, 2 listed misses)
-     - 158
-     - 63
-   * - ``signoff run signoff/tia.toml`` (drc 13 s, lvs 3 s, pex 8 s, spec 809 s, faults 46 s)
-     - 1013
-     - 855
+     - 151
+     - 25
+   * - ``make test`` (402 tests, 1 listed miss)
+     - 297
+     - 146
+   * - ``signoff run signoff/tia.toml`` (drc 21 s, lvs 13 s, pex 24 s, spec 1642 s, faults 70 s)
+     - 2010
+     - 1713
 
-The whole run took 1013 s, against the 60 minutes allowed. The spec group grew from 44 s to 809 s on two cores since the support cells came in: core_startup runs two transients of 100 us at each of five corners and four starting conditions, and every core deck now carries the extracted core_support. Earlier runs: 168 s at commit 126678d, 116 s at commit 420b10e and 155 s at commit 7eff229, all on two cores.
+The whole run took 2010 s, against the 60 minutes allowed. The spec group's runs add up to 3214 s of simulation on the two cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - runs
+     - seconds, all runs
+   * - core_startup
+     - 20
+     - 1745
+   * - front_noise
+     - 15
+     - 893
+   * - front_op
+     - 20
+     - 143
+   * - front_ac
+     - 5
+     - 123
+   * - core_ac, core_noise, core_op, core_psr, core_tran
+     - 56
+     - 239
+   * - front_tran, front_psr
+     - 3
+     - 71
+
+front_noise is the dearest of the front benches, 60 s a run on the extracted block, because ngspice's noise analysis cannot use KLU. The front decks without a noise analysis run with KLU (benches/front_ac.sp), which took the op of the block from 42 s to 9 s and the transient at ff_fast from 311 s to 67 s in runs by hand on one extraction, with the same figures. Earlier whole runs on two cores: 1013 s at commit 7f328f0 (the core with its support cells), 168 s at commit 126678d, 116 s at commit 420b10e and 155 s at commit 7eff229.
 
 gm/ID tables
 ------------
