@@ -115,3 +115,20 @@ def dump_layout(gds, folder):
                           capture_output=True, text=True)
     assert done.returncode == 0, done.stderr
     return json.loads(out.read_text())
+
+
+def assert_units_follow(dumped, devices):
+    """Each device of the sizes file placed once, with the w, l and fingers it is drawn with."""
+    units = {name: unit for name, unit in dumped["units"].items() if name in devices}
+    assert set(units) == set(devices)
+    for name, device in devices.items():
+        unit = units[name]
+        assert unit["count"] == 1
+        if device["model"] == "sg13_lv_nmos":
+            assert len(unit["fingers"]) == device["ng"]
+            assert all(length == pytest.approx(device["l"]) for length, _ in unit["fingers"])
+            assert sum(width for _, width in unit["fingers"]) == pytest.approx(device["w"])
+        elif device["model"] == "rppd":
+            assert unit["resistor"] == [pytest.approx([device["w"], device["l"]])]
+        else:
+            assert unit["mim"] == [pytest.approx([device["w"], device["l"]])]

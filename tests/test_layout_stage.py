@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from conftest import dump_layout
+from conftest import assert_units_follow, dump_layout
 from scout_zero import sizes
 from scout_zero.layout import dummy_filter, tia_stage
 from scout_zero.layout.place import LayoutError
@@ -117,19 +117,7 @@ def test_ports_on_their_edges(drawn, cell):
 @pytest.mark.parametrize("cell", ["tia_stage", "dummy_filter"])
 def test_instances_follow_sizes_file(drawn, cell):
     devices, _ = sizes.load(SIZES, cell)
-    units = {name: unit for name, unit in drawn[cell]["units"].items() if name in devices}
-    assert set(units) == set(devices)
-    for name, device in devices.items():
-        unit = units[name]
-        assert unit["count"] == 1
-        if device["model"] == "sg13_lv_nmos":
-            assert len(unit["fingers"]) == device["ng"]
-            assert all(length == pytest.approx(device["l"]) for length, _ in unit["fingers"])
-            assert sum(width for _, width in unit["fingers"]) == pytest.approx(device["w"])
-        elif device["model"] == "rppd":
-            assert unit["resistor"] == [pytest.approx([device["w"], device["l"]])]
-        else:
-            assert unit["mim"] == [pytest.approx([device["w"], device["l"]])]
+    assert_units_follow(drawn[cell], devices)
 
 
 # PAIR
