@@ -68,15 +68,16 @@ def evaluate(choices, tables, stage=None, corners=None, wiring=True, extracted_m
         points[(corner.name, vdd)] = point
     result = Result(devices, refused, [])
     result.idd_ma = max(point.idd for point in points.values()) * 1e3
-    nets = None
+    nets = ohms = None
     if wiring:
         nets = scaled_wiring(choices, extracted_m1_w) if extracted_m1_w else choices.wiring
+        ohms = choices.series
     for corner in corners:
-        point = points[(corner.name, corner.vdd)]
+        point = smallsignal.refine(points[(corner.name, corner.vdd)], tables)
         pair = smallsignal.stage_point(stage, corner, corner.vdd, point.nodes["OUT"], tables)
         figures = []
         for cpd in sizing.CAPACITANCES:
-            figures.append(smallsignal.block_figures(point, devices, cpd, pair, nets, sizing.BUDGET_EXTRA_PA))
+            figures.append(smallsignal.block_figures(point, devices, cpd, pair, nets, sizing.BUDGET_EXTRA_PA, ohms))
         result.corners[corner.name] = (figures[0], figures[1], pair, point)
     return result
 
