@@ -32,7 +32,7 @@ def _mos(model, w, l, ng=None):
 
 
 def _rppd(ohms, w, step):
-    return {"model": "rppd", "w": float(w), "l": round(round(passives.rppd_length(ohms, w) / step) * step, 3)}
+    return {"model": "rppd", "w": float(w), "l": passives.stepped(passives.rppd_length(ohms, w), step)}
 
 
 def _diode(tables, model, corner, temp, l, w, current, vsb=0.0):
@@ -182,7 +182,7 @@ def _rs(choices, tables, current, step):
         length = brentq(missing, shortest, longest, xtol=1e-4)
     except (ValueError, BiasError) as error:
         raise BiasError(f"no RS holds the reference at {current * 1e6:g} uA at the typical point: {error}") from None
-    return {"model": "rppd", "w": choices["rs_w"], "l": round(round(length / step) * step, 3)}
+    return {"model": "rppd", "w": choices["rs_w"], "l": passives.stepped(length, step)}
 
 
 def check(choices):

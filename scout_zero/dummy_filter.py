@@ -53,12 +53,12 @@ def geometry(choices, gain, step):
     to_vdd = split(gain)
     upper = passives.cmim_farads(choices["unit_w"], choices["unit_l"])
     lower = upper * to_vdd * (1 - gain) / gain / (UNITS - to_vdd)
-    lower_l = round(round(passives.cmim_length(lower, choices["unit_w"]) / step) * step, 3)
+    lower_l = passives.stepped(passives.cmim_length(lower, choices["unit_w"]), step)
     devices = {"RF": {"model": "rppd", "w": choices["res_w"], "l": 1.0}, "MA": dict(DIODE)}
     for index in range(1, UNITS + 1):
         devices[f"CF{index}"] = {"model": "cap_cmim", "w": choices["unit_w"], "l": choices["unit_l"] if index <= to_vdd else lower_l}
     ohms = 1 / (2 * math.pi * choices["corner_mhz"] * 1e6 * capacitance(choices, devices=devices))
-    devices["RF"]["l"] = round(round(passives.rppd_length(ohms, choices["res_w"]) / step) * step, 3)
+    devices["RF"]["l"] = passives.stepped(passives.rppd_length(ohms, choices["res_w"]), step)
     for (corner, temp), hertz in corners(choices, devices).items():
         if not choices["lowest_mhz"] * 1e6 <= hertz <= choices["highest_mhz"] * 1e6:
             raise FilterError(f"the filter's corner is {hertz / 1e6:.2f} MHz with rppd and cmim {corner} at {temp} C, "

@@ -7,5 +7,5 @@ DEVICES = ("CDUM",)
 
 
 def geometry(choices, step):
-    length = round(round(passives.cmim_length(choices["ff"] * 1e-15, choices["w"]) / step) * step, 3)
+    length = passives.stepped(passives.cmim_length(choices["ff"] * 1e-15, choices["w"]), step)
     return {"CDUM": {"model": "cap_cmim", "w": choices["w"], "l": length}}

@@ -108,6 +108,11 @@ def _check(corner, **sizes):
 
 
 # RPPD
+def stepped(value, step):
+    """A drawn length rounded to the sizing's step, kept to the kit's nm."""
+    return round(round(value / step) * step, 3)
+
+
 def rppd_ohms(w, l, corner="typ", temp=TNOM):
     """Sheet resistance over the effective width, and 35 ohm um over W at each end, each with its own TC."""
     _check(corner, w=w, l=l)

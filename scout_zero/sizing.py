@@ -100,7 +100,7 @@ class Choices:
     bias_cell: dict = field(default_factory=dict)
     support: dict = field(default_factory=dict)
     filter: dict = field(default_factory=dict)
-    front: dict = field(default_factory=dict)
+    dummy_input: dict = field(default_factory=dict)
     series: dict = field(default_factory=dict)  # wiring resistance per net, ohms
     front_wiring: Wiring = None  # the main core's nets and the stage outputs as drawn in tia_front
 
@@ -244,10 +244,6 @@ def locked_corners(path=LIMITS):
 
 
 # GEOMETRY
-def _stepped(value, step):
-    return round(round(value / step) * step, 3)
-
-
 def geometry(choices, tables):
     """Every device's drawn size, and the typical point the derived values came from."""
     bias = choices.bias
@@ -292,11 +288,11 @@ def geometry(choices, tables):
     for name in RESISTORS:
         value = derived.get(name) or ohms(name)
         w = choices.resistors[name]["w"]
-        length = _stepped(passives.rppd_length(value, w), choices.length_step)
+        length = passives.stepped(passives.rppd_length(value, w), choices.length_step)
         devices[name] = {"model": "rppd", "w": w, "l": length}
     for name in CAPACITORS:
         w = choices.capacitors[name]["w"]
-        length = _stepped(passives.cmim_length(choices.capacitors[name]["ff"] * 1e-15, w), choices.length_step)
+        length = passives.stepped(passives.cmim_length(choices.capacitors[name]["ff"] * 1e-15, w), choices.length_step)
         devices[name] = {"model": "cap_cmim", "w": w, "l": length}
     typical = {"IN": vin, "D1": vd1, "S1": vs1, "G4": vg4, "OUT": vout, "I1": i1, "I2": i2, "I3": i3, "I4": i4}
     return devices, typical
@@ -615,7 +611,7 @@ def render(devices, stage, dc, misses, ac, choices, drawn, supporting, filtering
     if filtering is not None:
         parts, vdd_units, gain, spread = filtering
         lines += ["", "# DUMMY FILTER",
-                  f"# RF into ten MIM units, the first vdd_units to VDD and the rest, shortened, to VSS, matching the",
+                  "# RF into ten MIM units, the first vdd_units to VDD and the rest, shortened, to VSS, matching the",
                   f"# core output's supply gain of {gain:.4f} at tt from the model. Corner {spread[('typ', 27)] / 1e6:.3f} MHz at typ and 27 C,",
                   f"# {min(spread.values()) / 1e6:.3f} to {max(spread.values()) / 1e6:.3f} MHz over the passive corners.",
                   "[dummy_filter]", f"vdd_units = {vdd_units}", ""]
@@ -704,7 +700,7 @@ def write(choices_path=CHOICES, out="build/design/tia.sizes.toml", tables_folder
     except dummy_filter.FilterError as error:
         raise SizingError(str(error)) from None
     filtering = (parts, vdd_units, gain, dummy_filter.corners(choices.filter, parts))
-    own = dummy_input.geometry(choices.front, choices.length_step)
+    own = dummy_input.geometry(choices.dummy_input, choices.length_step)
     partial.write_text(render(devices, stage_geometry(choices), dc, misses, ac, choices, drawn, supporting, filtering, own))
     partial.replace(out)
     return out, dc, refused, misses, ac

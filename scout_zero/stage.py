@@ -16,10 +16,6 @@ class StageError(ValueError):
     pass
 
 
-def _stepped(value, step):
-    return round(round(value / step) * step, 3)
-
-
 def geometry(stage, finger, step):
     """Drawn sizes. Each pair device is two units of half its width, so that the pair's centroids coincide."""
     for key in ("pair_w", "tail_w", "reference_w"):
@@ -34,8 +30,8 @@ def geometry(stage, finger, step):
         raise StageError(f"tia_stage.load_w = {stage['load_w']:g} um leaves {ends:.1f} ohm of end resistance, "
                          f"more than {END_SHARE:.0%} of the load")
 
-    load_l = _stepped(passives.rppd_length(stage["load_ohms"], stage["load_w"]), step)
-    cap_l = _stepped(passives.cmim_length(stage["cap_ff"] * 1e-15, stage["cap_w"]), step)
+    load_l = passives.stepped(passives.rppd_length(stage["load_ohms"], stage["load_w"]), step)
+    cap_l = passives.stepped(passives.cmim_length(stage["cap_ff"] * 1e-15, stage["cap_w"]), step)
     devices = {}
     for name in ("M5a", "M5b", "M6a", "M6b"):
         devices[name] = {"model": "sg13_lv_nmos", "w": half * finger, "l": stage["pair_l"], "ng": int(half)}

@@ -39,7 +39,7 @@ class SupportError(ValueError):
 
 
 def _length(ohms, w, step):
-    return round(round(passives.rppd_length(ohms, w) / step) * step, 3)
+    return passives.stepped(passives.rppd_length(ohms, w), step)
 
 
 def decap_needed(cgs, cgd, k_max):

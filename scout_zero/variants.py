@@ -20,14 +20,14 @@ def cascodeless_geometry(choices, tables, in_level_v, r4_ohms=None):
     current = choices.bias["m1_current_ua"] * 1e-6
     step = choices.length_step
     if r4_ohms is not None:
-        devices["R4"]["l"] = sizing._stepped(passives.rppd_length(r4_ohms, devices["R4"]["w"]), step)
+        devices["R4"]["l"] = passives.stepped(passives.rppd_length(r4_ohms, devices["R4"]["w"]), step)
     # the stage-1 output keeps its level, one VGS of M3, as R4 sets M3's current
     vdd = sizing.TYPICAL["vdd"]
     r4 = passives.rppd_ohms(devices["R4"]["w"], devices["R4"]["l"])
     i3 = (vdd - typical["G4"]) / r4
     vs1 = tables.lookup("sg13_lv_nmos", "tt", 27, devices["M3"]["l"], typical["G4"], 0.0, w=devices["M3"]["w"], id=i3).vgs
     for name, ohms in (("Rin", in_level_v / current), ("R3", (vdd - vs1) / current)):
-        devices[name]["l"] = sizing._stepped(passives.rppd_length(ohms, devices[name]["w"]), step)
+        devices[name]["l"] = passives.stepped(passives.rppd_length(ohms, devices[name]["w"]), step)
     return devices
 
 

@@ -85,5 +85,5 @@ def test_other_unit_count_is_refused(choices):
 # DUMMY INPUT
 
 def test_dummy_input_holds_its_capacitance(choices):
-    device = dummy_input.geometry(choices.front, STEP)["CDUM"]
-    assert passives.cmim_farads(device["w"], device["l"]) == pytest.approx(choices.front["ff"] * 1e-15, rel=0.01)
+    device = dummy_input.geometry(choices.dummy_input, STEP)["CDUM"]
+    assert passives.cmim_farads(device["w"], device["l"]) == pytest.approx(choices.dummy_input["ff"] * 1e-15, rel=0.01)
