@@ -11,7 +11,7 @@ CELLS := tia_core bias core_support tia_stage dummy_filter dummy_input tia_front
 GUARDED := tia_core
 TABLES := build/tables/.built
 
-.PHONY: all venv run test tables size netlist layout signoff mc500 check-macromodel check-antenna check-guard bench-model pending clean plots
+.PHONY: all venv run test tables size netlist layout signoff mc500 crossings check-macromodel check-antenna check-guard bench-model pending clean plots
 
 all: netlist layout
 
@@ -50,6 +50,13 @@ signoff: size netlist layout
 # 500 mismatch samples of the offset row at tt, with signoff's abs(mean) + 3 sigma; not in CI
 mc500: size netlist layout
 	signoff sim signoff/tia.toml offset --samples 500
+
+# every crossing of tt, ss and ff with the rppd and cmim corners, 1.08 to 1.32 V and 0 to 85 C; not in CI.
+# The ac bench runs at each crossing's own supply and temperature, the op bench at the four ends of both.
+crossings: size netlist layout
+	python3 benches/crossings.py > build/crossings.toml
+	signoff sim build/crossings.toml ac --corner $$(python3 benches/crossings.py --names) --out build/signoff/crossings-ac
+	signoff sim build/crossings.toml op --corner $$(python3 benches/crossings.py --names) --out build/signoff/crossings-op
 
 $(TABLES): $(VENV)/.installed scout_zero/gmid.py scout_zero/spice.py
 	rm -rf build/tables

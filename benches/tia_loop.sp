@@ -18,7 +18,7 @@ cpd in vss {cpd}
 cloadp outp vss {cload}
 cloadn outn vss {cload}
 .nodeset v(xfront.vb1m)=0.75 v(xfront.vb1d)=0.75 v(in)=0.25 v(xfront.ind)=0.25 v(xfront.fm)=0.25 v(xfront.fd)=0.25
-+ v(xfront.g4m)=0.75 v(xfront.g4d)=0.75 v(xfront.outm)=1.1 v(xfront.outd)=1.1 v(df)=1.1 v(xfront.vb2)=0.98
++ v(xfront.g4m)=0.75 v(xfront.g4d)=0.75 v(xfront.outm)=1.1 v(xfront.outd)=1.1 v(df)=1.1 v(xfront.vb2)=0.94
 + v(vbp)=0.63 v(xfront.istg)=0.58
 .option klu
 

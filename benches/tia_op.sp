@@ -20,6 +20,8 @@ let df_top_mv = (v(vdd) - v(xdut.df))*1e3
 let vos_mv = (v(outp) - v(outn))*1e3
 let outp_v = v(outp)
 let outn_v = v(outn)
-print idd_ma in_v out_main_v out_dummy_v df_v df_top_mv vos_mv outp_v outn_v
+let m1_vds_mv = (v(xdut.xfront.xmain.d1) - v(in))*1e3
+let m2_vds_mv = (v(xdut.xfront.xmain.s1) - v(xdut.xfront.xmain.d1))*1e3
+print idd_ma in_v out_main_v out_dummy_v df_v df_top_mv vos_mv outp_v outn_v m1_vds_mv m2_vds_mv
 .endc
 .end

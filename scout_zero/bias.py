@@ -1,4 +1,4 @@
-"""The bias cell: a constant-gm reference with its start-up, the cores' VBP, the stage's reference and the VB2 replica."""
+"""The bias cell: a constant-gm reference with its start-up, the cores' VBP, the stage's reference and the VB2 chain."""
 
 from dataclasses import dataclass
 from types import SimpleNamespace
@@ -12,9 +12,11 @@ RANGES = {
     "pmos_w": (1.1999, 100.0), "pmos_l": (0.1299, 10.0), "rs_w": (0.4999, 20.0), "stage_ua": (0.0, 2000.0),
     "stage_instances": (0.0, 50.0), "follower_w": (1.1999, 100.0), "replica_w": (1.1999, 100.0), "shift_v": (0.0, 0.6),
     "shift_w": (0.4999, 20.0), "startup_pull_l": (0.1299, 100.0), "filter_w": (1.1999, 20.0), "filter_l": (0.1299, 100.0),
-    "filter_count": (0.0, 20.0),
+    "filter_count": (0.0, 20.0), "divider_unit_kohm": (0.0, 1000.0), "divider_w": (0.4999, 20.0),
 }
 LENGTH = 0.13  # the replicas of M1 and M2 are drawn at the core's length
+UPPER_UNITS = 2  # RDA, from VB2R to MRB2's gate
+LOWER_UNITS = 8  # RDB, from MRB2's gate to HR
 FINGER = 2.0  # um, the mirror devices' finger width
 TYPICAL = SimpleNamespace(name="tt", process="tt", res="typ", cap="typ", temp=27, vdd=1.2)
 
@@ -73,6 +75,9 @@ def geometry(choices, tables, step):
         "MRB2": _mos("sg13_lv_nmos", choices["replica_w"], LENGTH),
         "RH": _rppd(choices["shift_v"] / current, choices["shift_w"], step),
     }
+    unit = _rppd(choices["divider_unit_kohm"] * 1e3, choices["divider_w"], step)
+    devices |= {f"RDA{index}": dict(unit) for index in range(1, UPPER_UNITS + 1)}
+    devices |= {f"RDB{index}": dict(unit) for index in range(1, LOWER_UNITS + 1)}
     for index in range(round(choices["filter_count"])):
         devices[f"MPR{'abcdefghij'[index]}"] = _mos("sg13_lv_pmos", choices["filter_w"], choices["filter_l"], 1)
     return devices
@@ -129,11 +134,12 @@ def output(devices, corner, tables, reference_point, name, vsd):
 
 
 def vb2(devices, corner, vdd, vb1, tables, reference_point=None):
-    """VB2 for a VB1: MRB1 follows VB1 with MN4 less MP5 in it, RH shifts up, MRB2 adds M2's VGS.
+    """VB2 for a VB1: MRB1 follows VB1 with MN4 less MP5 in it, RH shifts up, MRB2 adds its VGS times 1 + RDA / RDB.
 
-    MP5's current falls as its drain nears VDD, which is the cell's ceiling, so VB2R is solved with MP5's current at
-    its own drain voltage. No DC current flows through the filter devices, so VB2 is VB2R; the gate leakage of the
-    core's MD2 through them is left out.
+    MRB2's gate sits on the divider RDA over RDB across its drain and source, so the chain adds a fraction of a VGS,
+    which falls with temperature, to RH's drop, which grows with it. MP5's current falls as its drain nears VDD, which
+    is the cell's ceiling, so VB2R is solved with MP5's current at its own drain voltage. No DC current flows through
+    the filter devices, so VB2 is VB2R; the gate leakage of the core's MD2 through them is left out.
     """
     point = reference_point or reference(devices, corner, tables, vdd)
     mn1, mn4, mp5 = devices["MN1"], devices["MN4"], devices["MP5"]
@@ -141,6 +147,23 @@ def vb2(devices, corner, vdd, vb1, tables, reference_point=None):
     sink = tables.drain_current("sg13_lv_nmos", corner.process, corner.temp, mn4["l"], 0.3, 0.0, first, mn4["w"])
     rh, mrb1, mrb2 = devices["RH"], devices["MRB1"], devices["MRB2"]
     ohms = passives.rppd_ohms(rh["w"], rh["l"], corner.res, corner.temp)
+    upper, lower = (sum(passives.rppd_ohms(device["w"], device["l"], corner.res, corner.temp)
+                        for name, device in devices.items() if name.startswith(prefix)) for prefix in ("RDA", "RDB"))
+    gain = 1 + upper / lower
+
+    def multiplied(current, level):
+        """MRB2's VGS where its own current and the divider's add up to MP5's, its drain gain times higher."""
+
+        def excess(gate):
+            own = tables.drain_current("sg13_lv_nmos", corner.process, corner.temp, mrb2["l"], min(gain * gate, 1.2), level,
+                                       gate, mrb2["w"])
+            return own + gate / lower - current
+
+        # the divider alone would carry the whole current at current times RDB, so VGS lies under that
+        highest = min(current * lower, 1.0)
+        if excess(0.2) > 0:
+            raise BiasError(f"MRB2 carries MP5's current below 0.2 V of VGS at {corner.name}, {vdd:g} V")
+        return brentq(excess, 0.2, highest, xtol=1e-9)
 
     def chain(top):
         shift = _pmos_current(tables, corner, mp5, vdd - top, point.gate)
@@ -156,8 +179,7 @@ def vb2(devices, corner, vdd, vb1, tables, reference_point=None):
                 break
             source = 0.5 * (source + moved)
         level = source + shift * ohms
-        gate = _diode(tables, "sg13_lv_nmos", corner.process, corner.temp, mrb2["l"], mrb2["w"], shift, level)
-        return level + gate - top
+        return level + gain * multiplied(shift, level) - top
 
     try:
         return brentq(chain, vb1, vdd - 0.05, xtol=1e-9)

@@ -27,10 +27,13 @@ def capacitance(choices, corner="typ", temp=27, devices=None):
 
 
 def split(gain, units=UNITS):
-    """MIM units returned to VDD; the VSS units are then sized so that the filtered node follows VDD by gain."""
+    """MIM units returned to VDD; the VSS units are then sized so that the filtered node follows VDD by gain.
+
+    The count is rounded down, so that the VSS units come out no longer than the VDD ones and fit their places.
+    """
     if not 0 < gain < 1:
         raise FilterError(f"the core output follows VDD by {gain:.3f} at tt; a split can only give 0 to 1")
-    return min(units - 1, max(1, round(gain * units)))
+    return min(units - 1, max(1, math.floor(gain * units + 1e-9)))
 
 
 def corners(choices, devices):

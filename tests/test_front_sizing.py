@@ -61,6 +61,13 @@ def test_split_matches_the_gain(choices):
     assert devices["MA"]["model"] == "sg13_lv_nmos"
 
 
+@pytest.mark.parametrize("gain, to_vdd", [(0.6, 6), (0.661, 6), (0.699, 6), (0.7, 7)])
+def test_the_vss_units_are_never_longer_than_the_vdd_units(choices, gain, to_vdd):
+    devices, found = dummy_filter.geometry(choices.filter, gain, STEP)
+    assert found == to_vdd
+    assert max(devices[f"CF{index}"]["l"] for index in range(to_vdd + 1, 11)) <= choices.filter["unit_l"]
+
+
 @pytest.mark.parametrize("gain", [0.0, 1.0, 1.42, -0.1])
 def test_gain_a_split_cannot_give_is_refused(choices, gain):
     with pytest.raises(dummy_filter.FilterError, match="0 to 1"):

@@ -45,7 +45,7 @@ def test_missing_device_fails(tmp_path):
         sizes.load(write(tmp_path, GOOD[:start]))
 
 
-M3_LENGTH = '[tia_core.M3]\nmodel = "sg13_lv_nmos"\nw = 12.0\nl = 0.13'
+M3_LENGTH = '[tia_core.M3]\nmodel = "sg13_lv_nmos"\nw = 8.0\nl = 0.13'
 R1_WIDTH = '[tia_core.R1]\nmodel = "rppd"\nw = 1.0'
 
 
@@ -66,7 +66,7 @@ def test_size_limits(tmp_path, old, new, device, key, value, passes):
 
 
 def test_fractional_fingers_fail(tmp_path):
-    text = GOOD.replace("w = 12.0\nl = 0.13\nng = 6", "w = 12.0\nl = 0.13\nng = 6.5")
+    text = GOOD.replace("w = 8.0\nl = 0.13\nng = 4", "w = 8.0\nl = 0.13\nng = 4.5")
     assert text != GOOD
     with pytest.raises(sizes.SizesError, match="whole number"):
         sizes.load(write(tmp_path, text))

@@ -33,9 +33,9 @@ def choices_file(tmp_path, text):
     (lambda text: text + "\n[tia_core.extra]\nl = 1.0\n", "unknown key 'extra'"),
     (lambda text: text.replace("m1_current_ua = 205.5", "m1_current_ua = -205.5"), "m1_current_ua = -205.5 is outside"),
     (lambda text: text.replace("in_level_v = 0.254\n", ""), "missing 'in_level_v'"),
-    (lambda text: text.replace("[tia_core.M3]\nl = 0.13\nw = 12.0", "[tia_core.M3]\nl = 0.13\nw = 13.0"), "not a whole number of 2 um fingers"),
-    (lambda text: text.replace("[tia_core.M3]\nl = 0.13\nw = 12.0", "[tia_core.M3]\nl = 0.13\nw = 12.0\ngm_id = 12.0"), "either w or gm_id"),
-    (lambda text: text.replace("R4 = {w = 1.0, ohms = 1754.0}", "R4 = {w = 1.0}"), "R4: missing 'ohms'"),
+    (lambda text: text.replace("[tia_core.M3]\nl = 0.13\nw = 8.0", "[tia_core.M3]\nl = 0.13\nw = 9.0"), "not a whole number of 2 um fingers"),
+    (lambda text: text.replace("[tia_core.M3]\nl = 0.13\nw = 8.0", "[tia_core.M3]\nl = 0.13\nw = 8.0\ngm_id = 12.0"), "either w or gm_id"),
+    (lambda text: text.replace("R4 = {w = 1.0, ohms = 1650.0}", "R4 = {w = 1.0}"), "R4: missing 'ohms'"),
     (lambda text: text.replace('run = "signoff run', 'run = "" #'), "must name the extraction run"),
     (lambda text: text.replace("length_step_um = 0.1", "length_step_um = 0.0123"), "not on the kit's 0.005 um grid"),
     (lambda text: text.replace("[tia_core.bias]", "[tia_core.bias"), "Expected ']'"),
@@ -280,12 +280,38 @@ def test_dc_point_of_the_drawn_cells(tmp_path, tables, corners, name, vdd):
     assert not misses, "; ".join(misses)
 
 
-def test_drawn_vb2_chain_against_ngspice(tmp_path, tables, corners):
+# A listed miss at ff_hot_low and 1.32 V: the gate leakage of MD2 and M2 at 85 C drops VB2 across the filter's long
+# PMOS, which the model leaves out (doc/sizing.rst).
+@pytest.mark.parametrize("name, vdd", [
+    ("tt", 1.2),
+    ("ss_cold", 1.08),
+    pytest.param("ff_hot_low", 1.32, marks=pytest.mark.xfail(
+        reason="the filter's drop from gate leakage at 85 C is not in the chain's model", strict=False)),
+])
+def test_drawn_vb2_chain_against_ngspice(tmp_path, tables, corners, name, vdd):
     drawn, _ = sizes.load(ROOT / "design/tia.sizes.toml", "bias")
-    simulated = drawn_operating_point(tmp_path, corners, "tt", 1.2)
-    # the chain's own model at the VB1 the servo settled on; MD2's gate leakage through the filter is left out
-    model = bias.vb2(drawn, corners["tt"], 1.2, simulated.figure("vb1_v"), tables)
+    simulated = drawn_operating_point(tmp_path, corners, name, vdd)
+    # the chain's own model at the VB1 the servo settled on
+    model = bias.vb2(drawn, corners[name], vdd, simulated.figure("vb1_v"), tables)
     assert model == pytest.approx(simulated.figure("vb2_v"), abs=0.015)
+
+
+def test_the_divider_is_drawn_in_equal_units(tables):
+    choices = sizing.load_choices()
+    drawn = bias.geometry(choices.bias_cell, tables, choices.length_step)
+    units = [device for name, device in drawn.items() if name.startswith(("RDA", "RDB"))]
+    assert sum(name.startswith("RDA") for name in drawn) == bias.UPPER_UNITS == 2
+    assert sum(name.startswith("RDB") for name in drawn) == bias.LOWER_UNITS == 8
+    assert all(unit == units[0] for unit in units)
+    ohms = passives.rppd_ohms(units[0]["w"], units[0]["l"])
+    assert ohms == pytest.approx(choices.bias_cell["divider_unit_kohm"] * 1e3, rel=0.01)
+
+
+def test_a_divider_that_takes_all_of_the_current_fails(tables, corners):
+    choices = sizing.load_choices()
+    drawn = bias.geometry(dict(choices.bias_cell, divider_unit_kohm=0.5), tables, choices.length_step)
+    with pytest.raises(bias.BiasError, match="no VB2"):
+        bias.vb2(drawn, corners["tt"], 1.2, 0.75, tables)
 
 
 def test_the_sensed_netlist_keeps_every_device():

@@ -20,7 +20,7 @@ def test_vary_replaces_dotted_keys_and_leaves_the_original():
     varied = study.vary(choices, {"M1.gm_id": 14.0, "resistors.R4.ohms": 3000.0, "bias.in_level_v": 0.3, "stage.cap_ff": 90.0})
     assert varied.mos["M1"] == {"l": 0.13, "gm_id": 14.0}
     assert varied.resistors["R4"]["ohms"] == 3000.0 and varied.bias["in_level_v"] == 0.3 and varied.stage["cap_ff"] == 90.0
-    assert choices.mos["M1"]["w"] == 120.0 and choices.resistors["R4"]["ohms"] == 1754.0
+    assert choices.mos["M1"]["w"] == 120.0 and choices.resistors["R4"]["ohms"] == 1650.0
 
 
 def test_wiring_moves_with_m1():

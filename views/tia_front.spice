@@ -3,12 +3,12 @@
 * stage 1
 XM1 D1 VB1 IN VSS sg13_lv_nmos w=120u l=0.13u ng=60
 XM2 S1 VB2 D1 VSS sg13_lv_nmos w=32u l=0.13u ng=16
-XRbleed VDD D1 VSS rppd w=1u l=24.3u b=0
-XR3 VDD S1 VSS rppd w=1u l=26.1u b=0
+XRbleed VDD D1 VSS rppd w=1u l=25u b=0
+XR3 VDD S1 VSS rppd w=1u l=23.9u b=0
 XRin IN VSS VSS rppd w=2u l=9.3u b=0
 * stage 2 and follower
-XM3 G4 S1 VSS VSS sg13_lv_nmos w=12u l=0.13u ng=6
-XR4 VDD G4 VSS rppd w=1u l=6.6u b=0
+XM3 G4 S1 VSS VSS sg13_lv_nmos w=8u l=0.13u ng=4
+XR4 VDD G4 VSS rppd w=1u l=6.2u b=0
 XM4 OUT G4 F VSS sg13_lv_nmos w=50u l=0.13u ng=25
 XR5 VDD OUT VSS rppd w=4u l=6.8u b=0
 * feedback network
@@ -79,12 +79,22 @@ XMP4b ISTG VPD VDD VDD sg13_lv_pmos w=20u l=2u ng=10
 XMP4c ISTG VPD VDD VDD sg13_lv_pmos w=20u l=2u ng=10
 XMP4d ISTG VPD VDD VDD sg13_lv_pmos w=20u l=2u ng=10
 XMP4e ISTG VPD VDD VDD sg13_lv_pmos w=20u l=2u ng=10
-* VB2 replica: M1 follower, level shift, M2 diode, filter
+* VB2 chain: M1 follower, level shift, M2 replica with its gate on a divider, filter
 XMRB1 VDD VB1 INRB VSS sg13_lv_nmos w=6u l=0.13u ng=3
 XMN4 INRB VN VSS VSS sg13_lv_nmos w=8u l=1u ng=4
 XMP5 VB2R VPD VDD VDD sg13_lv_pmos w=10u l=2u ng=5
-XMRB2 VB2R VB2R HR VSS sg13_lv_nmos w=4u l=0.13u ng=2
-XRH HR INRB VSS rppd w=0.5u l=36u b=0
+XMRB2 VB2R GM HR VSS sg13_lv_nmos w=4u l=0.13u ng=2
+XRH HR INRB VSS rppd w=0.5u l=15.4u b=0
+XRDA1 VB2R DA1 VSS rppd w=0.5u l=24.5u b=0
+XRDA2 DA1 GM VSS rppd w=0.5u l=24.5u b=0
+XRDB1 GM DB1 VSS rppd w=0.5u l=24.5u b=0
+XRDB2 DB1 DB2 VSS rppd w=0.5u l=24.5u b=0
+XRDB3 DB2 DB3 VSS rppd w=0.5u l=24.5u b=0
+XRDB4 DB3 DB4 VSS rppd w=0.5u l=24.5u b=0
+XRDB5 DB4 DB5 VSS rppd w=0.5u l=24.5u b=0
+XRDB6 DB5 DB6 VSS rppd w=0.5u l=24.5u b=0
+XRDB7 DB6 DB7 VSS rppd w=0.5u l=24.5u b=0
+XRDB8 DB7 HR VSS rppd w=0.5u l=24.5u b=0
 XMPRa P1 VSS VB2R VDD sg13_lv_pmos w=1.2u l=12u ng=1
 XMPRb P2 VSS P1 VDD sg13_lv_pmos w=1.2u l=12u ng=1
 XMPRc P3 VSS P2 VDD sg13_lv_pmos w=1.2u l=12u ng=1
@@ -92,7 +102,7 @@ XMPRd VB2 VSS P3 VDD sg13_lv_pmos w=1.2u l=12u ng=1
 .ends bias
 * dummy_filter, rendered by scout_zero.netlist from design/tia.sizes.toml
 .subckt dummy_filter VDD VSS IN OUT
-XRF IN OUT VSS rppd w=1u l=48.2u b=0
+XRF IN OUT VSS rppd w=1u l=49.5u b=0
 XMA OUT VSS VSS VSS sg13_lv_nmos w=2u l=0.5u ng=1
 XCF1 OUT VDD cap_cmim w=20u l=30u
 XCF2 OUT VDD cap_cmim w=20u l=30u
@@ -100,10 +110,10 @@ XCF3 OUT VDD cap_cmim w=20u l=30u
 XCF4 OUT VDD cap_cmim w=20u l=30u
 XCF5 OUT VDD cap_cmim w=20u l=30u
 XCF6 OUT VDD cap_cmim w=20u l=30u
-XCF7 OUT VSS cap_cmim w=20u l=25.7u
-XCF8 OUT VSS cap_cmim w=20u l=25.7u
-XCF9 OUT VSS cap_cmim w=20u l=25.7u
-XCF10 OUT VSS cap_cmim w=20u l=25.7u
+XCF7 OUT VSS cap_cmim w=20u l=23.8u
+XCF8 OUT VSS cap_cmim w=20u l=23.8u
+XCF9 OUT VSS cap_cmim w=20u l=23.8u
+XCF10 OUT VSS cap_cmim w=20u l=23.8u
 .ends dummy_filter
 * dummy_input, rendered by scout_zero.netlist from design/tia.sizes.toml
 .subckt dummy_input IN VSS

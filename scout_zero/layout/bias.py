@@ -18,14 +18,22 @@ TERMINALS = {
     "MRB1": {"S": "INRB", "D": "VDD", "G": "VB1"},
     "MN4": {"S": "VSS", "D": "INRB", "G": "VN"},
     "MP5": {"S": "VDD", "D": "VB2R", "G": "VPD", "W": "VDD"},
-    "MRB2": {"S": "HR", "D": "VB2R", "G": "VB2R"},
+    "MRB2": {"S": "HR", "D": "VB2R", "G": "GM"},
     "RH": {"A": "HR", "B": "INRB"},
     "MPRa": {"S": "VB2R", "D": "P1", "G": "VSS", "W": "VDD"},
     "MPRb": {"S": "P1", "D": "P2", "G": "VSS", "W": "VDD"},
     "MPRc": {"S": "P2", "D": "P3", "G": "VSS", "W": "VDD"},
     "MPRd": {"S": "P3", "D": "VB2", "G": "VSS", "W": "VDD"},
 }
-ORDER = ("VN", "VPD", "SRS", "Y", "VBP", "ISTG", "INRB", "HR", "VB2R", "P1", "P2", "P3", "VB2", "VB1", "VDD", "VSS")
+# The divider stands in one row from HR to VB2R, each unit turned end for end from the last, so each junction
+# joins two neighbouring ends.
+DIVIDER = tuple(f"RDB{index}" for index in range(8, 0, -1)) + ("RDA2", "RDA1")
+JUNCTIONS = ("HR",) + tuple(f"DB{index}" for index in range(7, 0, -1)) + ("GM", "DA1", "VB2R")
+for position, name in enumerate(DIVIDER):
+    low, high = JUNCTIONS[position], JUNCTIONS[position + 1]
+    TERMINALS[name] = {"A": low, "B": high} if position % 2 == 0 else {"A": high, "B": low}
+ORDER = ("VN", "VPD", "SRS", "Y", "VBP", "ISTG", "INRB", "HR", "GM") + JUNCTIONS[1:8] + ("DA1",) + (
+    "VB2R", "P1", "P2", "P3", "VB2", "VB1", "VDD", "VSS")
 PORTS = ("VDD", "VSS", "VB1", "VB2", "VBP", "ISTG")
 EDGES = {"VB1": "left", "VB2": "left", "VBP": "right", "ISTG": "right"}
 MIRROR = ("MP4a", "MP4b", "MP5", "MP1", "MP4c", "MP2", "MP3", "MP4d", "MP4e")  # common centroid on MP4c
@@ -56,8 +64,14 @@ def floorplan(plan):
     plan.place("MPRa", start, line)
     plan.place("MPRb", plan.right("MPRa"), line)
 
+    # DIVIDER OF MRB2'S GATE
+    column = plan.right("MSC", "RS", "RH", "MSA", "MPRc", "MPRb") + 1
+    for name in DIVIDER:
+        plan.place(name, column, base)
+        column = plan.right(name)
+
     # MIRROR
-    column = plan.right("MSC", "RS", "RH", "MSA", "MPRc", "MPRb")
+    column += 1
     for name in MIRROR:
         plan.place(name, column, base, "R270")
         column = plan.right(name)

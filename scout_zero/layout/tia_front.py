@@ -175,7 +175,8 @@ def floorplan(block):
     # STAGE REFERENCE
     bias_istg = block.land("ISTG", "XBIAS", "ISTG")
     iref = block.land("ISTG", "XSTAGE", "IREF")
-    riser = block.left("XSUPM") + 135.0
+    # the riser clears the bias cell's right edge, where VBP rises too
+    riser = max(block.left("XSUPM") + 135.0, block.right("XBIAS") + 3.0)
     track = block.top("XSUPM") + 3.0
     beside = block.left("XSTAGE") - 2.0
     block.wire("ISTG", [bias_istg, (riser, bias_istg[1]), (riser, track), (beside, track), (beside, iref[1]), iref])

@@ -27,12 +27,18 @@ X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ um(dev[name].w) }} l={{ um(dev[
 {{- mos("MP4c", "ISTG", "VPD", "VDD", "VDD") }}
 {{- mos("MP4d", "ISTG", "VPD", "VDD", "VDD") }}
 {{- mos("MP4e", "ISTG", "VPD", "VDD", "VDD") }}
-* VB2 replica: M1 follower, level shift, M2 diode, filter
+* VB2 chain: M1 follower, level shift, M2 replica with its gate on a divider, filter
 {{- mos("MRB1", "VDD", "VB1", "INRB", "VSS") }}
 {{- mos("MN4", "INRB", "VN", "VSS", "VSS") }}
 {{- mos("MP5", "VB2R", "VPD", "VDD", "VDD") }}
-{{- mos("MRB2", "VB2R", "VB2R", "HR", "VSS") }}
+{{- mos("MRB2", "VB2R", "GM", "HR", "VSS") }}
 {{- res("RH", "HR", "INRB") }}
+{%- for index in range(1, 3) %}
+{{- res("RDA" ~ index, "VB2R" if index == 1 else "DA" ~ (index - 1), "GM" if index == 2 else "DA" ~ index) }}
+{%- endfor %}
+{%- for index in range(1, 9) %}
+{{- res("RDB" ~ index, "GM" if index == 1 else "DB" ~ (index - 1), "HR" if index == 8 else "DB" ~ index) }}
+{%- endfor %}
 {{- mos("MPRa", "P1", "VSS", "VB2R", "VDD") }}
 {{- mos("MPRb", "P2", "VSS", "P1", "VDD") }}
 {{- mos("MPRc", "P3", "VSS", "P2", "VDD") }}

@@ -7,7 +7,7 @@
 * neither the replica's noise nor the signal at IN reaches M2's gate. It stands
 * in for the bias cell of the full block and is not part of tia_core. The
 * values follow the bias choices of design/tia.toml.
-.param drain_h=0.21 room=0.1 replica_w=4u replica_ua=14u
+.param drain_h=0.19 room=0.1 replica_w=4u replica_ua=14u
 vreplica hreplica vss {drain_h}
 ereplica sreplica hreplica in vss 1
 xreplica greplica greplica sreplica vss sg13_lv_nmos w={replica_w} l=0.13u ng=2
