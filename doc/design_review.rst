@@ -21,7 +21,7 @@ The plan's review found ten faults (DR1 to DR10). The table gives each in our wo
      - With C2 set for 1.0 pF and a small Ceff1, the 0.5 pF case is over-compensated and retention lands at 0.53 to 0.68.
      - high
      - Retention becomes the first sizing target, from a closed-loop model sweep with peaking held to 1.5 dB. The study is not built yet. tia_core's first hand sizing keeps peaking under 1.5 dB, and its retention of 0.737 at ss_slow is listed as unmet.
-     - core_ac rows core_retention, core_peaking_05 and core_peaking_10 at five corners. The macromodel check prints predicted retention and peaking beside ngspice's for the C2 chosen at each Cpd (doc/macromodel.rst). spec:bw_retention on the extracted tia: 0.855 at worst (ss_slow, signoff run at commit 600dec5). The C2-halved fault raises retention (0.882 to 0.940) and lowers the bandwidth at 0.5 pF to 926 MHz at ss_slow, so neither spec:bw_retention nor spec:bandwidth catches it, and both stay listed misses in signoff/pending.
+     - core_ac rows core_retention, core_peaking_05 and core_peaking_10 at five corners. The macromodel check prints predicted retention and peaking beside ngspice's for the C2 chosen at each Cpd (doc/macromodel.rst). spec:bw_retention on the extracted tia: 0.843 at worst (ff_hot_low, signoff run at commit 310d825). The C2-halved fault raises retention (0.865 to 1.028) and lowers the bandwidth at 0.5 pF to 938 MHz at ss_slow and 922 MHz at ff_hot_high in the same run, so neither spec:bw_retention nor spec:bandwidth catches it, and both stay listed misses in signoff/pending.
    * - DR3
      - The first offset loop could not reach a loop gain near 10, and the transconductor's own offset was not budgeted.
      - high
@@ -159,3 +159,20 @@ The third review of the plan found five faults (DR15 to DR19) before the support
      - medium
      - A fixed 0.5 pF of MIM (CDUM, the cell dummy_input) at the dummy core's input.
      - front_quiet: tia_front from its operating point, kicked by a 10 mV step on VDD, swings 0.067 mV at ss_slow and 0.104 mV at ff_fast over the last 50 ns of 200 ns, against 1 mV (signoff run at commit 11584dc). The startup bench of tia settles within 0.04 % after both ramps at every corner (signoff run at commit 600dec5).
+
+Found at the crossings
+----------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - id
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - test or run that covers it
+   * - DR20
+     - At ff, wcs, 1.32 V, 85 C the cascode M2 left saturation: 774.6 MHz at 0.5 pF.
+     - high
+     - MRB2's gate on a divider, RH's shift cut, M3 8 um.
+     - bandwidth_ff_hot_high: 1222.6 MHz (signoff, commit 310d825); make crossings.

@@ -43,7 +43,7 @@ The solver's unknown is IN. For a trial level it follows the core from the outpu
 - Each rppd is the kit's model: sheet resistance per corner over W + 0.012 um (the subcircuit's and the model's width offsets), with tc1 = 170 ppm/K and tc2 = 0.4 ppm/K2, plus 35 ohm um over W at each end with its own tc1rc of -950 ppm/K. The constants are read from the kit's model files. A 2 um wide rppd of 255.9 ohm at ss_slow (235 ohm at typ, 1.55 um long) is 15 % above its sheet value, which is finding DR13.
 - cap_cmim is 1.5 fF/um2 at typ, 0.9 and 1.1 times that at bcs and wcs, plus 40 aF/um of perimeter.
 
-VB2 comes from the bias cell, which is not drawn yet. We model it as a replica of M2, replica_w (4 um) wide at M2's length, carrying replica_ua (14 uA, M2's current density at 1.32 V) with its source m1_drain_above_in_v (0.21 V) over IN. Its gate is VB2, and the cell's output cannot rise above VDD less vb2_below_vdd_v (0.1 V). VB2 therefore follows IN, which follows VDD through the servo. At 1.08 V the ceiling holds VB2 at 0.98 V at ss_cold and M1's drain sits 0.187 V over IN there. That is finding DR14 in numbers: the rule on M2's gate is held by the ceiling, and its cost shows in M1's headroom. The benches carry the same replica (benches/bias_standin.inc). In a run by hand of core_op on the schematic against the solver, with the sizes of commit 3d838fd, the two agreed within 2.5 mV on every node at all fifteen corner and supply points.
+VB2 comes from the bias cell, which is not drawn yet. We model it as a replica of M2, replica_w (4 um) wide at M2's length, carrying replica_ua (14 uA, M2's current density at 1.32 V) with its source m1_drain_above_in_v (0.19 V) over IN. Its gate is VB2, and the cell's output cannot rise above VDD less vb2_below_vdd_v (0.1 V). VB2 therefore follows IN, which follows VDD through the servo. At 1.08 V the ceiling holds VB2 at 0.98 V at ss_cold and M1's drain sits 0.196 V over IN there (design/tia.sizes.toml). That is finding DR14 in numbers: the rule on M2's gate is held by the ceiling, and its cost shows in M1's headroom. The benches carry the same replica (benches/bias_standin.inc). In a run by hand of core_op on the schematic against the solver, with the sizes of commit 3d838fd, the two agreed within 2.5 mV on every node at all fifteen corner and supply points.
 
 A VB2 that tracks VDD one for one was tried first. Of 14,000 random designs around the first core, none passed the rules: the stack between IN and the stage-1 output is about 0.3 V, and a VB2 that moves 0.24 V over the supply range starves M2 at 1.32 V or M1 at 1.08 V.
 
@@ -245,16 +245,16 @@ The chosen point
      - 0.567
    * - M2, M3, M4
      - 20, 4, 30 um
-     - 32, 12, 50 um
+     - 32, 8, 50 um
    * - R4, R5, R1, R2
      - 2331, 601, 2896, 1004 ohm
-     - 1754, 460, 2613, 1184 ohm
+     - 1650, 460, 2613, 1184 ohm
    * - C1, C2
      - 24.6, 100.4 fF
      - 50, 55 fF
    * - VB2
      - fixed 1.05 V in the benches
-     - replica of M2, 0.21 V over IN, at most VDD less 0.1 V
+     - replica of M2, 0.19 V over IN, at most VDD less 0.1 V
    * - stage
      - ideal pole in exploratory runs
      - pair of 40 um, 1.15 mA tail at tt, 444 ohm loads, 150 fF on each output
@@ -289,6 +289,14 @@ The study's target for the core after extraction is 10.7 pA/rtHz with 1.0 pF at 
      - 10.99 on the schematic at ss_slow, against 10.35 for the chosen core
      - not extracted
      - ngspice by hand at commit 3d838fd
+   * - drawn support cells and wiring levers, M3 of 12 um
+     - 11.16 at ss_slow
+     - 0.805 alone (core_retention)
+     - signoff at commit a29875f
+   * - the same with M3 of 8 um and R4 of 1650 ohm, for M2's drain room
+     - 11.31 at ss_slow; the block 11.77
+     - 0.798 alone, 0.843 for the block
+     - signoff at commit 310d825
 
 The target is out of reach in this input stage for three reasons. Rin, the bleed and R3 add noise as their current over their drop, and the drop is capped by the stack at ss, 0 C and 1.08 V, where the bias cell's ceiling and the photocurrent sink's headroom hold IN near 0.22 V. No design of the sweeps reached 10.25 pA/rtHz on the model, whatever its rules. And a wider M1 brings its own wiring: the extracted IN and D1 nets grew by 0.21 and 0.23 fF per um of M1 between the layouts of 40 and 120 um, and the model, which puts that wiring to ground, reads 6 to 7 % under the extraction. The block's predicted noise is 11.98 pA/rtHz at ss_slow (the extracted core, the stage's 2.27 from the model and the budget's 1.12), under the specification's 12. Both targets stand in signoff/pending with these figures.
 
@@ -349,9 +357,9 @@ The bias cell and core_support are sized by their own modules, scout_zero/bias.p
 - The sink's replica resistor RR1 is replica_ratio times Rin scaled by M1's width over MR1's. The ratio puts the replica's source a few mV above IN at zero light, because MR1's drain sits at VDD and its VGS is lower than M1's.
 - The OTAs' devices are fixed sizes in scout_zero.support. Their mirror lengths set the loop speeds in doc/tia.rst.
 
-The solver still takes VB2 from its replica model (m1_drain_above_in_v over IN, under vb2_below_vdd_v) and writes the drawn chain's VB2 beside each point (``vb2_drawn_v``). The drawn chain's level shift is the reference current times RH, and both grow at hot and bcs corners. At ff_hot_low and 1.32 V it leaves M2 with about 0.05 V of VDS in ngspice, where the tables end, so the solver cannot follow the chain there. RH was cut from 40 to 36 um (shift_v 0.184 V) to give M2 that much, which leaves M1 0.153 V at ss_cold and 1.08 V.
+The solver still takes VB2 from its replica model (m1_drain_above_in_v over IN, under vb2_below_vdd_v) and writes the drawn chain's VB2 beside each point (``vb2_drawn_v``). The drawn chain is MRB1 following VB1, RH's level shift and MRB2. RH's shift is the reference current times RH, and it grows with temperature, with supply and at wcs rppd, while M2's drain, the stage-1 output, sits near one VGS of M3, which is lowest at fast and hot corners. MRB2's gate therefore sits on a divider of equal rppd units, two from its drain (RDA) over eight to its source (RDB), so that MRB2 adds 1.25 times its own VGS, which falls with temperature, and RH carries only shift_v, 0.083 V at tt. scout_zero.bias solves MRB2's VGS where its own current and the divider's add up to MP5's. With M3 at 8 um the stage-1 output sits higher as well. In the signoff run at commit 310d825 M1's drain sits 0.153 to 0.193 V over IN at the five locked corners (core_m1_headroom), and m1_drain_above_in_v, the replica's stand-in for it, is 0.19 V.
 
-scout_zero.bias models the beta multiplier with the PMOS mirror's drain voltages and MN2's drain at VDD less MP1's VSG. The first version held MN2's drain at 0.5 V, read the reference current 4 % off and sized RS with that model, so the choices asked for 10 uA while the drawn cell carried 10.4 uA. RS is now solved with the full model and the choices name the 10.4 uA that the cell carries, so the drawn sizes did not change. Now tests/test_sizing.py holds the reference current and the stage's 100 uA output to ngspice within 3 % at tt and 1.2 V and at ss_cold and 1.08 V (0.1 % and 0.7 % at the sizes of this note), and the drawn chain's VB2 to ngspice within 15 mV at tt. The solver's point against ngspice .op of the three drawn cells is within 15 mV on every node at tt and 1.2 V. At ss_cold and 1.08 V VB2 is 35 mV and D1 30 mV apart, because the solver's replica model is not the drawn chain. That case is a listed miss of the same test file and stands in signoff/pending.
+scout_zero.bias models the beta multiplier with the PMOS mirror's drain voltages and MN2's drain at VDD less MP1's VSG. The first version held MN2's drain at 0.5 V, read the reference current 4 % off and sized RS with that model, so the choices asked for 10 uA while the drawn cell carried 10.4 uA. RS is now solved with the full model and the choices name the 10.4 uA that the cell carries, so the drawn sizes did not change. Now tests/test_sizing.py holds the reference current and the stage's 100 uA output to ngspice within 3 % at tt and 1.2 V and at ss_cold and 1.08 V (0.1 % and 0.7 % at the sizes of this note), and the drawn chain's VB2 to ngspice within 15 mV at tt and 1.2 V and at ss_cold and 1.08 V (2.7 and 8.9 mV apart at commit 310d825). At ff_hot_low and 1.32 V the chain's model reads 16 mV high, because the gate leakage of MD2 and M2 at 85 C drops VB2 across the filter's long PMOS, which the model leaves out; that point is a listed miss. The solver's point against ngspice .op of the three drawn cells is within 15 mV on every node at tt and 1.2 V. At ss_cold and 1.08 V VB2 is 43 mV and D1 37 mV apart (commit 310d825), because the solver's replica model is not the drawn chain. That case is a listed miss of the same test file and stands in signoff/pending.
 
 Noise split of the core
 ~~~~~~~~~~~~~~~~~~~~~~~

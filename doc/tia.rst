@@ -25,11 +25,11 @@ M1 is a common-gate input with its source on IN, so the gain A from IN to the ga
      - cascode
    * - Rbleed
      - VDD, D1
-     - rppd 1 x 24.3 um
+     - rppd 1 x 25 um
      - bleed into the M1/M2 node
    * - R3
      - VDD, S1
-     - rppd 1 x 26.1 um
+     - rppd 1 x 23.9 um
      - stage-1 load
    * - Rin
      - IN, VSS
@@ -37,7 +37,7 @@ M1 is a common-gate input with its source on IN, so the gain A from IN to the ga
      - input bias sink
    * - M3, R4
      - G4, S1, VSS and VDD, G4
-     - sg13_lv_nmos 12 / 0.13 um, 6 fingers, and rppd 1 x 6.6 um
+     - sg13_lv_nmos 8 / 0.13 um, 4 fingers, and rppd 1 x 6.2 um
      - common-source stage
    * - M4, R5
      - OUT, G4, F, VSS and VDD, OUT
@@ -91,9 +91,9 @@ Support cells
    * - bias outputs
      - MP3, MN3, MP4a to MP4e
      - VBP for the OTAs' tails, and the stage's 104 uA reference
-   * - VB2 replica
-     - MRB1, MN4, MP5, MRB2, RH, MPRa to MPRd
-     - MRB1 follows VB1, RH shifts the level up by about 0.18 V at tt, MRB2 adds M2's VGS, and four long PMOS in triode filter VB2 against CD2
+   * - VB2 chain
+     - MRB1, MN4, MP5, MRB2, RH, RDA1, RDA2, RDB1 to RDB8, MPRa to MPRd
+     - MRB1 follows VB1, RH shifts the level up by about 0.08 V at tt, MRB2 adds 1.25 times its VGS (its gate on the divider of two units over eight), and four long PMOS in triode filter VB2 against CD2
 
 The MIM part of the decoupling is returned to VDD because a core whose gate capacitors all return to VSS follows VDD by about 1.35 at 10 MHz, which the dummy filter's split capacitor cannot match. With three MIM units on VB1 and one on VB2 the core's own supply gain is 0.59 to 0.72 (core_psr). The small-signal model computes it too (``supply_gain`` in the sizes file), with VDD, VB1 and VB2 as nodes, and reads 0.642 against ngspice's 0.643 on the schematic at tt.
 
@@ -105,6 +105,19 @@ We found these behaviours in runs of our own on the rendered schematics (ngspice
 - The gate leakage of MD1 is the servo's main offset. It is 5 to 15 mV in V(F) - V(IN), up to 30 mV with the servo's mirror at 8 um.
 
 The sink is the weak part. Its reference MR1 follows VB1, which with light rises as IN does, so the difference it integrates grows only by about 0.14 of the rise of IN. A few mV of offset in its OTA or in the replica therefore become tens of mV at IN before the sink takes the light. This costs M1's headroom at ss_cold and ss_slow with 50 uA (core_m1_headroom_light, in signoff/pending). The plan's other pairing, where the R1-current integrator drives the sink once VB1 has settled, is the next attempt.
+
+Cascode headroom
+----------------
+
+M2's drain is the stage-1 output, about one VGS of M3, and its source is M1's drain, which VB2 sets. M3's VGS is lowest with fast transistors at 85 C, while a level shift on RH alone grows with temperature, supply and wcs rppd, so the two would pinch M2 at the fast and hot crossings. The VB2 chain therefore takes most of its level from 1.25 times MRB2's VGS, which falls with temperature, and little from RH (Support cells above), and M3 is 8 um wide so that the stage-1 output sits higher.
+
+``make crossings`` (not in CI) runs tia's ac bench on the extracted block at all 81 crossings of tt, ss and ff with the rppd and cmim corners, 1.08, 1.2 and 1.32 V and 0, 27 and 85 C, and its op bench at the four ends of supply and temperature. At commit 310d825:
+
+- the bandwidth at 0.5 pF is 1056.5 MHz at worst (tt, wcs, 1.08 V, 85 C) and 1222 MHz at ff, wcs, 1.32 V, 85 C; the transimpedance is 67.23 dBOhm at least, and the ac bench's bandwidth at 1.0 pF over that at 0.5 pF 0.842 at least;
+- M2's VDS, net S1 less net D1, is 145.5 mV at least (ff, wcs, 1.32 V, 85 C), and M1's 143.9 mV at least (ff, wcs, 1.08 V, 0 C), under the 0.15 V that core_m1_headroom holds at the five locked corners;
+- the same op decks, run again by hand with PSP's vdss printed, put M2's fingers 25.3, 17.5 and 8.6 mV under their VDSAT at ff, 1.32 V and 85 C with wcs, typ and bcs passives, and at least 2.5 mV over it at the other 33 points. That case stands in signoff/pending.
+
+An M3 of 6 um raises the stage-1 output enough for 25 mV of margin at every crossing on the schematic, but the block's noise at ss_slow with 1.0 pF rose to 12.08 pA/rtHz on the extraction with M3 cut to 6 um in its netlist by hand, over the specification's 12. The locked corners meet ff only with bcs passives and 85 C only with 1.08 V, so the row bandwidth_ff_hot_high holds the crossing with the least room at every signoff run.
 
 Benches
 -------

@@ -264,7 +264,7 @@ def test_reference_current_of_the_drawn_bias_cell(tmp_path, tables, corners, nam
 @pytest.mark.parametrize("name, vdd", [
     ("tt", 1.2),
     pytest.param("ss_cold", 1.08, marks=pytest.mark.xfail(
-        reason="the solver's replica VB2 against the drawn chain: D1 and VB2 off by 20 to 30 mV at ss_cold", strict=False)),
+        reason="the solver's replica VB2 against the drawn chain: D1 and VB2 off by 35 to 45 mV at ss_cold", strict=False)),
 ])
 def test_dc_point_of_the_drawn_cells(tmp_path, tables, corners, name, vdd):
     devices, _ = sizes.load(ROOT / "design/tia.sizes.toml")
