@@ -6,7 +6,7 @@ CI must end within 60 minutes on a machine of 2 cores. We hold it to two cores h
 Whole run
 ---------
 
-Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit b851eba on 2026-12-22, with the nine cells laid out and every binding row measured on the extracted ``tia``. The times are the marks that .ci/run prints. Other jobs used the remaining six cores of the machine at the same time.
+Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit a286cc2 on 2026-12-23, with the nine cells laid out and every binding row measured on the extracted ``tia`` at the five locked corners and at ff_hot_high (ff, rppd and cmim wcs, 1.32 V, 85 C). The times are the marks that .ci/run prints. The machine's other six cores ran only short jobs meanwhile.
 
 .. list-table::
    :header-rows: 1
@@ -18,22 +18,22 @@ Run: ``HOME= CI=true taskset -c 0,1 bash .ci/run`` at commit b851eba on 2026-12-
      - 3
      - 3
    * - venv with the project's packages, and ``make tables``
-     - 70
      - 67
+     - 64
    * - ``make size netlist layout`` (nine cells)
-     - 130
-     - 60
+     - 132
+     - 65
    * - ``make check-antenna`` and ``make check-guard``
-     - 166
-     - 36
+     - 173
+     - 41
    * - ``make test``
-     - 420
+     - 427
      - 254
-   * - ``signoff run signoff/tia.toml`` (drc 33 s, lvs 35 s, pex 52 s, spec 2326 s, faults 725 s)
-     - 3472
-     - 3052
+   * - ``signoff run signoff/tia.toml`` (drc 25 s, lvs 28 s, pex 39 s, spec 2257 s, faults 575 s)
+     - 3260
+     - 2833
 
-The whole run took 3472 s, 2.1 minutes inside the 60 allowed. The spec group's runs add up to 4553 s of simulation on the two cores:
+The whole run took 3260 s, 5.7 minutes inside the 60 allowed. The spec group's runs add up to about 4411 s of simulation on the two cores, read from the times of the files in each run's folder:
 
 .. list-table::
    :header-rows: 1
@@ -42,33 +42,33 @@ The whole run took 3472 s, 2.1 minutes inside the 60 allowed. The spec group's r
      - runs
      - seconds, all runs
    * - noise (tia)
-     - 15
-     - 1572
+     - 18
+     - 1633
    * - startup (tia)
-     - 5
-     - 844
-   * - core_startup
-     - 8
-     - 707
+     - 6
+     - 957
    * - offset (tia, 40 samples)
      - 40
-     - 448
+     - 447
    * - op, ac, retention (tia)
-     - 40
-     - 433
+     - 48
+     - 581
+   * - core_startup
+     - 4
+     - 328
    * - loop_parts
      - 5
-     - 125
-   * - front_ac, front_psr, front_tran
-     - 8
-     - 200
+     - 88
+   * - front_psr, front_tran
+     - 3
+     - 53
    * - core_ac, core_noise, core_op, core_psr, core_tran
      - 56
-     - 243
+     - 326
 
-The faults took 725 s: each of c2_halved, c2_halved_bandwidth and pair_width_halved rebuilds the netlists and layouts in a copy and runs its row (retention, the bandwidth at 0.5 pF, or offset with its 40 samples), and in_shorted rebuilds the layout for lvs.
+The corner ff_hot_high adds one run of each tia bench but offset at each of its Cpd or supply and temperature points, 12 runs and about 488 s of simulation. The faults took 575 s: each of c2_halved, c2_halved_bandwidth and pair_width_halved rebuilds the netlists and layouts in a copy and runs its row (retention, the bandwidth at 0.5 pF, or offset with its 40 samples), and in_shorted rebuilds the layout for lvs.
 
-To fit, the top cell's benches took over from the front benches they repeat with the loop open: front_noise (15 runs, 796 s in the signoff run at commit 8e1703f) and front_op (96 s) left CI before this run, and front_ac (126 s) after it, and core_settle now runs at its worst corner only (ss_cold), where it took 20 runs and 1509 s at all five. The same CI run at commit 8f5832c, with those two changes, took 3168 s (spec 2122 s, faults 659 s), while ``make mc500`` ran on four other cores. The tia noise deck at 100 points a decade instead of 200 would have saved a third of its time, but it read 11.671 against 11.604 pA/rtHz at ss_slow with 1.0 pF, and KLU made the transients slower, not faster: core_startup took 551 s instead of 90 s at ss_cold in a run by hand, and the tia startup deck without KLU 947 s instead of 200 s at tt, both with the same figures.
+The run at commit b851eba took 3472 s (spec 2326 s, faults 725 s). To fit, the top cell's benches took over from the front benches they repeat with the loop open: front_noise (15 runs, 796 s in the signoff run at commit 8e1703f) and front_op (96 s) left CI before that run, and front_ac (126 s) after it, and core_settle now runs at its worst corner only (ss_cold), where it took 20 runs and 1509 s at all five. The same CI run at commit 8f5832c, with those two changes, took 3168 s (spec 2122 s, faults 659 s), while ``make mc500`` ran on four other cores. The tia noise deck at 100 points a decade instead of 200 would have saved a third of its time, but it read 11.671 against 11.604 pA/rtHz at ss_slow with 1.0 pF, and KLU made the transients slower, not faster: core_startup took 551 s instead of 90 s at ss_cold in a run by hand, and the tia startup deck without KLU 947 s instead of 200 s at tt, both with the same figures.
 
 The ngspice noise analysis cannot use KLU, so the noise decks keep the default solver. Earlier whole runs on two cores: 2010 s at commit 11584dc (tia_front), 1013 s at commit 7f328f0 (the core with its support cells), 168 s at commit 126678d, 116 s at commit 420b10e and 155 s at commit 7eff229.
 

@@ -169,7 +169,7 @@ The figures below come from ``make netlist layout``, ``signoff run signoff/tia.t
    * - guard ring
      - ``tia_core: guard ring clean``
    * - cell size
-     - 77.29 x 34.09 um (2634.8 um2)
+     - 77.29 x 34.09 um (2634.8 um2) with M3 of 12 um; 77.29 x 32.89 um (2542.1 um2) with M3 of 8 um since commit 310d825, which passed drc, lvs, pex and the guard-ring check in the signoff run and ``make check-guard`` at that commit, with the same port labels
 
 We compared the layout with the same sizes routed the old way, with one trunk per net, C1 beside M1 and M2 beside M3 (76.69 x 34.09 um). The noise is ``in_avg_pa`` of ``signoff sim signoff/tia.toml core_noise --corner ss_slow --at cpd=1.0p``, and the bandwidth figures come from ``signoff sim signoff/tia.toml core_ac --corner ss_slow``. The wiring share is the sum of the extracted wire resistors (``Rw``) in ngspice's noise summary of the same deck, as a fraction of the input noise power.
 
