@@ -6,6 +6,7 @@ from types import SimpleNamespace
 from scipy.optimize import brentq
 
 from . import gmid, passives
+from .sizes import DIVIDER_UNITS
 
 RANGES = {
     "reference_ua": (0.0, 200.0), "multiplier": (1.0, 64.0), "nmos_w": (1.1999, 100.0), "nmos_l": (0.1299, 10.0),
@@ -15,8 +16,7 @@ RANGES = {
     "filter_count": (0.0, 20.0), "divider_unit_kohm": (0.0, 1000.0), "divider_w": (0.4999, 20.0),
 }
 LENGTH = 0.13  # the replicas of M1 and M2 are drawn at the core's length
-UPPER_UNITS = 2  # RDA, from VB2R to MRB2's gate
-LOWER_UNITS = 8  # RDB, from MRB2's gate to HR
+UPPER_UNITS, LOWER_UNITS = DIVIDER_UNITS  # RDA from VB2R to MRB2's gate, RDB from the gate to HR
 FINGER = 2.0  # um, the mirror devices' finger width
 TYPICAL = SimpleNamespace(name="tt", process="tt", res="typ", cap="typ", temp=27, vdd=1.2)
 

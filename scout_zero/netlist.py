@@ -31,7 +31,7 @@ def render_devices(devices, scalars=None, cell="tia_core"):
         keep_trailing_newline=True,
     )
     template = environment.get_template(f"{cell}.spice.j2")
-    return template.render(dev=devices, cell=scalars or {}, um=um)
+    return template.render(dev=devices, cell=scalars or {}, um=um, divider=sizes.DIVIDER_UNITS)
 
 
 def write(cell="tia_core", sizes_path="design/tia.sizes.toml", out_dir="build/netlist"):

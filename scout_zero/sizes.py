@@ -23,9 +23,11 @@ TIA_CORE_DEVICES = ("M1", "M2", "M3", "M4", "Rbleed", "R3", "Rin", "R4", "R5", "
 TIA_STAGE_DEVICES = ("M5a", "M5b", "M6a", "M6b", "MXL", "MXR", "M7", "M8", "RL1", "RL2", "CL1", "CL2")
 DUMMY_FILTER_DEVICES = ("RF", "MA") + tuple(f"CF{index}" for index in range(1, 11))
 DUMMY_INPUT_DEVICES = ("CDUM",)
+DIVIDER_UNITS = (2, 8)  # the bias cell's divider on MRB2's gate: RDA units from VB2R to the gate, RDB from it to HR
 BIAS_DEVICES = (("MN1", "MN2", "RS", "MP1", "MP2", "MSA", "MSB", "MSC", "MP3", "MN3", "MP4a", "MP4b", "MP4c", "MP4d", "MP4e",
                  "MRB1", "MN4", "MP5", "MRB2", "RH", "MPRa", "MPRb", "MPRc", "MPRd")
-                + tuple(f"RDA{index}" for index in range(1, 3)) + tuple(f"RDB{index}" for index in range(1, 9)))
+                + tuple(f"RDA{index}" for index in range(1, DIVIDER_UNITS[0] + 1))
+                + tuple(f"RDB{index}" for index in range(1, DIVIDER_UNITS[1] + 1)))
 CORE_SUPPORT_DEVICES = ("MV1", "MV2", "MV3", "MV4", "MV5", "MV6", "MV7", "MV8", "MV9", "MT1", "MT2", "MT3", "MT4", "MT5",
                         "MD1", "CD1a", "CD1b", "CD1c", "MD2", "CD2", "MR1", "RR1", "MK", "RK", "MS1", "MS2", "MS3", "MS4",
                         "MS5", "MS6", "MS7", "MS8", "MS9", "CS", "MH")

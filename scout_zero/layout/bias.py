@@ -1,3 +1,4 @@
+from ..sizes import DIVIDER_UNITS
 from .place import Cell
 
 CELL = "bias"
@@ -27,12 +28,15 @@ TERMINALS = {
 }
 # The divider stands in one row from HR to VB2R, each unit turned end for end from the last, so each junction
 # joins two neighbouring ends.
-DIVIDER = tuple(f"RDB{index}" for index in range(8, 0, -1)) + ("RDA2", "RDA1")
-JUNCTIONS = ("HR",) + tuple(f"DB{index}" for index in range(7, 0, -1)) + ("GM", "DA1", "VB2R")
+UPPER, LOWER = DIVIDER_UNITS
+DIVIDER = tuple(f"RDB{index}" for index in range(LOWER, 0, -1)) + tuple(f"RDA{index}" for index in range(UPPER, 0, -1))
+LOWER_JUNCTIONS = tuple(f"DB{index}" for index in range(LOWER - 1, 0, -1))
+UPPER_JUNCTIONS = tuple(f"DA{index}" for index in range(UPPER - 1, 0, -1))
+JUNCTIONS = ("HR",) + LOWER_JUNCTIONS + ("GM",) + UPPER_JUNCTIONS + ("VB2R",)
 for position, name in enumerate(DIVIDER):
     low, high = JUNCTIONS[position], JUNCTIONS[position + 1]
     TERMINALS[name] = {"A": low, "B": high} if position % 2 == 0 else {"A": high, "B": low}
-ORDER = ("VN", "VPD", "SRS", "Y", "VBP", "ISTG", "INRB", "HR", "GM") + JUNCTIONS[1:8] + ("DA1",) + (
+ORDER = ("VN", "VPD", "SRS", "Y", "VBP", "ISTG", "INRB", "HR", "GM") + LOWER_JUNCTIONS + UPPER_JUNCTIONS + (
     "VB2R", "P1", "P2", "P3", "VB2", "VB1", "VDD", "VSS")
 PORTS = ("VDD", "VSS", "VB1", "VB2", "VBP", "ISTG")
 EDGES = {"VB1": "left", "VB2": "left", "VBP": "right", "ISTG": "right"}

@@ -33,11 +33,12 @@ X{{ name }} {{ top }} {{ bottom }} cap_cmim w={{ um(dev[name].w) }} l={{ um(dev[
 {{- mos("MP5", "VB2R", "VPD", "VDD", "VDD") }}
 {{- mos("MRB2", "VB2R", "GM", "HR", "VSS") }}
 {{- res("RH", "HR", "INRB") }}
-{%- for index in range(1, 3) %}
-{{- res("RDA" ~ index, "VB2R" if index == 1 else "DA" ~ (index - 1), "GM" if index == 2 else "DA" ~ index) }}
+{%- set upper, lower = divider %}
+{%- for index in range(1, upper + 1) %}
+{{- res("RDA" ~ index, "VB2R" if index == 1 else "DA" ~ (index - 1), "GM" if index == upper else "DA" ~ index) }}
 {%- endfor %}
-{%- for index in range(1, 9) %}
-{{- res("RDB" ~ index, "GM" if index == 1 else "DB" ~ (index - 1), "HR" if index == 8 else "DB" ~ index) }}
+{%- for index in range(1, lower + 1) %}
+{{- res("RDB" ~ index, "GM" if index == 1 else "DB" ~ (index - 1), "HR" if index == lower else "DB" ~ index) }}
 {%- endfor %}
 {{- mos("MPRa", "P1", "VSS", "VB2R", "VDD") }}
 {{- mos("MPRb", "P2", "VSS", "P1", "VDD") }}
