@@ -87,6 +87,9 @@ if __name__ == "__main__":
     import sys
     from pathlib import Path
 
+    # one optional argument, the deck's path; an option is refused, so that it never becomes a file's name
+    if len(sys.argv) > 2 or (len(sys.argv) == 2 and sys.argv[1].startswith("-")):
+        sys.exit("usage: python -m scout_zero.prbs [DECK]  (default benches/core_tran.sp)")
     target = Path(sys.argv[1] if len(sys.argv) > 1 else "benches/core_tran.sp")
     target.write_text(tran_deck())
     print(target)

@@ -41,3 +41,20 @@ def test_committed_tran_deck_is_generated():
     from conftest import ROOT
 
     assert (ROOT / "benches/core_tran.sp").read_text() == prbs.tran_deck()
+
+
+def test_an_option_is_refused_and_writes_no_file(tmp_path):
+    import subprocess
+    import sys
+    done = subprocess.run([sys.executable, "-m", "scout_zero.prbs", "--help"], cwd=tmp_path, capture_output=True,
+                          text=True)
+    assert done.returncode != 0 and "usage" in done.stderr
+    assert list(tmp_path.iterdir()) == []
+
+
+def test_the_deck_is_written_where_it_is_asked(tmp_path):
+    import subprocess
+    import sys
+    target = tmp_path / "deck.sp"
+    subprocess.run([sys.executable, "-m", "scout_zero.prbs", str(target)], check=True, capture_output=True)
+    assert target.read_text() == prbs.tran_deck()
