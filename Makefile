@@ -51,7 +51,7 @@ signoff: size netlist layout
 mc500: size netlist layout
 	signoff sim signoff/tia.toml offset --samples 500
 
-# every crossing of tt, ss and ff with the rppd and cmim corners, 1.08 to 1.32 V and 0 to 85 C; not in CI.
+# every crossing of tt, ss, ff, sf and fs with the rppd and cmim corners, 1.08 to 1.32 V and 0 to 85 C; not in CI.
 # The ac bench runs at each crossing's own supply and temperature, the op bench at the four ends of both.
 crossings: size netlist layout
 	python3 benches/crossings.py > build/crossings.toml

@@ -3,7 +3,7 @@
 import itertools
 import sys
 
-PROCESSES = ("tt", "ss", "ff")
+PROCESSES = ("tt", "ss", "ff", "sf", "fs")  # sf and fs: slow NMOS with fast PMOS, and the reverse
 PASSIVES = ("bcs", "typ", "wcs")
 SUPPLIES = (1.08, 1.2, 1.32)
 TEMPERATURES = (0, 27, 85)

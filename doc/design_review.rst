@@ -46,7 +46,7 @@ The plan's review found ten faults (DR1 to DR10). The table gives each in our wo
      - One Tian probe cannot break a differential loop.
      - medium
      - The transconductor sits in ocl, and the single correction net is the only return.
-     - loop_parts: the Tian probe on the correction net between the extracted tia_front and ocl, phase margin 81.1 degrees at worst (ff_fast, signoff run at commit 600dec5). signoff requires the specification's loop bench to instantiate tia, whose correction net is internal, so loop_phase_margin stays in signoff/pending with a reason starting 'tool:'.
+     - loop_parts: the Tian probe on the correction net between the extracted tia_front and ocl, phase margin 80.8 degrees at worst (ff_fast, signoff run at commit 310d825). signoff requires the specification's loop bench to instantiate tia, whose correction net is internal, so loop_phase_margin stays in signoff/pending with a reason starting 'tool:'.
    * - DR8
      - Dividing the integrated noise by the span prints a figure that can never fail.
      - medium

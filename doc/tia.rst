@@ -111,7 +111,7 @@ Cascode headroom
 
 M2's drain is the stage-1 output, about one VGS of M3, and its source is M1's drain, which VB2 sets. M3's VGS is lowest with fast transistors at 85 C, while a level shift on RH alone grows with temperature, supply and wcs rppd, so the two would pinch M2 at the fast and hot crossings. The VB2 chain therefore takes most of its level from 1.25 times MRB2's VGS, which falls with temperature, and little from RH (Support cells above), and M3 is 8 um wide so that the stage-1 output sits higher.
 
-``make crossings`` (not in CI) runs tia's ac bench on the extracted block at all 81 crossings of tt, ss and ff with the rppd and cmim corners, 1.08, 1.2 and 1.32 V and 0, 27 and 85 C, and its op bench at the four ends of supply and temperature. At commit 310d825:
+``make crossings`` (not in CI) runs tia's ac bench on the extracted block at all 135 crossings of tt, ss, ff, sf and fs with the rppd and cmim corners, 1.08, 1.2 and 1.32 V and 0, 27 and 85 C, and its op bench at the four ends of supply and temperature. Its run at commit 310d825 held the 81 crossings of tt, ss and ff; sf and fs came later and have no figures here yet. In that run:
 
 - the bandwidth at 0.5 pF is 1056.5 MHz at worst (tt, wcs, 1.08 V, 85 C) and 1222 MHz at ff, wcs, 1.32 V, 85 C; the transimpedance is 67.23 dBOhm at least, and the ac bench's bandwidth at 1.0 pF over that at 0.5 pF 0.842 at least;
 - M2's VDS, net S1 less net D1, is 145.5 mV at least (ff, wcs, 1.32 V, 85 C), and M1's 143.9 mV at least (ff, wcs, 1.08 V, 0 C), under the 0.15 V that core_m1_headroom holds at the five locked corners;

@@ -13,10 +13,10 @@ import crossings  # noqa: E402
 
 def test_every_crossing_once():
     found = list(crossings.corners())
-    assert len(found) == 3 * 3 * 3 * 3
+    assert len(found) == 5 * 3 * 3 * 3
     assert len({name for name, *_ in found}) == len(found)
     assert {(process, passive) for _, process, passive, _, _ in found} == {
-        (process, passive) for process in ("tt", "ss", "ff") for passive in ("bcs", "typ", "wcs")}
+        (process, passive) for process in ("tt", "ss", "ff", "sf", "fs") for passive in ("bcs", "typ", "wcs")}
 
 
 def test_the_failing_crossing_is_among_them():
@@ -27,7 +27,7 @@ def test_the_failing_crossing_is_among_them():
 def test_the_configuration_reads(tmp_path):
     text = crossings.config()
     data = tomllib.loads(text)
-    assert data["include"] == "signoff/tia.toml" and len(data["corner"]) == 81
+    assert data["include"] == "signoff/tia.toml" and len(data["corner"]) == 135
     assert all(corner["res"] == corner["cap"] for corner in data["corner"])
     if shutil.which("signoff") is None:
         pytest.fail("signoff is not on PATH")

@@ -11,7 +11,7 @@ make run     # the macromodel check with Q and sensitivity, then netlist, layout
 make test    # unit and bench tests
 ```
 
-Each command creates `.venv` and installs the Python packages it needs on first use (numpy, scipy, spicelib, jinja2, laygo2, pyyaml, pytest, and matplotlib for `make plots` alone). laygo2 imports PyYAML without declaring it, so pyyaml is named too. Other targets are `make tables`, `make size`, `make check-macromodel`, `make check-antenna`, `make check-guard`, `make bench-model`, `make plots`, `make netlist`, `make layout`, `make signoff` and `make pending`. `make test` builds the gm/ID tables first. Two longer runs stay outside CI: `make mc500`, the offset row with 500 mismatch samples (doc/sizing.rst), and `make crossings`, tia's ac and op benches on the extracted block at all 81 crossings of tt, ss and ff with the passive corners, 1.08 to 1.32 V and 0 to 85 C (doc/tia.rst, Cascode headroom).
+Each command creates `.venv` and installs the Python packages it needs on first use (numpy, scipy, spicelib, jinja2, laygo2, pyyaml, pytest, and matplotlib for `make plots` alone). laygo2 imports PyYAML without declaring it, so pyyaml is named too. Other targets are `make tables`, `make size`, `make check-macromodel`, `make check-antenna`, `make check-guard`, `make bench-model`, `make plots`, `make netlist`, `make layout`, `make signoff` and `make pending`. `make test` builds the gm/ID tables first. Two longer runs stay outside CI: `make mc500`, the offset row with 500 mismatch samples (doc/sizing.rst), and `make crossings`, tia's ac and op benches on the extracted block at all 135 crossings of tt, ss, ff, sf and fs with the passive corners, 1.08 to 1.32 V and 0 to 85 C (doc/tia.rst, Cascode headroom).
 
 `scout-zero size` turns the choices in design/tia.toml into the sizes file, with the DC point at every corner and supply and the small-signal figures (doc/sizing.rst), and `scout-zero model` prints the model's figures, with `--pole-mhz` for a pole after the core and `--beside` for signoff's extracted figures beside the model's (the core at tt, `tia_front` at every locked corner). `scout-zero loop` prints the offset loop's model: its gain T0, the block's lower corner, the crossover and the phase margin at every locked corner (doc/sizing.rst). `scout-zero wiring` sums the extracted capacitance of each net, and `scout-zero study` scores random designs around the chosen one on the model. `scout-zero tables` sweeps the tables into build/tables, and `scout-zero gmid` looks a device up, for example `scout-zero gmid sg13_lv_nmos --l 0.13 --vds 0.6 --gm-id 10 --w 8`. `scout-zero paper q` prints Q for a bit-error rate from both forms of the paper's equation (20), and `scout-zero paper c2` and `scout-zero paper sensitivity` evaluate equations (9), (10) and (21) (doc/paper.rst).
 
